@@ -1,0 +1,25 @@
+* Jestr dark: no input; the drift of VCM - GOUT over 10..30 us (20 us, after the power-on reset cycle has settled),
+* referred to AIN through the quantum. Figures (python3 -m jestr.measure dark): leak_pa (signed, positive in the
+* counting direction), rate_khz (from its magnitude).
+.include $ROOT/spice/jestr_front.spice
+.include $ROOT/spice/jestr_seq_cosim.spice
+.include $ROOT/spice/jestr_channel.spice
+.include $ROOT/benches/include/stimulus.spice
+.include $ROOT/benches/include/channel_harness.spice
+vdd vdd 0 {vdd}
+vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vrngb rngb 0 {vdd}
+idet pixi vdd 0
+.tran 2n 31u 0 10n
+.control
+set num_threads=1
+save v(pulse) v(xch.xfront.gout) v(xch.xfront.vcm) v(xch.xfront.vth)
+run
+let gout = v(xch.xfront.gout)
+let vcm = v(xch.xfront.vcm)
+let vth = v(xch.xfront.vth)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(pulse) gout vcm vth
+.endc
+.end

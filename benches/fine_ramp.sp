@@ -1,0 +1,25 @@
+* Jestr fine_ramp: fine range; 10 us at 0.5 nA for the quantum, then 0.25/0.5/0.75/1 nA for 16 us each.
+* Figures (python3 -m jestr.measure fine_ramp): count_error and rtd_error_pct for each step, the quantum and latency.
+.include $ROOT/spice/jestr_front.spice
+.include $ROOT/spice/jestr_seq_cosim.spice
+.include $ROOT/spice/jestr_channel.spice
+.include $ROOT/benches/include/stimulus.spice
+.include $ROOT/benches/include/channel_harness.spice
+vdd vdd 0 {vdd}
+* power-on reset until 3 us; fine range throughout
+vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vrngb rngb 0 {vdd}
+* 1 ns edges
+idet pixi vdd pwl(0 0 5u 0 5.001u 0.5n 15u 0.5n 15.001u 0.25n 31u 0.25n 31.001u 0.5n 47u 0.5n 47.001u 0.75n
++ 63u 0.75n 63.001u 1n 79u 1n 79.001u 0)
+.tran 2n 80u 0 10n
+.control
+set num_threads=1
+save v(pulse) i(vsense) v(xch.trip)
+run
+let trip = v(xch.trip)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(pulse) i(vsense) trip
+.endc
+.end

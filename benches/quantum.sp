@@ -1,0 +1,30 @@
+* Jestr quantum: charge per reset, fine at 0.5 nA (20 us) then coarse at 2 nA (20 us), with a power-on reset
+* through RST_N between them while RANGE changes. Figures (python3 -m jestr.measure quantum): fine_fc, coarse_fc,
+* vcm_step_mv (VCM's worst movement around a trip, R3), pedestal_pct (GOUT's step when RST2 opens, less the
+* parked charge, as a share of VCM - VTH, R9), threshold_mv (VCM - VTH).
+.include $ROOT/spice/jestr_front.spice
+.include $ROOT/spice/jestr_seq_cosim.spice
+.include $ROOT/spice/jestr_channel.spice
+.include $ROOT/benches/include/stimulus.spice
+.include $ROOT/benches/include/channel_harness.spice
+vdd vdd 0 {vdd}
+* power-on reset until 3 us, and again from 27 us to 29 us
+vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 27u 0 27.001u {vdd} 29u {vdd} 29.001u 0)
+* fine until 26 us, then coarse
+vrngb rngb 0 pwl(0 {vdd} 26u {vdd} 26.001u 0)
+idet pixi vdd pwl(0 0 5u 0 5.001u 0.5n 25u 0.5n 25.001u 0 31u 0 31.001u 2n 51u 2n 51.001u 0)
+.tran 2n 52u 0 10n
+.control
+set num_threads=1
+save v(pulse) i(vsense) v(xch.trip) v(xch.resetbar) v(xch.xfront.gout) v(xch.xfront.vcm) v(xch.xfront.vth)
+run
+let trip = v(xch.trip)
+let resetbar = v(xch.resetbar)
+let gout = v(xch.xfront.gout)
+let vcm = v(xch.xfront.vcm)
+let vth = v(xch.xfront.vth)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(pulse) i(vsense) trip resetbar gout vcm vth
+.endc
+.end

@@ -1,0 +1,25 @@
+* Jestr vdd_step (R11): no input, fine range; VDD steps up by 10 mV with a 1 us edge at 15 us during integration.
+* Figures (python3 -m jestr.measure vdd_step): step_quanta (the signal VCM - GOUT moved by the step, in quanta,
+* with the leakage drift taken out), false_counts (resets from 11 us to the end).
+.include $ROOT/spice/jestr_front.spice
+.include $ROOT/spice/jestr_seq_cosim.spice
+.include $ROOT/spice/jestr_channel.spice
+.include $ROOT/benches/include/stimulus.spice
+.include $ROOT/benches/include/channel_harness.spice
+vdd vdd 0 pwl(0 {vdd} 15u {vdd} 16u {vdd+0.01})
+vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vrngb rngb 0 {vdd}
+idet pixi vdd 0
+.tran 2n 21u 0 10n
+.control
+set num_threads=1
+save v(pulse) v(xch.xfront.gout) v(xch.xfront.vcm) v(xch.xfront.vth)
+run
+let gout = v(xch.xfront.gout)
+let vcm = v(xch.xfront.vcm)
+let vth = v(xch.xfront.vth)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(pulse) gout vcm vth
+.endc
+.end

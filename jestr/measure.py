@@ -1,0 +1,400 @@
+"""Jestr measurements: counts per window, quantum from reset intervals, signed dark rate, interval error.
+
+Each channel bench writes its waveforms with ngspice's `wrdata` (single time scale, vector names in the first
+line) into its run folder; `python3 -m jestr.measure BENCH` reads them there ($SIGNOFF_DIR, or --dir) and prints
+one `name = number` line per figure. Anything missing or garbled ends the run with a message and exit status 2:
+a figure is never guessed.
+
+Conventions
+- The detector draws current out of PIX; the benches record that current, positive, through a 0 V sense source.
+- A PULSE is one reset of the channel: a rising edge through 70% of VDD after having been below 30%.
+- The quantum is the charge per reset: the current times the mean interval between pulses in a constant-current
+  segment, from the second reset of the segment on (the first interval's phase is unknown).
+- Counts are the pulses in a step's window, shifted by the channel's latency (trip to PULSE, measured in the same
+  run as the median delay from each TRIP rise to the next PULSE rise), so that a pulse is counted with the charge
+  that caused it.
+- Dark drift: GOUT falls by VCM - VTH per quantum, so the drift of (VCM - GOUT) over a window, in units of
+  VCM - VTH, is the rate of quanta; the leakage referred to AIN is that rate times the nominal fine quantum,
+  positive in the counting direction.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+FINE_Q_FC = 1.32  # nominal fine quantum, fC (specification)
+COARSE_Q_FC = 5.28  # nominal coarse quantum, fC (specification)
+
+
+class MeasureError(Exception):
+    """A waveform file is missing, garbled or does not hold what the measurement needs."""
+
+
+# ---------------------------------------------------------------- reading
+
+
+def read_wrdata(path: str) -> dict[str, list[float]]:
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file (did the simulation run?)")
+    with open(path, encoding="ascii", errors="replace") as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines ({len(lines)}) for a waveform")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line must name the vectors, starting with 'time'")
+    cols: dict[str, list[float]] = {n: [] for n in names}
+    for k, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise MeasureError(f"{path}:{k}: {len(parts)} fields where {len(names)} were named")
+        try:
+            vals = [float(p) for p in parts]
+        except ValueError as e:
+            raise MeasureError(f"{path}:{k}: not a number ({e})") from None
+        if any(math.isnan(v) or math.isinf(v) for v in vals):
+            raise MeasureError(f"{path}:{k}: nan or inf in the waveform")
+        for n, v in zip(names, vals):
+            cols[n].append(v)
+    t = cols["time"]
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return cols
+
+
+def column(data: dict[str, list[float]], *names: str) -> list[float]:
+    """The first of `names` present in `data` (ngspice spells vectors in more than one way)."""
+    for n in names:
+        if n in data:
+            return data[n]
+    raise MeasureError(f"waveform has none of {', '.join(names)}; it has {', '.join(sorted(data))}")
+
+
+# ---------------------------------------------------------------- primitives
+
+
+def rising_edges(t: list[float], v: list[float], low: float, high: float) -> list[float]:
+    """Times at which v rises through `high` after having been below `low` (linear interpolation)."""
+    if not low < high:
+        raise MeasureError("rising_edges: the low threshold must lie below the high one")
+    edges = []
+    armed = bool(v) and v[0] < low
+    for k in range(1, len(v)):
+        if v[k - 1] < low or v[k] < low:
+            armed = True
+        if armed and v[k - 1] < high <= v[k]:
+            frac = (high - v[k - 1]) / (v[k] - v[k - 1])
+            edges.append(t[k - 1] + frac * (t[k] - t[k - 1]))
+            armed = False
+    return edges
+
+
+def falling_edges(t: list[float], v: list[float], low: float, high: float) -> list[float]:
+    """Times at which v falls through `low` after having been above `high`."""
+    return rising_edges(t, [-x for x in v], -high, -low)
+
+
+@dataclass
+class Segment:
+    t0: float  # s
+    t1: float  # s
+    amps: float  # A, the level held in [t0, t1)
+
+
+def segments(t: list[float], i: list[float], min_len: float, tol: float = 0.02) -> list[Segment]:
+    """Intervals at least `min_len` long in which the current holds one level within `tol` of it (relative, or
+    of 1 pA absolute for levels near zero)."""
+    segs: list[Segment] = []
+    start = 0
+    for k in range(1, len(t) + 1):
+        end_here = k == len(t)
+        if not end_here:
+            ref = i[start]
+            band = max(abs(ref) * tol, 1e-12)
+            end_here = abs(i[k] - ref) > band
+        if end_here:
+            if t[k - 1] - t[start] >= min_len:
+                # level: time-weighted mean over the interval
+                area = sum((t[j + 1] - t[j]) * (i[j] + i[j + 1]) / 2 for j in range(start, k - 1))
+                dur = t[k - 1] - t[start]
+                segs.append(Segment(t[start], t[k - 1], area / dur if dur > 0 else i[start]))
+            start = k
+    return segs
+
+
+def latency(trips: list[float], pulses: list[float]) -> float:
+    """Median delay from each TRIP rise to the first PULSE rise after it."""
+    delays = []
+    pulses = sorted(pulses)
+    for tr in trips:
+        later = [p for p in pulses if p >= tr]
+        if later:
+            delays.append(later[0] - tr)
+    if not delays:
+        raise MeasureError("no TRIP rise is followed by a PULSE: the channel did not reset")
+    delays.sort()
+    mid = len(delays) // 2
+    return delays[mid] if len(delays) % 2 else 0.5 * (delays[mid - 1] + delays[mid])
+
+
+def worst_abs(values: list[float]) -> float:
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("no values to pick the worst of")
+    return max(values, key=abs)
+
+
+def pulses_in(pulses: list[float], t0: float, t1: float) -> list[float]:
+    return [p for p in pulses if t0 <= p < t1]
+
+
+def quantum(pulses: list[float], seg: Segment, shift: float = 0.0) -> float:
+    """Charge per reset (C): the segment's current times the mean interval between its pulses, from the second
+    reset of the segment on."""
+    ps = pulses_in(pulses, seg.t0 + shift, seg.t1 + shift)
+    if len(ps) < 3:
+        raise MeasureError(
+            f"segment {seg.t0 * 1e6:.2f}..{seg.t1 * 1e6:.2f} us holds {len(ps)} resets; "
+            "the quantum needs at least 3 (two intervals from the second reset on)")
+    ps = ps[1:]
+    mean_interval = (ps[-1] - ps[0]) / (len(ps) - 1)
+    return abs(seg.amps) * mean_interval
+
+
+def count_error(pulses: list[float], seg: Segment, q: float, shift: float) -> tuple[int, float, float]:
+    """(count, expected, |count - expected|) for one step: pulses in the step's window shifted by the latency,
+    against the step's charge over the quantum."""
+    if q <= 0:
+        raise MeasureError("quantum must be positive")
+    n = len(pulses_in(pulses, seg.t0 + shift, seg.t1 + shift))
+    expected = abs(seg.amps) * (seg.t1 - seg.t0) / q
+    return n, expected, abs(n - expected)
+
+
+def interval_error_pct(pulses: list[float], seg: Segment, q: float, shift: float) -> float:
+    """Phase-free interval error of a step: its own quantum (from its intervals) against the reference, in %."""
+    return 100.0 * (quantum(pulses, seg, shift) / q - 1.0)
+
+
+def slope(t: list[float], v: list[float], t0: float, t1: float) -> float:
+    """Least-squares slope of v over [t0, t1] (V/s)."""
+    pts = [(a, b) for a, b in zip(t, v) if t0 <= a <= t1]
+    if len(pts) < 3:
+        raise MeasureError(f"fewer than 3 samples in {t0 * 1e6:.2f}..{t1 * 1e6:.2f} us")
+    n = len(pts)
+    mt = sum(a for a, _ in pts) / n
+    mv = sum(b for _, b in pts) / n
+    stt = sum((a - mt) ** 2 for a, _ in pts)
+    if stt == 0:
+        raise MeasureError("no time span to fit a slope over")
+    return sum((a - mt) * (b - mv) for a, b in pts) / stt
+
+
+def mean_over(t: list[float], v: list[float], t0: float, t1: float) -> float:
+    pts = [b for a, b in zip(t, v) if t0 <= a <= t1]
+    if not pts:
+        raise MeasureError(f"no samples in {t0 * 1e6:.3f}..{t1 * 1e6:.3f} us")
+    return sum(pts) / len(pts)
+
+
+def value_at(t: list[float], v: list[float], at: float) -> float:
+    if not t or at < t[0] or at > t[-1]:
+        raise MeasureError(f"{at * 1e6:.3f} us lies outside the waveform")
+    for k in range(1, len(t)):
+        if t[k] >= at:
+            if t[k] == t[k - 1]:
+                return v[k]
+            frac = (at - t[k - 1]) / (t[k] - t[k - 1])
+            return v[k - 1] + frac * (v[k] - v[k - 1])
+    return v[-1]
+
+
+# ---------------------------------------------------------------- benches
+
+
+def _vdd() -> float:
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def _edges(data, name, vdd):
+    return rising_edges(data["time"], column(data, f"v({name})", name), 0.3 * vdd, 0.7 * vdd)
+
+
+def ramp(data: dict[str, list[float]], vdd: float, steps: int, extra: int = 0) -> list[str]:
+    """A ramp bench: one quantum segment, then `steps` counted steps, then `extra` further steps whose count
+    errors are printed under count_error_<n>na."""
+    t = data["time"]
+    i = column(data, "i(vsense)", "vsense#branch")
+    pulses = _edges(data, "pulse", vdd)
+    trips = _edges(data, "trip", vdd)
+    segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
+    if len(segs) != 1 + steps + extra:
+        raise MeasureError(f"found {len(segs)} constant-current segments, expected {1 + steps + extra}")
+    shift = latency(trips, pulses)
+    q = quantum(pulses, segs[0], shift)
+    out = [f"quantum_fc = {q * 1e15:.4f}", f"latency_ns = {shift * 1e9:.1f}"]
+    for s in segs[1:1 + steps]:
+        n, exp, err = count_error(pulses, s, q, shift)
+        out.append(f"count = {n}")
+        out.append(f"count_error = {err:.3f}")
+        out.append(f"rtd_error_pct = {interval_error_pct(pulses, s, q, shift):.2f}")
+    for s in segs[1 + steps:]:
+        n, exp, err = count_error(pulses, s, q, shift)
+        na = round(abs(s.amps) * 1e9)
+        out.append(f"count_{na}na = {n}")
+        out.append(f"count_error_{na}na = {err:.3f}")
+    return out
+
+
+def quantum_bench(data: dict[str, list[float]], vdd: float) -> list[str]:
+    """One run: a fine segment, then (after a reset through RST_N and a change of RANGE) a coarse segment."""
+    t = data["time"]
+    i = column(data, "i(vsense)", "vsense#branch")
+    pulses = _edges(data, "pulse", vdd)
+    trips = _edges(data, "trip", vdd)
+    segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
+    if len(segs) != 2:
+        raise MeasureError(f"found {len(segs)} constant-current segments, expected 2 (fine, then coarse)")
+    shift = latency(trips, pulses)
+    out = []
+    for name, seg in (("fine", segs[0]), ("coarse", segs[1])):
+        q = quantum(pulses, seg, shift)
+        out.append(f"{name}_fc = {q * 1e15:.4f}")
+        if name == "fine":
+            out += reset_figures(data, vdd, seg, q)
+    return out
+
+
+def reset_figures(data, vdd: float, seg: Segment, q: float) -> list[str]:
+    """VCM's worst movement around the trips (vcm_step_mv) and the pedestal left on GOUT when RST2 opens, as a
+    share of VCM - VTH after the parked charge is accounted for (pedestal_pct)."""
+    t = data["time"]
+    gout = column(data, "v(gout)", "gout")
+    vcm = column(data, "v(vcm)", "vcm")
+    vth = column(data, "v(vth)", "vth")
+    rb = column(data, "v(resetbar)", "resetbar")
+    rb_fall = falling_edges(t, rb, 0.3 * vdd, 0.7 * vdd)
+    rb_rise = rising_edges(t, rb, 0.3 * vdd, 0.7 * vdd)
+    cycles = []
+    for f in rb_fall:
+        later = [r for r in rb_rise if r > f]
+        if later and seg.t0 <= f and later[0] + 500e-9 <= seg.t1:
+            cycles.append((f, later[0]))
+    if len(cycles) < 2:
+        raise MeasureError(f"only {len(cycles)} complete reset cycles inside the segment")
+    cycles = cycles[1:]
+    # VCM: its level over the 1 us before each cycle against its extremes through the cycle
+    step = 0.0
+    for f, r in cycles:
+        base = mean_over(t, vcm, f - 1.0e-6, f - 0.05e-6)
+        vals = [b for a, b in zip(t, vcm) if f <= a <= r + 0.3e-6]
+        step = max(step, abs(worst_abs([x - base for x in vals])))
+    dv = mean_over(t, vcm, seg.t0, seg.t1) - mean_over(t, vth, seg.t0, seg.t1)
+    if dv <= 0:
+        raise MeasureError("VCM is not above VTH")
+    peds = []
+    for f, r in cycles:
+        before = mean_over(t, gout, r - 60e-9, r - 10e-9)
+        k = slope(t, gout, r + 150e-9, r + 450e-9)
+        after = mean_over(t, gout, r + 150e-9, r + 450e-9) - k * ((r + 300e-9) - r)
+        parked = abs(seg.amps) * (r - f) / q * dv  # GOUT's expected fall from the charge parked on the pixel
+        peds.append(100.0 * ((before - after) - parked) / dv)
+    worst = worst_abs(peds)
+    return [f"vcm_step_mv = {step * 1e3:.3f}", f"pedestal_pct = {worst:.2f}", f"threshold_mv = {dv * 1e3:.1f}"]
+
+
+def three_ways(data: dict[str, list[float]], vdd: float) -> list[str]:
+    """Counts of 40 fC delivered three ways in one run (the channel is reset through RST_N between the cases),
+    each counted from its start until 5 us after it ends."""
+    t = data["time"]
+    i = column(data, "i(vsense)", "vsense#branch")
+    pulses = _edges(data, "pulse", vdd)
+    segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
+    if len(segs) != 3:
+        raise MeasureError(f"found {len(segs)} constant-current segments, expected 3")
+    counts = []
+    for k, s in enumerate(segs):
+        end = s.t1 + 5e-6
+        if t[-1] < end or (k + 1 < len(segs) and segs[k + 1].t0 < end):
+            raise MeasureError(f"case {k + 1}: less than 5 us follows the input before the next case or the end")
+        counts.append(len(pulses_in(pulses, s.t0, end)))
+    out = [f"count = {c}" for c in counts]
+    for a in range(len(counts)):
+        for b in range(a + 1, len(counts)):
+            out.append(f"count_spread = {abs(counts[a] - counts[b])}")
+    return out
+
+
+def dark(data: dict[str, list[float]], vdd: float, t0: float, t1: float) -> list[str]:
+    """Signed leakage referred to AIN and the dark count rate from the drift of VCM - GOUT over [t0, t1]."""
+    t = data["time"]
+    if t[-1] < t1:
+        raise MeasureError(f"the run ends at {t[-1] * 1e6:.2f} us, before the window's end at {t1 * 1e6:.2f} us")
+    gout = column(data, "v(gout)", "gout")
+    vcm = column(data, "v(vcm)", "vcm")
+    vth = column(data, "v(vth)", "vth")
+    if pulses_in(_edges(data, "pulse", vdd), t0, t1):
+        raise MeasureError("the channel reset during the dark window")
+    sig = [c - g for c, g in zip(vcm, gout)]  # rises in the counting direction
+    dv = mean_over(t, vcm, t0, t1) - mean_over(t, vth, t0, t1)
+    if dv <= 0:
+        raise MeasureError("VCM is not above VTH")
+    rate = slope(t, sig, t0, t1) / dv  # quanta per second, positive in the counting direction
+    leak_pa = rate * FINE_Q_FC * 1e-15 * 1e12
+    return [f"leak_pa = {leak_pa:.4f}", f"rate_khz = {abs(rate) / 1e3:.4f}"]
+
+
+def vdd_step(data: dict[str, list[float]], vdd: float, t_step: float, t_edge: float) -> list[str]:
+    """Signal moved by a supply step, in quanta, and resets with no input."""
+    t = data["time"]
+    gout = column(data, "v(gout)", "gout")
+    vcm = column(data, "v(vcm)", "vcm")
+    vth = column(data, "v(vth)", "vth")
+    sig = [c - g for c, g in zip(vcm, gout)]
+    dv = mean_over(t, vcm, t_step - 3e-6, t_step) - mean_over(t, vth, t_step - 3e-6, t_step)
+    before = mean_over(t, sig, t_step - 1e-6, t_step - 0.1e-6)
+    k = slope(t, sig, t_step - 4e-6, t_step - 0.1e-6)  # the leakage drift, taken out
+    t_after = t_step + t_edge + 3e-6
+    after = mean_over(t, sig, t_after, t_after + 0.9e-6) - k * (t_after + 0.45e-6 - (t_step - 0.55e-6))
+    false = len(pulses_in(_edges(data, "pulse", vdd), t_step - 4e-6, t[-1] + 1))
+    return [f"step_quanta = {abs(after - before) / dv:.4f}", f"false_counts = {false}"]
+
+
+def main(argv: list[str]) -> int:
+    import argparse
+
+    ap = argparse.ArgumentParser(prog="python3 -m jestr.measure", description=__doc__.splitlines()[0])
+    ap.add_argument("bench", choices=["fine_ramp", "coarse_ramp", "quantum", "three_ways", "dark", "vdd_step"])
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder (default $SIGNOFF_DIR)")
+    args = ap.parse_args(argv)
+    d = args.dir
+    try:
+        vdd = _vdd()
+        if args.bench == "fine_ramp":
+            out = ramp(read_wrdata(os.path.join(d, "wave.txt")), vdd, steps=4)
+        elif args.bench == "coarse_ramp":
+            out = ramp(read_wrdata(os.path.join(d, "wave.txt")), vdd, steps=4, extra=1)
+        elif args.bench == "quantum":
+            out = quantum_bench(read_wrdata(os.path.join(d, "wave.txt")), vdd)
+        elif args.bench == "three_ways":
+            out = three_ways(read_wrdata(os.path.join(d, "wave.txt")), vdd)
+        elif args.bench == "dark":
+            out = dark(read_wrdata(os.path.join(d, "wave.txt")), vdd, 10e-6, 30e-6)
+        else:
+            out = vdd_step(read_wrdata(os.path.join(d, "wave.txt")), vdd, 15e-6, 1e-6)
+    except MeasureError as e:
+        print(f"jestr.measure {args.bench}: {e}", file=sys.stderr)
+        return 2
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,247 @@
+"""Tests of jestr.measure on signals with known answers, on both orders of unequal values, and on missing and
+garbled input. The synthetic channel below draws a PULSE of 100 ns each time a quantum has arrived, plus a fixed
+latency; its TRIP rises at the moment the quantum completes."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from jestr import measure as m
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+VDD = 1.8
+
+
+def synth_channel(steps, q, lat=250e-9, dt=10e-9, t_end=None, gap=1e-6, clear=False):
+    """steps: list of (amps, seconds) with `gap` of zero current between them; `clear` empties the integrator
+    at each step's start (as the channel's RST_N does between cases). Returns wrdata columns."""
+    plan = []
+    t = 1e-6
+    for amps, dur in steps:
+        plan.append((t, t + dur, amps))
+        t += dur + gap
+    t_end = t_end or t + 2e-6
+    # trip times: charge integrates, one trip per quantum
+    trips = []
+    acc = 0.0
+    for t0, t1, amps in plan:
+        tt = t0
+        if clear:
+            acc = 0.0
+        while True:
+            need = (q - acc) / amps
+            if tt + need > t1:
+                acc += amps * (t1 - tt)
+                break
+            tt += need
+            trips.append(tt)
+            acc = 0.0
+    n = int(round(t_end / dt))
+    time = [k * dt for k in range(n + 1)]
+    cur, pulse, trip = [], [], []
+    for tk in time:
+        a = 0.0
+        for t0, t1, amps in plan:
+            if t0 <= tk < t1:
+                a = amps
+        cur.append(a)
+        pulse.append(VDD if any(tr + lat <= tk < tr + lat + 100e-9 for tr in trips) else 0.0)
+        trip.append(VDD if any(tr <= tk < tr + 40e-9 for tr in trips) else 0.0)
+    return {"time": time, "i(vsense)": cur, "v(pulse)": pulse, "v(trip)": trip}, trips
+
+
+def write_wrdata(path, cols):
+    names = list(cols)
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*(cols[n] for n in names)):
+            f.write(" ".join(f"{v:.10e}" for v in row) + "\n")
+
+
+# ---------------------------------------------------------------- primitives
+
+
+def test_rising_edges_known_times_and_not_falling():
+    t = [k * 1e-9 for k in range(100)]
+    v = [VDD if 20 <= k < 50 else 0.0 for k in range(100)]
+    r = m.rising_edges(t, v, 0.3 * VDD, 0.7 * VDD)
+    f = m.falling_edges(t, v, 0.3 * VDD, 0.7 * VDD)
+    assert len(r) == 1 and abs(r[0] - 19.7e-9) < 0.05e-9
+    assert len(f) == 1 and abs(f[0] - 49.7e-9) < 0.05e-9
+
+
+def test_rising_edges_needs_a_dip_below_low():
+    # a wobble between 0.5 and 1.8 V crosses 70% twice but never re-arms below 30%: one edge
+    t = [k * 1e-9 for k in range(6)]
+    v = [0.0, 1.8, 0.9, 1.8, 0.9, 1.8]
+    assert len(m.rising_edges(t, v, 0.54, 1.26)) == 1
+
+
+def test_segments_levels_and_lengths():
+    t = [k * 1e-7 for k in range(301)]
+    i = [0.5e-9 if k < 100 else (1e-9 if k < 250 else 0.0) for k in range(301)]
+    segs = m.segments(t, i, min_len=5e-6)
+    assert [round(s.amps * 1e10) for s in segs] == [5, 10]
+    assert abs((segs[0].t1 - segs[0].t0) - 9.9e-6) < 1e-9
+
+
+def test_quantum_known_answer_and_factor_two():
+    q = 1.32e-15
+    data, _ = synth_channel([(0.5e-9, 20e-6)], q)
+    pulses = m.rising_edges(data["time"], data["v(pulse)"], 0.54, 1.26)
+    seg = m.segments(data["time"], data["i(vsense)"], 5e-6)[0]
+    got = m.quantum(pulses, seg, shift=250e-9)
+    assert abs(got / q - 1) < 0.01
+    data2, _ = synth_channel([(0.5e-9, 20e-6)], 2 * q)
+    pulses2 = m.rising_edges(data2["time"], data2["v(pulse)"], 0.54, 1.26)
+    assert abs(m.quantum(pulses2, seg, shift=250e-9) / q - 2) < 0.02
+
+
+def test_quantum_needs_three_resets():
+    seg = m.Segment(0.0, 10e-6, 1e-9)
+    with pytest.raises(m.MeasureError):
+        m.quantum([1e-6, 5e-6], seg)
+
+
+def test_count_error_known():
+    seg = m.Segment(0.0, 16e-6, 1e-9)  # 16 fC over a 1.32 fC quantum: 12.12 expected
+    pulses = [k * 1.32e-6 + 0.1e-6 for k in range(12)]
+    n, exp, err = m.count_error(pulses, seg, 1.32e-15, 0.0)
+    assert n == 12 and abs(exp - 12.1212) < 1e-3 and abs(err - 0.1212) < 1e-3
+    # a quantum off by 2 shows as a large error
+    assert m.count_error(pulses, seg, 2.64e-15, 0.0)[2] > 5
+
+
+def test_latency_median_and_order():
+    assert abs(m.latency([1.0, 2.0, 3.0], [1.2, 2.3, 3.25]) - 0.25) < 1e-12
+    assert abs(m.latency([3.0, 2.0, 1.0], [3.25, 2.3, 1.2]) - 0.25) < 1e-12
+    with pytest.raises(m.MeasureError):
+        m.latency([5.0], [1.0])
+
+
+def test_worst_abs_both_orders_and_sign():
+    assert m.worst_abs([0.5, -2.0]) == -2.0
+    assert m.worst_abs([-2.0, 0.5]) == -2.0
+    assert m.worst_abs([3.0, -1.0]) == 3.0
+    assert m.worst_abs([-1.0, 3.0]) == 3.0
+    with pytest.raises(m.MeasureError):
+        m.worst_abs([])
+
+
+def test_slope_known_and_sign():
+    t = [k * 1e-6 for k in range(31)]
+    assert abs(m.slope(t, [1.0 - 1e3 * x for x in t], 0, 30e-6) + 1e3) < 1e-6
+    assert abs(m.slope(t, [1.0 + 1e3 * x for x in t], 0, 30e-6) - 1e3) < 1e-6
+
+
+# ---------------------------------------------------------------- benches on synthetic channels
+
+
+def test_ramp_counts_match_charge():
+    q = 1.32e-15
+    steps = [(0.5e-9, 10e-6), (0.25e-9, 16e-6), (0.5e-9, 16e-6), (0.75e-9, 16e-6), (1e-9, 16e-6)]
+    data, _ = synth_channel(steps, q, gap=0.0)
+    out = dict_lines(m.ramp(data, VDD, steps=4))
+    assert abs(out["quantum_fc"][0] - 1.32) < 0.02
+    assert all(e < 1.0 for e in out["count_error"])
+    assert len(out["count_error"]) == 4 and len(out["rtd_error_pct"]) == 4
+    assert all(abs(e) < 2.0 for e in out["rtd_error_pct"])
+
+
+def test_ramp_sees_a_quantum_that_moves_with_current():
+    # a channel whose quantum grows 30% at the top step: the last step's interval error shows it
+    q = 1.32e-15
+    d1, _ = synth_channel([(0.5e-9, 10e-6), (0.25e-9, 16e-6), (0.5e-9, 16e-6), (0.75e-9, 16e-6)], q, gap=0.0)
+    d2, _ = synth_channel([(1e-9, 16e-6)], 1.3 * q, gap=0.0)
+    off = d1["time"][-1] + 10e-9
+    data = {k: d1[k] + [x + off if k == "time" else x for x in d2[k]] for k in d1}
+    out = dict_lines(m.ramp(data, VDD, steps=4))
+    assert out["rtd_error_pct"][-1] > 20
+    assert out["count_error"][-1] > 2
+
+
+def test_dark_sign_both_ways_rate_positive():
+    t = [k * 0.1e-6 for k in range(400)]
+    dv = 0.16
+    for direction in (+1, -1):
+        # 0.1 quantum per 10 us: 10 kHz; GOUT falls (counting direction) for +1, rises for -1
+        gout = [0.9 - direction * dv * 0.1 * x / 10e-6 for x in t]
+        data = {"time": t, "v(gout)": gout, "v(vcm)": [0.9] * len(t), "v(vth)": [0.9 - dv] * len(t),
+                "v(pulse)": [0.0] * len(t)}
+        out = dict_lines(m.dark(data, VDD, 10e-6, 30e-6))
+        assert abs(out["rate_khz"][0] - 10.0) < 0.05
+        assert abs(out["leak_pa"][0] - direction * 10e3 * 1.32e-3) < 1e-3
+
+
+def test_three_ways_spread():
+    q = 5.28e-15
+    data, _ = synth_channel([(1e-9, 40e-6), (2e-9, 20e-6), (4e-9, 10e-6)], q, gap=8e-6, clear=True)
+    out = dict_lines(m.three_ways(data, VDD))
+    assert out["count"] == [7, 7, 7]
+    assert out["count_spread"] == [0, 0, 0]
+
+
+def test_three_ways_rejects_short_gap():
+    data, _ = synth_channel([(1e-9, 40e-6), (2e-9, 20e-6), (4e-9, 10e-6)], 5.28e-15, gap=2e-6)
+    with pytest.raises(m.MeasureError):
+        m.three_ways(data, VDD)
+
+
+# ---------------------------------------------------------------- files and the command line
+
+
+def test_read_wrdata_case_file():
+    d = m.read_wrdata(os.path.join(CASES, "wrdata_small.txt"))
+    assert d["time"] == [0.0, 1e-9, 2e-9] and d["v(pulse)"][2] == 1.8
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_no_header.txt"])
+def test_read_wrdata_garbled_fails(name):
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(os.path.join(CASES, name))
+
+
+def run_cli(bench, d, vdd="1.8"):
+    env = dict(os.environ, SIGNOFF_VDD=vdd, PYTHONPATH=ROOT)
+    return subprocess.run([sys.executable, "-m", "jestr.measure", bench, "--dir", str(d)],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+def test_cli_missing_file_fails(tmp_path):
+    r = run_cli("fine_ramp", tmp_path)
+    assert r.returncode == 2 and "no such waveform file" in r.stderr and r.stdout == ""
+
+
+def test_cli_garbled_file_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("time v(gout)\n0 0.9\n1e-6 abc\n2e-6 0.9\n")
+    r = run_cli("dark", tmp_path)
+    assert r.returncode == 2 and "not a number" in r.stderr
+
+
+def test_cli_fine_ramp_prints_figures(tmp_path):
+    steps = [(0.5e-9, 10e-6), (0.25e-9, 16e-6), (0.5e-9, 16e-6), (0.75e-9, 16e-6), (1e-9, 16e-6)]
+    data, _ = synth_channel(steps, 1.32e-15, gap=0.0)
+    write_wrdata(tmp_path / "wave.txt", data)
+    r = run_cli("fine_ramp", tmp_path)
+    assert r.returncode == 0, r.stderr
+    out = dict_lines(r.stdout.splitlines())
+    assert len(out["count_error"]) == 4 and abs(out["quantum_fc"][0] - 1.32) < 0.02
+
+
+def test_cli_without_vdd_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"}
+    env["PYTHONPATH"] = ROOT
+    r = subprocess.run([sys.executable, "-m", "jestr.measure", "dark", "--dir", str(tmp_path)],
+                       capture_output=True, text=True, env=env, cwd=ROOT)
+    assert r.returncode == 2 and "SIGNOFF_VDD" in r.stderr
+
+
+def dict_lines(lines):
+    out = {}
+    for ln in lines:
+        k, v = (x.strip() for x in ln.split("="))
+        out.setdefault(k, []).append(float(v))
+    return out
