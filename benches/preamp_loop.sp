@@ -1,0 +1,231 @@
+* preamp_loop: loop gain of the charge integrator A1 (jestr_preamp) by double injection (Middlebrook)
+* signoff supplies .param vdd, .temp, the kit models and the cells' netlists, and .param coarse (0 fine, 1 coarse).
+* Loop broken between the preamp's AOUT (driver side: follower output, the 25 x 5x5 MIM Cc load into a node held at
+* VCM = vdd/2) and CFB (load side). Every feedback path returns through CFB: the Cf1 bank (CFB port), the switches'
+* AOUT pin (RST1) and the pseudo-resistor, so the series source Vz and the shunt source Iz see the whole loop.
+* Real load: jestr_switches with its own gate drivers (RESET, RESETBAR from bench sources through 1 kohm), the
+* detector's 0.5 pF on PIX returned to VDD, GSUM/GOUT at VCM. IBIAS: a 0.5 uA bench current source (DC stimulus).
+* Operating point (R8): RST1 open in integration; the DC path is a kit nfet_01v8 pseudo-resistor from CFB (= AOUT at
+* DC) to AIN whose gate voltage is set by a bisection (16 steps) so that its channel resistance at the operating point is 20 Gohm
+* (printed as rps_gohm; the figures fail if it is under 10 Gohm).
+* Integration mode: RESET low, RESETBAR high (ISO closed, RST1 open). Reset mode: RESET high (RST1 closed, unity
+* feedback), RESETBAR low (ISO open: the detector waits on PIX).
+* Figures: pm_deg (integration loop at the given range), pm_reset_deg, loop_gain_db (|T| at 0.1 Hz, where the
+* pseudo-resistor makes the feedback factor 1: the amplifier's DC gain), loop_gain_1k_db (|T| at 1 kHz, capacitive
+* feedback), ugf_khz, ugf_reset_khz, gain_margin_db and gain_margin_reset_db (-|T| where the phase of T
+* reaches -180 deg), headroom_mv, vds_min_mv, aout_v, ain_v, rps_gohm, idd_ua.
+* headroom_mv: the smallest |VDS| - |Vdsat| over the output devices of the current sources and the input pair of
+* transistors (M2C, M3C, M4C, M5C cascodes of the NMOS sinks, MPS PMOS follower source, M1 input, MC1 input cascode).
+* The sinks' lower devices (M2B..M5B) are the bottom halves of self-cascode composites and sit at the edge of
+* saturation by design; vds_min_mv is the smallest drain-source voltage across a whole current source
+* (X for the input sink, VDD - Y for the follower source, AOUT for the output sink).
+* .option gmin=1e-15: ngspice's default 1e-12 S across every junction would push pA through the 20 Gohm
+* pseudo-resistor and move the operating point by tens of mV.
+.param coarse=0
+.option gmin=1e-15
+vsup vdd 0 dc {vdd}
+ib vdd ibias dc 0.5u
+* RANGE_Q, RESET, RESETBAR: bench DC levels through 1 kohm
+vrq rq_s 0 dc {coarse*vdd}
+rrq rq_s rq 1k
+vrst rst_s 0 dc 0
+rrst rst_s rst 1k
+vrb rb_s 0 dc {vdd}
+rrb rb_s rb 1k
+vcm vcm 0 dc {vdd/2}
+xdut ain aout cfb rq ibias vdd 0 jestr_preamp
+xsw pix ain cfb vcm vcm rst rb vdd 0 jestr_switches
+cdet pix vdd 0.5p
+* break: Vz from AOUT (driver) to CFB (load), Iz injected into AOUT
+vz cfb aout dc 0 ac 0
+iz 0 aout dc 0 ac 0
+* pseudo-resistor (bench device): kit nfet, CFB to AIN, gate from vps
+xps cfb gps ain 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+vps gps 0 dc 1.0
+* Cc of the next stage: 25 x cap_mim_m3_1 W=5 L=5 into a node held at VCM
+xcc1 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc2 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc3 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc4 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc5 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc6 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc7 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc8 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc9 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc10 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc11 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc12 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc13 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc14 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc15 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc16 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc17 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc18 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc19 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc20 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc21 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc22 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc23 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc24 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcc25 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+.control
+set num_threads=1
+* ---- operating point, integration mode; pseudo-resistor gate by bisection on log(R) toward 20 Gohm ----
+set lo = 0.3
+set hi = 2.4
+repeat 16
+  let mid = ($lo + $hi)/2
+  set mid_s = "$&mid"
+  alter vps dc = $mid_s
+  op
+  let rps = 1/@m.xps.msky130_fd_pr__nfet_01v8[gds]
+  if rps > 20e9
+    set lo = $mid_s
+  else
+    set hi = $mid_s
+  end
+end
+op
+let rps_gohm = 1e-9/@m.xps.msky130_fd_pr__nfet_01v8[gds]
+let ain_v = v(ain)
+let aout_v = v(aout)
+let idd_ua = -1e6*i(vsup)
+* headroom over the current sources' output devices and the input transistors
+let hn2 = abs(@m.xdut.xm2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2c.msky130_fd_pr__nfet_01v8[vdsat])
+let hn3 = abs(@m.xdut.xm3c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3c.msky130_fd_pr__nfet_01v8[vdsat])
+let hn4 = abs(@m.xdut.xm4c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm4c.msky130_fd_pr__nfet_01v8[vdsat])
+let hn5 = abs(@m.xdut.xm5c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm5c.msky130_fd_pr__nfet_01v8[vdsat])
+let hps = abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat])
+let hm1 = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let hc1 = abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+let hv = vector(7)
+let hv[0] = hn2
+let hv[1] = hn3
+let hv[2] = hn4
+let hv[3] = hn5
+let hv[4] = hps
+let hv[5] = hm1
+let hv[6] = hc1
+let headroom_mv = 1e3*vecmin(hv)
+let dv = vector(3)
+let dv[0] = v(xdut.x)
+let dv[1] = v(vdd) - v(xdut.y)
+let dv[2] = v(aout)
+let vds_min_mv = 1e3*vecmin(dv)
+echo "aout_v = $&aout_v"
+echo "ain_v = $&ain_v"
+echo "rps_gohm = $&rps_gohm"
+echo "idd_ua = $&idd_ua"
+echo "headroom_mv = $&headroom_mv"
+echo "vds_min_mv = $&vds_min_mv"
+echo "dc_levels: x = $&v(xdut.x) y = $&v(xdut.y) xp = $&v(xdut.xp) xn = $&v(xdut.xn) nbm = $&v(xdut.nbm) vpc = $&v(xdut.vpc) vp1 = $&v(xdut.vp1) ibias = $&v(ibias)"
+* operating point in range: AIN within 0.45..1.45 V, AOUT within 50 mV of AIN (the AIN leakage, up to 1 pA at
+* fast_hot, flows through the 20 Gohm pseudo-resistor), every headroom > 0, Rps >= 10 Gohm
+let ok = 1
+if ain_v < 0.45
+  let ok = 0
+end
+if ain_v > 1.45
+  let ok = 0
+end
+if abs(aout_v - ain_v) > 0.05
+  let ok = 0
+end
+if headroom_mv <= 0
+  let ok = 0
+end
+if rps_gohm < 10
+  let ok = 0
+end
+set ok_s = "$&ok"
+* ---- integration mode: double injection ----
+alter vz acmag = 1
+alter iz acmag = 0
+ac dec 20 0.1 1g
+let tv = -v(aout)/v(cfb)
+set pv = $curplot
+alter vz acmag = 0
+alter iz acmag = 1
+ac dec 20 0.1 1g
+let ifw = -i(vz)
+let ti = -(ifw - 1)/ifw
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph at=ugf
+meas ac g01 find tdb at=0.1
+meas ac f180 when tph=-180 fall=1
+meas ac gm180 find tdb at=f180
+meas ac g1k find tdb at=1e3
+set pm_s = ""
+set ugf_s = ""
+if $ok_s > 0
+  if ugf > 0
+    let pm_deg = 180 + phu
+    let ugf_khz = ugf/1e3
+    set pm_s = "$&pm_deg"
+    set ugf_s = "$&ugf_khz"
+  end
+end
+set g01_s = "$&g01"
+set gmg_s = ""
+if f180 > 0
+  let gain_margin_db = -gm180
+  set gmg_s = "$&gain_margin_db"
+end
+set g1k_s = "$&g1k"
+* ---- reset mode: RESET high, RESETBAR low ----
+alter vrst dc = 0
+alter vrb dc = 0
+op
+let vhi = v(vdd)
+set vhi_s = "$&vhi"
+alter vrst dc = $vhi_s
+op
+alter vz acmag = 1
+alter iz acmag = 0
+ac dec 20 0.1 1g
+let tv = -v(aout)/v(cfb)
+set pv = $curplot
+alter vz acmag = 0
+alter iz acmag = 1
+ac dec 20 0.1 1g
+let ifw = -i(vz)
+let ti = -(ifw - 1)/ifw
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugfr when tdb=0 fall=1
+meas ac phr find tph at=ugfr
+meas ac f180r when tph=-180 fall=1
+meas ac gm180r find tdb at=f180r
+set gmr_s = ""
+if f180r > 0
+  let gain_margin_reset_db = -gm180r
+  set gmr_s = "$&gain_margin_reset_db"
+end
+set pmr_s = ""
+set ugfr_s = ""
+if $ok_s > 0
+  if ugfr > 0
+    let pm_reset_deg = 180 + phr
+    let ugf_reset_khz = ugfr/1e3
+    set pmr_s = "$&pm_reset_deg"
+    set ugfr_s = "$&ugf_reset_khz"
+  end
+end
+if $ok_s > 0
+  echo "loop_gain_db = $g01_s"
+  echo "loop_gain_1k_db = $g1k_s"
+end
+echo "pm_deg = $pm_s"
+echo "ugf_khz = $ugf_s"
+echo "pm_reset_deg = $pmr_s"
+echo "ugf_reset_khz = $ugfr_s"
+if $ok_s > 0
+  echo "gain_margin_db = $gmg_s"
+  echo "gain_margin_reset_db = $gmr_s"
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -20 -100 140 {}
+L 4 100 -20 100 140 {}
+T {@symname} -90 -45 0 0 0.3 0.3 {}
+T {@name} -90 145 0 0 0.25 0.25 {}
+L 7 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=AIN dir=in}
+T {AIN} -95 -6 0 0 0.2 0.2 {}
+L 7 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=AOUT dir=out}
+T {AOUT} -95 14 0 0 0.2 0.2 {}
+L 7 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=CFB dir=inout}
+T {CFB} -95 34 0 0 0.2 0.2 {}
+L 7 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=RANGE_Q dir=in}
+T {RANGE_Q} -95 54 0 0 0.2 0.2 {}
+L 7 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=IBIAS dir=in}
+T {IBIAS} -95 74 0 0 0.2 0.2 {}
+L 7 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=VDD dir=inout}
+T {VDD} -95 94 0 0 0.2 0.2 {}
+L 7 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=VSS dir=inout}
+T {VSS} -95 114 0 0 0.2 0.2 {}

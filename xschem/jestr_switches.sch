@@ -1,0 +1,251 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 130 0 0 {name=p1 lab=PIX}
+C {iopin.sym} -300 160 0 0 {name=p2 lab=AIN}
+C {iopin.sym} -300 190 0 0 {name=p3 lab=AOUT}
+C {iopin.sym} -300 220 0 0 {name=p4 lab=GSUM}
+C {iopin.sym} -300 250 0 0 {name=p5 lab=GOUT}
+C {ipin.sym} -300 280 0 0 {name=p6 lab=RESET}
+C {ipin.sym} -300 310 0 0 {name=p7 lab=RESETBAR}
+C {iopin.sym} -300 340 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 370 0 0 {name=p9 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNR1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l1 lab=RB1}
+C {lab_pin.sym} 180 200 0 0 {name=l2 lab=RESET}
+C {lab_pin.sym} 220 230 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
+T {MNR1: W=0.42 L=0.15 nf=1: RESET gate driver 1: minimum inverter, RB1 = RST1 PMOS gate and NMOS-dummy gate; static current 0} 260 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MPR1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 230 0 1 {name=l5 lab=RB1}
+C {lab_pin.sym} 700 200 0 0 {name=l6 lab=RESET}
+C {lab_pin.sym} 740 170 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 740 200 0 1 {name=l8 lab=VDD}
+T {MPR1: W=0.84 L=0.15 nf=1: RESET gate driver 1: minimum inverter, RB1 = RST1 PMOS gate and NMOS-dummy gate; static current 0 (PMOS 2x for equal edges)} 780 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=MNR2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 170 0 1 {name=l9 lab=R1}
+C {lab_pin.sym} 1220 200 0 0 {name=l10 lab=RB1}
+C {lab_pin.sym} 1260 230 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 1260 200 0 1 {name=l12 lab=VSS}
+T {MNR2: W=0.42 L=0.15 nf=1: RESET gate driver 2: R1 = RST1 NMOS gate and PMOS-dummy gate} 1300 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 200 0 0 {name=MPR2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 230 0 1 {name=l13 lab=R1}
+C {lab_pin.sym} 1740 200 0 0 {name=l14 lab=RB1}
+C {lab_pin.sym} 1780 170 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 1780 200 0 1 {name=l16 lab=VDD}
+T {MPR2: W=0.84 L=0.15 nf=1: RESET gate driver 2: R1 = RST1 NMOS gate and PMOS-dummy gate (PMOS 2x for equal edges)} 1820 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 200 0 0 {name=MNA1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 170 0 1 {name=l17 lab=A1}
+C {lab_pin.sym} 2260 200 0 0 {name=l18 lab=RESETBAR}
+C {lab_pin.sym} 2300 230 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 2300 200 0 1 {name=l20 lab=VSS}
+T {MNA1: W=0.42 L=0.15 nf=1: RESETBAR driver 1: A1 high closes the RST2 NMOS first at the trip; at RESETBAR rising it opens RST2 NMOS first (R9)} 2340 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MPA1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 230 0 1 {name=l21 lab=A1}
+C {lab_pin.sym} 2780 200 0 0 {name=l22 lab=RESETBAR}
+C {lab_pin.sym} 2820 170 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 2820 200 0 1 {name=l24 lab=VDD}
+T {MPA1: W=0.84 L=0.15 nf=1: RESETBAR driver 1: A1 high closes the RST2 NMOS first at the trip; at RESETBAR rising it opens RST2 NMOS first (R9) (PMOS 2x for equal edges)} 2860 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MNA2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 430 0 1 {name=l25 lab=A2}
+C {lab_pin.sym} 180 460 0 0 {name=l26 lab=A1}
+C {lab_pin.sym} 220 490 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 220 460 0 1 {name=l28 lab=VSS}
+T {MNA2: W=0.42 L=0.15 nf=1: RESETBAR driver 2: A2 = RST2 PMOS gate; RST2 is fully open one gate delay after RESETBAR rises} 260 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 460 0 0 {name=MPA2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 490 0 1 {name=l29 lab=A2}
+C {lab_pin.sym} 700 460 0 0 {name=l30 lab=A1}
+C {lab_pin.sym} 740 430 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 740 460 0 1 {name=l32 lab=VDD}
+T {MPA2: W=0.84 L=0.15 nf=1: RESETBAR driver 2: A2 = RST2 PMOS gate; RST2 is fully open one gate delay after RESETBAR rises (PMOS 2x for equal edges)} 780 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 460 0 0 {name=MNA3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 430 0 1 {name=l33 lab=A3}
+C {lab_pin.sym} 1220 460 0 0 {name=l34 lab=A2}
+C {lab_pin.sym} 1260 490 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1260 460 0 1 {name=l36 lab=VSS}
+T {MNA3: W=0.42 L=0.15 nf=1: RESETBAR driver 3: A3 = ISO PMOS gate: ISO starts closing one gate delay after RST2 is open (R9)} 1300 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 460 0 0 {name=MPA3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 490 0 1 {name=l37 lab=A3}
+C {lab_pin.sym} 1740 460 0 0 {name=l38 lab=A2}
+C {lab_pin.sym} 1780 430 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 1780 460 0 1 {name=l40 lab=VDD}
+T {MPA3: W=0.84 L=0.15 nf=1: RESETBAR driver 3: A3 = ISO PMOS gate: ISO starts closing one gate delay after RST2 is open (R9) (PMOS 2x for equal edges)} 1820 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 460 0 0 {name=MNA4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 430 0 1 {name=l41 lab=A4}
+C {lab_pin.sym} 2260 460 0 0 {name=l42 lab=A3}
+C {lab_pin.sym} 2300 490 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 2300 460 0 1 {name=l44 lab=VSS}
+T {MNA4: W=0.42 L=0.15 nf=1: RESETBAR driver 4: A4 = ISO NMOS gate} 2340 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 460 0 0 {name=MPA4 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 490 0 1 {name=l45 lab=A4}
+C {lab_pin.sym} 2780 460 0 0 {name=l46 lab=A3}
+C {lab_pin.sym} 2820 430 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 2820 460 0 1 {name=l48 lab=VDD}
+T {MPA4: W=0.84 L=0.15 nf=1: RESETBAR driver 4: A4 = ISO NMOS gate (PMOS 2x for equal edges)} 2860 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MNISO W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 690 0 1 {name=l49 lab=PIX}
+C {lab_pin.sym} 180 720 0 0 {name=l50 lab=A4}
+C {lab_pin.sym} 220 750 0 1 {name=l51 lab=AIN}
+C {lab_pin.sym} 220 720 0 1 {name=l52 lab=VSS}
+T {MNISO: W=2 L=0.15 nf=1: ISO, closed when RESETBAR high; Ron x 0.5 pF stays far above the loop bandwidth: NMOS carries the low end (0.5..1.0 V)} 260 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 720 0 0 {name=MPISO W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 750 0 1 {name=l53 lab=PIX}
+C {lab_pin.sym} 700 720 0 0 {name=l54 lab=A3}
+C {lab_pin.sym} 740 690 0 1 {name=l55 lab=AIN}
+C {lab_pin.sym} 740 720 0 1 {name=l56 lab=VDD}
+T {MPISO: W=4 L=0.15 nf=1: ISO, closed when RESETBAR high; Ron x 0.5 pF stays far above the loop bandwidth: PMOS carries the high end (0.9..1.4 V), 2x W for mobility} 780 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 720 0 0 {name=MDNISOA W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 690 0 1 {name=l57 lab=PIX}
+C {lab_pin.sym} 1220 720 0 0 {name=l58 lab=A3}
+C {lab_pin.sym} 1260 750 0 1 {name=l59 lab=PIX}
+C {lab_pin.sym} 1260 720 0 1 {name=l60 lab=VSS}
+T {MDNISOA: W=1 L=0.15 nf=1: half-size NMOS dummy on PIX, opposite phase: takes back half the NMOS channel charge (R2)} 1300 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 720 0 0 {name=MDPISOA W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 750 0 1 {name=l61 lab=PIX}
+C {lab_pin.sym} 1740 720 0 0 {name=l62 lab=A4}
+C {lab_pin.sym} 1780 690 0 1 {name=l63 lab=PIX}
+C {lab_pin.sym} 1780 720 0 1 {name=l64 lab=VDD}
+T {MDPISOA: W=2 L=0.15 nf=1: half-size PMOS dummy on PIX, opposite phase (R2)} 1820 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 720 0 0 {name=MDNISOB W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 690 0 1 {name=l65 lab=AIN}
+C {lab_pin.sym} 2260 720 0 0 {name=l66 lab=A3}
+C {lab_pin.sym} 2300 750 0 1 {name=l67 lab=AIN}
+C {lab_pin.sym} 2300 720 0 1 {name=l68 lab=VSS}
+T {MDNISOB: W=1 L=0.15 nf=1: half-size NMOS dummy on AIN, opposite phase: takes back half the NMOS channel charge (R2)} 2340 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 720 0 0 {name=MDPISOB W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 750 0 1 {name=l69 lab=AIN}
+C {lab_pin.sym} 2780 720 0 0 {name=l70 lab=A4}
+C {lab_pin.sym} 2820 690 0 1 {name=l71 lab=AIN}
+C {lab_pin.sym} 2820 720 0 1 {name=l72 lab=VDD}
+T {MDPISOB: W=2 L=0.15 nf=1: half-size PMOS dummy on AIN, opposite phase (R2)} 2860 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=MNRST1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 950 0 1 {name=l73 lab=AIN}
+C {lab_pin.sym} 180 980 0 0 {name=l74 lab=R1}
+C {lab_pin.sym} 220 1010 0 1 {name=l75 lab=AOUT}
+C {lab_pin.sym} 220 980 0 1 {name=l76 lab=VSS}
+T {MNRST1: W=1 L=0.15 nf=1: RST1, closed when RESET high; Ron in the unity-feedback loop: NMOS carries the low end (0.5..1.0 V)} 260 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 980 0 0 {name=MPRST1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1010 0 1 {name=l77 lab=AIN}
+C {lab_pin.sym} 700 980 0 0 {name=l78 lab=RB1}
+C {lab_pin.sym} 740 950 0 1 {name=l79 lab=AOUT}
+C {lab_pin.sym} 740 980 0 1 {name=l80 lab=VDD}
+T {MPRST1: W=2 L=0.15 nf=1: RST1, closed when RESET high; Ron in the unity-feedback loop: PMOS carries the high end (0.9..1.4 V), 2x W for mobility} 780 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 980 0 0 {name=MDNRST1A W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 950 0 1 {name=l81 lab=AIN}
+C {lab_pin.sym} 1220 980 0 0 {name=l82 lab=RB1}
+C {lab_pin.sym} 1260 1010 0 1 {name=l83 lab=AIN}
+C {lab_pin.sym} 1260 980 0 1 {name=l84 lab=VSS}
+T {MDNRST1A: W=0.5 L=0.15 nf=1: half-size NMOS dummy on AIN, opposite phase: takes back half the NMOS channel charge (R2)} 1300 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 980 0 0 {name=MDPRST1A W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1010 0 1 {name=l85 lab=AIN}
+C {lab_pin.sym} 1740 980 0 0 {name=l86 lab=R1}
+C {lab_pin.sym} 1780 950 0 1 {name=l87 lab=AIN}
+C {lab_pin.sym} 1780 980 0 1 {name=l88 lab=VDD}
+T {MDPRST1A: W=1 L=0.15 nf=1: half-size PMOS dummy on AIN, opposite phase (R2)} 1820 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 980 0 0 {name=MDNRST1B W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 950 0 1 {name=l89 lab=AOUT}
+C {lab_pin.sym} 2260 980 0 0 {name=l90 lab=RB1}
+C {lab_pin.sym} 2300 1010 0 1 {name=l91 lab=AOUT}
+C {lab_pin.sym} 2300 980 0 1 {name=l92 lab=VSS}
+T {MDNRST1B: W=0.5 L=0.15 nf=1: half-size NMOS dummy on AOUT, opposite phase: takes back half the NMOS channel charge (R2)} 2340 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 980 0 0 {name=MDPRST1B W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1010 0 1 {name=l93 lab=AOUT}
+C {lab_pin.sym} 2780 980 0 0 {name=l94 lab=R1}
+C {lab_pin.sym} 2820 950 0 1 {name=l95 lab=AOUT}
+C {lab_pin.sym} 2820 980 0 1 {name=l96 lab=VDD}
+T {MDPRST1B: W=1 L=0.15 nf=1: half-size PMOS dummy on AOUT, opposite phase (R2)} 2860 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1240 0 0 {name=MNRST2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1210 0 1 {name=l97 lab=GSUM}
+C {lab_pin.sym} 180 1240 0 0 {name=l98 lab=A1}
+C {lab_pin.sym} 220 1270 0 1 {name=l99 lab=GOUT}
+C {lab_pin.sym} 220 1240 0 1 {name=l100 lab=VSS}
+T {MNRST2: W=6 L=0.15 nf=1: RST2, closed when RESETBAR low (GSUM/GOUT near VCM): NMOS carries the low end (0.5..1.0 V)} 260 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1240 0 0 {name=MPRST2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1270 0 1 {name=l101 lab=GSUM}
+C {lab_pin.sym} 700 1240 0 0 {name=l102 lab=A2}
+C {lab_pin.sym} 740 1210 0 1 {name=l103 lab=GOUT}
+C {lab_pin.sym} 740 1240 0 1 {name=l104 lab=VDD}
+T {MPRST2: W=6 L=0.15 nf=1: RST2, closed when RESETBAR low (GSUM/GOUT near VCM): PMOS carries the high end (0.9..1.4 V), 2x W for mobility} 780 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1240 0 0 {name=MDNRST2A W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 1210 0 1 {name=l105 lab=GSUM}
+C {lab_pin.sym} 1220 1240 0 0 {name=l106 lab=A2}
+C {lab_pin.sym} 1260 1270 0 1 {name=l107 lab=GSUM}
+C {lab_pin.sym} 1260 1240 0 1 {name=l108 lab=VSS}
+T {MDNRST2A: W=3 L=0.15 nf=1: half-size NMOS dummy on GSUM, opposite phase: takes back half the NMOS channel charge (R2)} 1300 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1240 0 0 {name=MDPRST2A W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1270 0 1 {name=l109 lab=GSUM}
+C {lab_pin.sym} 1740 1240 0 0 {name=l110 lab=A1}
+C {lab_pin.sym} 1780 1210 0 1 {name=l111 lab=GSUM}
+C {lab_pin.sym} 1780 1240 0 1 {name=l112 lab=VDD}
+T {MDPRST2A: W=3 L=0.15 nf=1: half-size PMOS dummy on GSUM, opposite phase (R2)} 1820 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 1240 0 0 {name=MDNRST2B W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 1210 0 1 {name=l113 lab=GOUT}
+C {lab_pin.sym} 2260 1240 0 0 {name=l114 lab=A2}
+C {lab_pin.sym} 2300 1270 0 1 {name=l115 lab=GOUT}
+C {lab_pin.sym} 2300 1240 0 1 {name=l116 lab=VSS}
+T {MDNRST2B: W=3 L=0.15 nf=1: half-size NMOS dummy on GOUT, opposite phase: takes back half the NMOS channel charge (R2)} 2340 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1240 0 0 {name=MDPRST2B W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1270 0 1 {name=l117 lab=GOUT}
+C {lab_pin.sym} 2780 1240 0 0 {name=l118 lab=A1}
+C {lab_pin.sym} 2820 1210 0 1 {name=l119 lab=GOUT}
+C {lab_pin.sym} 2820 1240 0 1 {name=l120 lab=VDD}
+T {MDPRST2B: W=3 L=0.15 nf=1: half-size PMOS dummy on GOUT, opposite phase (R2)} 2860 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MLK W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 1 {name=l121 lab=AIN}
+C {lab_pin.sym} 180 1500 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 220 1530 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 220 1500 0 1 {name=l124 lab=VSS}
+T {MLK: W=0.42 L=2 nf=1: defined counting-direction leak on AIN (R4): off, long; its subthreshold current out of AIN outweighs the p+ junctions on AIN at tt and fast_hot} 260 1440 0 0 0.15 0.15 {}
+C {capa.sym} 720 1500 0 0 {name=CW_PIX value=10f lvs_ignore=open}
+C {lab_pin.sym} 720 1470 0 0 {name=l125 lab=PIX}
+C {lab_pin.sym} 720 1530 0 0 {name=l126 lab=VSS}
+T {CW_PIX: 10f: estimated wire load on PIX (not a device; lvs_ignore=open)} 780 1440 0 0 0.15 0.15 {}
+C {capa.sym} 1240 1500 0 0 {name=CW_AIN value=5f lvs_ignore=open}
+C {lab_pin.sym} 1240 1470 0 0 {name=l127 lab=AIN}
+C {lab_pin.sym} 1240 1530 0 0 {name=l128 lab=VSS}
+T {CW_AIN: 5f: estimated wire load on AIN (not a device; lvs_ignore=open)} 1300 1440 0 0 0.15 0.15 {}
+C {capa.sym} 1760 1500 0 0 {name=CW_AOUT value=5f lvs_ignore=open}
+C {lab_pin.sym} 1760 1470 0 0 {name=l129 lab=AOUT}
+C {lab_pin.sym} 1760 1530 0 0 {name=l130 lab=VSS}
+T {CW_AOUT: 5f: estimated wire load on AOUT (not a device; lvs_ignore=open)} 1820 1440 0 0 0.15 0.15 {}
+C {capa.sym} 2280 1500 0 0 {name=CW_GSUM value=5f lvs_ignore=open}
+C {lab_pin.sym} 2280 1470 0 0 {name=l131 lab=GSUM}
+C {lab_pin.sym} 2280 1530 0 0 {name=l132 lab=VSS}
+T {CW_GSUM: 5f: estimated wire load on GSUM (not a device; lvs_ignore=open)} 2340 1440 0 0 0.15 0.15 {}
+C {capa.sym} 2800 1500 0 0 {name=CW_GOUT value=5f lvs_ignore=open}
+C {lab_pin.sym} 2800 1470 0 0 {name=l133 lab=GOUT}
+C {lab_pin.sym} 2800 1530 0 0 {name=l134 lab=VSS}
+T {CW_GOUT: 5f: estimated wire load on GOUT (not a device; lvs_ignore=open)} 2860 1440 0 0 0.15 0.15 {}
+C {capa.sym} 200 1760 0 0 {name=CW_RB1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 1730 0 0 {name=l135 lab=RB1}
+C {lab_pin.sym} 200 1790 0 0 {name=l136 lab=VSS}
+T {CW_RB1: 2f: estimated wire load on RB1 (not a device; lvs_ignore=open)} 260 1700 0 0 0.15 0.15 {}
+C {capa.sym} 720 1760 0 0 {name=CW_R1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 720 1730 0 0 {name=l137 lab=R1}
+C {lab_pin.sym} 720 1790 0 0 {name=l138 lab=VSS}
+T {CW_R1: 2f: estimated wire load on R1 (not a device; lvs_ignore=open)} 780 1700 0 0 0.15 0.15 {}
+C {capa.sym} 1240 1760 0 0 {name=CW_A1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1240 1730 0 0 {name=l139 lab=A1}
+C {lab_pin.sym} 1240 1790 0 0 {name=l140 lab=VSS}
+T {CW_A1: 2f: estimated wire load on A1 (not a device; lvs_ignore=open)} 1300 1700 0 0 0.15 0.15 {}
+C {capa.sym} 1760 1760 0 0 {name=CW_A2 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1760 1730 0 0 {name=l141 lab=A2}
+C {lab_pin.sym} 1760 1790 0 0 {name=l142 lab=VSS}
+T {CW_A2: 2f: estimated wire load on A2 (not a device; lvs_ignore=open)} 1820 1700 0 0 0.15 0.15 {}
+C {capa.sym} 2280 1760 0 0 {name=CW_A3 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2280 1730 0 0 {name=l143 lab=A3}
+C {lab_pin.sym} 2280 1790 0 0 {name=l144 lab=VSS}
+T {CW_A3: 2f: estimated wire load on A3 (not a device; lvs_ignore=open)} 2340 1700 0 0 0.15 0.15 {}
+C {capa.sym} 2800 1760 0 0 {name=CW_A4 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2800 1730 0 0 {name=l145 lab=A4}
+C {lab_pin.sym} 2800 1790 0 0 {name=l146 lab=VSS}
+T {CW_A4: 2f: estimated wire load on A4 (not a device; lvs_ignore=open)} 2860 1700 0 0 0.15 0.15 {}
+T {jestr_switches: ISO (PIX-AIN, RESETBAR high), RST1 (AIN-AOUT, RESET high), RST2 (GSUM-GOUT, RESETBAR low); static current 0.} -300 -500 0 0 0.25 0.25 {}
+T {Each switch is a transmission gate between half-size dummies of both types on the opposite phase (R2).} -300 -475 0 0 0.25 0.25 {}
+T {RESETBAR chain A1..A4: at RESETBAR rising RST2 opens (A1 falls, A2 rises), then ISO closes one gate delay later (A3, A4) (R9).} -300 -450 0 0 0.25 0.25 {}
+T {Ron (benches/switch_ron.sp, 0.5..1.4 V sweep, worst): ISO 5.9 / 209 / 1.9 kohm, RST1 12.5 / 438 / 4.1 kohm, RST2 2.8 / 89 / 1.1 kohm (tt / slow_cold / fast_hot);} -300 -425 0 0 0.25 0.25 {}
+T {the slow_cold worst lies in the 1.0..1.1 V gap where neither device conducts at 1.7 V; at the slow_cold levels (AIN 0.68 V, GSUM 0.85 V): ISO 7.8, RST1 25, RST2 81 kohm.} -300 -400 0 0 0.25 0.25 {}
+T {Net AIN leakage with the preamp (switch_ron, gmin 1e-15): +0.08 pA tt, +1.02 pA fast_hot out of AIN (counting direction); -0.014 pA slow_cold (into AIN).} -300 -375 0 0 0.25 0.25 {}
