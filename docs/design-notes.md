@@ -1,0 +1,28 @@
+# Design notes
+
+Each design failure met while building Jestr: what failed, its cause, the fix. Figures are from schematic
+simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unless a note says otherwise.
+
+## jestr_preamp (A1)
+1. **Current-source headroom at fast_hot.** With the NMOS follower's body at VSS, VDD - Y was only 0.01 to 0.12 V
+   at fast_hot. Cause: body effect at AOUT (about 1.1 V) raised the follower's VGS to about 0.68 V against a PMOS
+   VSG of about 0.78 V. Fix: the NMOS follower's body tied to its source (an isolated p-well in the layout):
+   VDD - Y is now 0.29 to 0.44 V.
+2. **Loop gain stuck at 57 to 62 dB.** Cause: the bottom devices of the self-cascode sinks sat in triode
+   (gm/gds about 6) and the input device's VSD was only 0.14 V. Fix: top-to-bottom W/L ratio of 320 with long
+   bottoms (L = 8) and L = 1 tops, and a strong-inversion bias diode for the input cascode (W/L = 1/29): the loop
+   gain is now 68 to 75 dB (preamp_loop, loop_gain_db).
+3. **Follower current source under ratio.** MPS gave 0.44 uA where 0.8 uA was meant. Cause: its gate came from the
+   strong-inversion diode (triode), and at L = 1 DIBL between the mirror pair's different VSD moved the current.
+   Fix: its own weak-inversion diode MPD1, both at L = 4.
+4. **Reset-mode margin 42 to 50 deg.** Cause: the AOUT pole (NMOS follower gm against 1.3 pF plus the AIN
+   capacitance) near 3 MHz. Fix: about 45 kohm of res_high_po in series with the compensation capacitor (a zero):
+   75 to 88 deg.
+
+## Benches
+5. **pA offsets and leakage from the simulator.** The loop bench's operating point was off by up to 100 mV and
+   AIN's leakage read about 8 pA. Cause: ngspice's default gmin puts 1e-12 S across every junction, about 1 pA per
+   junction per volt, which a 10 Gohm pseudo-resistor turns into volts. Fix: `.option gmin=1e-15` in the benches
+   that hold a high-impedance node (loop, noise, dark).
+6. **Pseudo-resistor bisection stuck at 2 Gohm.** Cause: the gate step was taken relative to a stale AIN level.
+   Fix: bisect the absolute gate voltage (16 steps toward 20 Gohm).
