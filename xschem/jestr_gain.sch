@@ -1,0 +1,166 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -1200 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -400 -1180 0 0 {name=p2 lab=GSUM}
+C {opin.sym} -400 -1160 0 0 {name=p3 lab=GOUT}
+C {iopin.sym} -400 -1140 0 0 {name=p4 lab=GFB}
+C {ipin.sym} -400 -1120 0 0 {name=p5 lab=VCM}
+C {iopin.sym} -400 -1100 0 0 {name=p6 lab=IBIAS}
+C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -400 -1060 0 0 {name=p8 lab=VSS}
+T {jestr_gain: second integrator A2. Telescopic OTA, NMOS pair (- GSUM, + VCM), output GOUT.} -200 -1200 0 0 0.25 0.25 {}
+T {Static current at tt: 0.5 uA IBIAS + 2.0 uA tail + 0.25 uA VBP branch = 2.75 uA (budget 3.0 uA).} -200 -1170 0 0 0.25 0.25 {}
+T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GFB (1 unit); GFB is tied to GOUT at the level above.} -200 -1140 0 0 0.25 0.25 {}
+T {CW*: estimated wire loads (ideal, lvs_ignore=open).} -200 -1110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M0 W=2 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -730 0 1 {name=l1 lab=IBIAS}
+C {lab_pin.sym} 180 -700 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 220 -670 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 220 -700 0 1 {name=l4 lab=VSS}
+T {M0: IBIAS diode (0.5 uA), mirror reference; L=2 for matching} 270 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MT W=8 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -730 0 1 {name=l5 lab=TAIL}
+C {lab_pin.sym} 880 -700 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} 920 -670 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 920 -700 0 1 {name=l8 lab=VSS}
+T {MT: tail, 4x M0: 2.0 uA = pair 1.75 uA + VBN branch 0.25 uA} 970 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=MSK W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -730 0 1 {name=l9 lab=VBP}
+C {lab_pin.sym} 1580 -700 0 0 {name=l10 lab=IBIAS}
+C {lab_pin.sym} 1620 -670 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 1620 -700 0 1 {name=l12 lab=VSS}
+T {MSK: VBP branch sink, 0.5x M0 = 0.25 uA} 1670 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -700 0 0 {name=M1 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -730 0 1 {name=l13 lab=XL}
+C {lab_pin.sym} 2280 -700 0 0 {name=l14 lab=VCM}
+C {lab_pin.sym} 2320 -670 0 1 {name=l15 lab=TAIL}
+C {lab_pin.sym} 2320 -700 0 1 {name=l16 lab=VSS}
+T {M1: + input (VCM, gate only); W/L=8 keeps it in weak inversion: VGS 0.57 V at slow_cold leaves 0.28 V on the tail} 2370 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -700 0 0 {name=M2 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -730 0 1 {name=l17 lab=XR}
+C {lab_pin.sym} 2980 -700 0 0 {name=l18 lab=GSUM}
+C {lab_pin.sym} 3020 -670 0 1 {name=l19 lab=TAIL}
+C {lab_pin.sym} 3020 -700 0 1 {name=l20 lab=VSS}
+T {M2: - input (GSUM); matched to M1} 3070 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -480 0 0 {name=M3 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -510 0 1 {name=l21 lab=OL}
+C {lab_pin.sym} 180 -480 0 0 {name=l22 lab=VBN}
+C {lab_pin.sym} 220 -450 0 1 {name=l23 lab=XL}
+C {lab_pin.sym} 220 -480 0 1 {name=l24 lab=VSS}
+T {M3: NMOS cascode (gain >= 66 dB)} 270 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -480 0 0 {name=M4 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -510 0 1 {name=l25 lab=GOUT}
+C {lab_pin.sym} 880 -480 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 920 -450 0 1 {name=l27 lab=XR}
+C {lab_pin.sym} 920 -480 0 1 {name=l28 lab=VSS}
+T {M4: NMOS cascode, output side} 970 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -480 0 0 {name=M5 W=6 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -450 0 1 {name=l29 lab=PL}
+C {lab_pin.sym} 1580 -480 0 0 {name=l30 lab=OL}
+C {lab_pin.sym} 1620 -510 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 1620 -480 0 1 {name=l32 lab=VDD}
+T {M5: PMOS mirror (wide-swing: gate on OL); wide so VSG stays <= 1.1 V at slow_cold} 1670 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -480 0 0 {name=M6 W=6 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -450 0 1 {name=l33 lab=PR}
+C {lab_pin.sym} 2280 -480 0 0 {name=l34 lab=OL}
+C {lab_pin.sym} 2320 -510 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 2320 -480 0 1 {name=l36 lab=VDD}
+T {M6: PMOS mirror, output side} 2370 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -480 0 0 {name=M7 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -450 0 1 {name=l37 lab=OL}
+C {lab_pin.sym} 2980 -480 0 0 {name=l38 lab=VBP}
+C {lab_pin.sym} 3020 -510 0 1 {name=l39 lab=PL}
+C {lab_pin.sym} 3020 -480 0 1 {name=l40 lab=VDD}
+T {M7: PMOS cascode, diode side} 3070 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=M8 W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l41 lab=GOUT}
+C {lab_pin.sym} 180 -260 0 0 {name=l42 lab=VBP}
+C {lab_pin.sym} 220 -290 0 1 {name=l43 lab=PR}
+C {lab_pin.sym} 220 -260 0 1 {name=l44 lab=VDD}
+T {M8: PMOS cascode, output side} 270 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -260 0 0 {name=MVS W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l45 lab=VBN}
+C {lab_pin.sym} 880 -260 0 0 {name=l46 lab=VBP}
+C {lab_pin.sym} 920 -290 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 920 -260 0 1 {name=l48 lab=VDD}
+T {MVS: VBN branch source, mirror of MPB = 0.25 uA (both bias branches defined by IBIAS: no zero-current state)} 970 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -260 0 0 {name=MNB W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -290 0 1 {name=l49 lab=VBN}
+C {lab_pin.sym} 1580 -260 0 0 {name=l50 lab=VBN}
+C {lab_pin.sym} 1620 -230 0 1 {name=l51 lab=TAIL}
+C {lab_pin.sym} 1620 -260 0 1 {name=l52 lab=VSS}
+T {MNB: VBN diode on the tail node: VGS(MNB) - VGS(M3) ~ 0.18 V sets VDS of M1/M2, tracks VCM} 1670 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -260 0 0 {name=MPB W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -230 0 1 {name=l53 lab=VBP}
+C {lab_pin.sym} 2280 -260 0 0 {name=l54 lab=VBP}
+C {lab_pin.sym} 2320 -290 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 2320 -260 0 1 {name=l56 lab=VDD}
+T {MPB: VBP diode, long L: VSG(MPB) - VSG(M7) ~ 0.2 V sets VSD of M5/M6} 2370 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -260 0 0 {name=CC[24:0] model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -290 0 0 {name=l57 lab=GSUM}
+C {lab_pin.sym} 3000 -230 0 0 {name=l58 lab=VIN}
+T {CC[24:0]: Cc: 25 unit MIM caps W=5 L=5 (53 fF each), charge gain Cc/Cf2 = 25; bottom plate (c1) on VIN} 3070 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 0 0 {name=CF2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -70 0 0 {name=l59 lab=GSUM}
+C {lab_pin.sym} 200 -10 0 0 {name=l60 lab=GFB}
+T {CF2: Cf2: one unit W=5 L=5, bottom plate on GFB (= GOUT)} 270 -100 0 0 0.15 0.15 {}
+C {capa.sym} 900 -40 0 0 {name=CW1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 900 -70 0 0 {name=l61 lab=GSUM}
+C {lab_pin.sym} 900 -10 0 0 {name=l62 lab=VSS}
+T {CW1: estimated wire load on GSUM, lvs_ignore=open} 970 -100 0 0 0.15 0.15 {}
+C {capa.sym} 1600 -40 0 0 {name=CW2 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1600 -70 0 0 {name=l63 lab=GOUT}
+C {lab_pin.sym} 1600 -10 0 0 {name=l64 lab=VSS}
+T {CW2: estimated wire load on GOUT, lvs_ignore=open} 1670 -100 0 0 0.15 0.15 {}
+C {capa.sym} 2300 -40 0 0 {name=CW3 value=10f lvs_ignore=open}
+C {lab_pin.sym} 2300 -70 0 0 {name=l65 lab=VIN}
+C {lab_pin.sym} 2300 -10 0 0 {name=l66 lab=VSS}
+T {CW3: estimated wire load on VIN, lvs_ignore=open} 2370 -100 0 0 0.15 0.15 {}
+C {capa.sym} 3000 -40 0 0 {name=CW4 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3000 -70 0 0 {name=l67 lab=GFB}
+C {lab_pin.sym} 3000 -10 0 0 {name=l68 lab=VSS}
+T {CW4: estimated wire load on GFB, lvs_ignore=open} 3070 -100 0 0 0.15 0.15 {}
+C {capa.sym} 200 180 0 0 {name=CW5 value=5f lvs_ignore=open}
+C {lab_pin.sym} 200 150 0 0 {name=l69 lab=VCM}
+C {lab_pin.sym} 200 210 0 0 {name=l70 lab=VSS}
+T {CW5: estimated wire load on VCM, lvs_ignore=open} 270 120 0 0 0.15 0.15 {}
+C {capa.sym} 900 180 0 0 {name=CW6 value=5f lvs_ignore=open}
+C {lab_pin.sym} 900 150 0 0 {name=l71 lab=IBIAS}
+C {lab_pin.sym} 900 210 0 0 {name=l72 lab=VSS}
+T {CW6: estimated wire load on IBIAS, lvs_ignore=open} 970 120 0 0 0.15 0.15 {}
+C {capa.sym} 1600 180 0 0 {name=CW7 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1600 150 0 0 {name=l73 lab=TAIL}
+C {lab_pin.sym} 1600 210 0 0 {name=l74 lab=VSS}
+T {CW7: estimated wire load on TAIL, lvs_ignore=open} 1670 120 0 0 0.15 0.15 {}
+C {capa.sym} 2300 180 0 0 {name=CW8 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2300 150 0 0 {name=l75 lab=XL}
+C {lab_pin.sym} 2300 210 0 0 {name=l76 lab=VSS}
+T {CW8: estimated wire load on XL, lvs_ignore=open} 2370 120 0 0 0.15 0.15 {}
+C {capa.sym} 3000 180 0 0 {name=CW9 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3000 150 0 0 {name=l77 lab=XR}
+C {lab_pin.sym} 3000 210 0 0 {name=l78 lab=VSS}
+T {CW9: estimated wire load on XR, lvs_ignore=open} 3070 120 0 0 0.15 0.15 {}
+C {capa.sym} 200 400 0 0 {name=CW10 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 370 0 0 {name=l79 lab=OL}
+C {lab_pin.sym} 200 430 0 0 {name=l80 lab=VSS}
+T {CW10: estimated wire load on OL, lvs_ignore=open} 270 340 0 0 0.15 0.15 {}
+C {capa.sym} 900 400 0 0 {name=CW11 value=2f lvs_ignore=open}
+C {lab_pin.sym} 900 370 0 0 {name=l81 lab=PL}
+C {lab_pin.sym} 900 430 0 0 {name=l82 lab=VSS}
+T {CW11: estimated wire load on PL, lvs_ignore=open} 970 340 0 0 0.15 0.15 {}
+C {capa.sym} 1600 400 0 0 {name=CW12 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1600 370 0 0 {name=l83 lab=PR}
+C {lab_pin.sym} 1600 430 0 0 {name=l84 lab=VSS}
+T {CW12: estimated wire load on PR, lvs_ignore=open} 1670 340 0 0 0.15 0.15 {}
+C {capa.sym} 2300 400 0 0 {name=CW13 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2300 370 0 0 {name=l85 lab=VBN}
+C {lab_pin.sym} 2300 430 0 0 {name=l86 lab=VSS}
+T {CW13: estimated wire load on VBN, lvs_ignore=open} 2370 340 0 0 0.15 0.15 {}
+C {capa.sym} 3000 400 0 0 {name=CW14 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3000 370 0 0 {name=l87 lab=VBP}
+C {lab_pin.sym} 3000 430 0 0 {name=l88 lab=VSS}
+T {CW14: estimated wire load on VBP, lvs_ignore=open} 3070 340 0 0 0.15 0.15 {}
