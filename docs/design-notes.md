@@ -26,3 +26,20 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
    that hold a high-impedance node (loop, noise, dark).
 6. **Pseudo-resistor bisection stuck at 2 Gohm.** Cause: the gate step was taken relative to a stale AIN level.
    Fix: bisect the absolute gate voltage (16 steps toward 20 Gohm).
+
+## jestr_gain (A2)
+7. **A2 stuck at zero current.** The VBN branch took its current from the load-mirror gate that it turns on, so
+   the circuit could rest with the cascodes off. Fix: VBN's source is a mirror of the IBIAS-set VBP diode.
+8. **A2 gain only 66 to 68 dB.** The pair had 0.11 V across it and the mirror 0.12 V, both at the edge of triode.
+   Fix: weaker VBN/VBP diodes (W = 0.42, L = 8) give 0.16 to 0.2 V across each: 77 to 78 dB (gain_loop,
+   a2_gain_db).
+9. **Loop gain of -1 at every frequency in the bench.** The bench's copies shared VCM, VIN, VTH and the
+   pseudo-resistor gate, so one copy's 1 A injection drove the others. Fix: each copy has its own bench sources.
+
+## jestr_schmitt
+10. **Trip delay 72 ns.** Node Y sat near 0.23 V and had to climb 0.6 V to the inverter's switching point at
+    about 0.12 mV/ns. Partial fix: a diode on Y bounds its swing: 60 to 66 ns at the three corners
+    (schmitt_levels, tdelay_ns), still over the 10 ns aim; open (R7).
+11. **An early trip from a deliberate skew.** A 1.46x sink skew in the second stage gave 1.7 ns of apparent delay
+    but +5.9 mV of current-dependent threshold error, which is worse for linearity than the delay. Reverted to the
+    exact replica ratio.
