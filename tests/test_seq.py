@@ -1,0 +1,116 @@
+"""Icarus tests of the reset sequencer rtl/jestr_seq.sv with tests/seq_tb.sv.
+
+test_check runs the bench on the RTL and requires every check to pass. test_mutant applies one deliberate slip
+to a copy of the RTL (a text replacement) and requires the named check to fail, so each check is shown able to
+fail. Run with: python3 -m pytest tests/test_seq.py
+"""
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "jestr_seq.sv"
+TB = ROOT / "tests" / "seq_tb.sv"
+
+CHECKS = [
+    "poweron_levels", "poweron_cycle", "poweron_no_pulse",
+    "short_trip_resetbar_at_once", "short_trip_one_cycle", "short_trip_reset_2cyc", "short_trip_restore_1cyc",
+    "glitch_trip_one_cycle", "held_trip_waits", "range_applied_in_reset", "range_applied_again",
+    "watchdog_cycle", "watchdog_no_pulse", "no_x_on_outputs", "range_only_in_reset",
+    "reset_width_always_2cyc", "pulse_width_always_1cyc",
+]
+
+
+def run_bench(rtl_text, workdir):
+    """Compile and run the bench on the given RTL text; return ({check: passed}, failures, log)."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog/vvp not found: a check that can't run fails")
+    rtl = workdir / "jestr_seq.sv"
+    rtl.write_text(rtl_text)
+    vvp = workdir / "seq_tb.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(rtl), str(TB)],
+                          capture_output=True, text=True, cwd=workdir)
+    assert comp.returncode == 0, "iverilog failed:\n" + comp.stdout + comp.stderr
+    sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=workdir, timeout=120)
+    log = sim.stdout + sim.stderr
+    results = {}
+    for m in re.finditer(r"^CHECK (\S+) (PASS|FAIL)", log, re.M):
+        # a check printed twice counts as failed if either print failed
+        results[m.group(1)] = results.get(m.group(1), True) and m.group(2) == "PASS"
+    f = re.search(r"^FAILURES = (\d+)\s*$", log, re.M)
+    assert f is not None, "the bench printed no FAILURES line:\n" + log
+    return results, int(f.group(1)), log
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    return run_bench(RTL.read_text(), tmp_path_factory.mktemp("clean"))
+
+
+@pytest.mark.parametrize("name", CHECKS)
+def test_check(clean, name):
+    results, _, log = clean
+    assert name in results, f"check {name} was not run:\n{log}"
+    assert results[name], f"check {name} failed:\n{log}"
+
+
+def test_no_failures_and_no_unknown_checks(clean):
+    results, failures, log = clean
+    assert failures == 0, log
+    assert set(results) == set(CHECKS), f"checks printed {sorted(results)}"
+
+
+# one slip per check family: (name, [(old, new), ...], checks that must fail)
+MUTANTS = [
+    ("start_on_synced_trip",
+     [("(lat_s2 || wd_done)", "(trip_s2 || wd_done)"), ("PULSE  <= lat_s2;", "PULSE  <= trip_s2;")],
+     ["short_trip_one_cycle"]),
+    ("resetbar_from_synchroniser",
+     [("assign RESETBAR = !((lat & rst_n_s) | rb_low);", "assign RESETBAR = !((lat_s2 & rst_n_s) | rb_low);")],
+     ["short_trip_resetbar_at_once"]),
+    ("reset_three_cycles",
+     [("          state <= ST_REL;\n          RESET <= 1'b0;", "          state <= ST_REL;"),
+      ("        ST_REL: begin\n", "        ST_REL: begin\n          RESET <= 1'b0;\n")],
+     ["short_trip_reset_2cyc", "reset_width_always_2cyc"]),
+    ("latch_follows_trip",
+     [("else if (clr)     lat <= 1'b0;", "else if (clr || !TRIP) lat <= 1'b0;")],
+     ["glitch_trip_one_cycle"]),
+    ("clear_without_trip_low",
+     [("assign clr   = (state == ST_REL) && !trip_s2;", "assign clr   = (state == ST_REL);")],
+     ["held_trip_waits"]),
+    ("pulse_on_every_cycle",
+     [("PULSE  <= lat_s2;", "PULSE  <= 1'b1;")],
+     ["poweron_no_pulse", "watchdog_no_pulse"]),
+    ("range_applied_always",
+     [("      PULSE <= 1'b0;\n      case", "      PULSE <= 1'b0;\n      RANGE_Q <= range_s2;\n      case")],
+     ["range_only_in_reset", "range_applied_in_reset"]),
+    ("no_watchdog",
+     [("wd_cnt <= wd_cnt + 1'b1;", "wd_cnt <= wd_cnt;")],
+     ["watchdog_cycle"]),
+    ("pulse_not_reset",
+     [("      PULSE   <= 1'b0;\n      RANGE_Q <= 1'b0;", "      RANGE_Q <= 1'b0;")],
+     ["no_x_on_outputs"]),
+    ("no_poweron_cycle",
+     [("      wd_cnt  <= WDW'(WD_CYCLES - 1);", "      wd_cnt  <= '0;")],
+     ["poweron_cycle"]),
+]
+
+
+@pytest.mark.parametrize("name,edits,must_fail", MUTANTS, ids=[m[0] for m in MUTANTS])
+def test_mutant(tmp_path, name, edits, must_fail):
+    text = RTL.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, f"mutant {name}: the text to replace is not found once: {old!r}"
+        text = text.replace(old, new)
+    results, failures, log = run_bench(text, tmp_path)
+    assert failures > 0, f"mutant {name} passed every check:\n{log}"
+    for check in must_fail:
+        assert results.get(check) is False, f"mutant {name}: check {check} did not fail:\n{log}"
+
+
+def test_garbled_rtl_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        run_bench(RTL.read_text().replace("endmodule", ""), tmp_path)
