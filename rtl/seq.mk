@@ -1,0 +1,40 @@
+# Make rules of the reset sequencer (included by the project Makefile; also usable alone:
+# make -f rtl/seq.mk seq). Paths are relative to the project root.
+#   seq-cosim : $(BUILD)/seq/jestr_seq_cosim.so, the d_cosim view, Verilator through ngspice's vlnggen
+#   seq-synth : $(BUILD)/seq/jestr_seq_hd.spice, the Yosys netlist of sky130_fd_sc_hd cells as a SPICE subcircuit
+#   seq-test  : the Icarus bench with its mutants (pytest)
+BUILD ?= build
+PDK_ROOT ?= /opt/pdk
+NGSPICE ?= ngspice
+YOSYS ?= yosys
+PYTHON ?= python3
+SEQ_DIR := $(BUILD)/seq
+SEQ_RTL := rtl/jestr_seq.sv
+SEQ_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: seq seq-cosim seq-synth seq-test
+seq: seq-cosim seq-synth
+
+seq-cosim: $(SEQ_DIR)/jestr_seq_cosim.so
+seq-synth: $(SEQ_DIR)/jestr_seq_hd.spice
+
+# vlnggen names the library after the first .v file and works in the current folder: run it in $(SEQ_DIR)
+# on copies of the sources (Verilator reads the .sv as SystemVerilog).
+$(SEQ_DIR)/jestr_seq_cosim.so: $(SEQ_RTL) rtl/jestr_seq_cosim.v rtl/seq.mk
+	rm -rf $(SEQ_DIR)/cosim && mkdir -p $(SEQ_DIR)/cosim
+	cp rtl/jestr_seq_cosim.v $(SEQ_RTL) $(SEQ_DIR)/cosim/
+	cd $(SEQ_DIR)/cosim && $(NGSPICE) -n vlnggen -- -Wno-fatal --x-assign 0 --x-initial 0 --x-initial-edge \
+	    --top-module jestr_seq_cosim jestr_seq_cosim.v jestr_seq.sv > vlnggen.log 2>&1 \
+	    || (cat vlnggen.log; false)
+	test -f $(SEQ_DIR)/cosim/jestr_seq_cosim.so || (cat $(SEQ_DIR)/cosim/vlnggen.log; false)
+	cp $(SEQ_DIR)/cosim/jestr_seq_cosim.so $@
+
+$(SEQ_DIR)/jestr_seq_hd.spice: $(SEQ_RTL) rtl/seq_synth.tcl rtl/seq_netlist.py rtl/seq.mk
+	mkdir -p $(SEQ_DIR)
+	SEQ_RTL=$(SEQ_RTL) SEQ_LIB=$(SEQ_LIB) SEQ_OUT=$(SEQ_DIR)/jestr_seq_hd.v \
+	    $(YOSYS) -q -l $(SEQ_DIR)/synth.log -c rtl/seq_synth.tcl
+	$(PYTHON) rtl/seq_netlist.py $(SEQ_DIR)/jestr_seq_hd.v $(SEQ_CELLS_SPICE) $@
+
+seq-test:
+	$(PYTHON) -m pytest -q tests/test_seq.py
