@@ -1,4 +1,4 @@
-* Jestr coarse_ramp: coarse range; 10 us at 2 nA for the quantum, then 1/2/3/4 nA for 16 us each, then 6 nA for
+* Jestr coarse_ramp: coarse range; 12 us at 2 nA for the quantum, then 1/2/3/4 nA for 16 us each, then 6 nA for
 * 16 us (the stretch row). Figures (python3 -m jestr.measure coarse_ramp): count_error and rtd_error_pct for each
 * step, count_error_6na, the quantum and latency.
 .include $ROOT/spice/jestr_front.spice
@@ -6,13 +6,15 @@
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
+* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN (design-notes 5)
+.option gmin=1e-15
 vdd vdd 0 {vdd}
 * power-on reset until 3 us; coarse range (RANGE high) from the start, registered during the power-on reset cycle
 vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 vrngb rngb 0 0
-idet pixi vdd pwl(0 0 5u 0 5.001u 2n 15u 2n 15.001u 1n 31u 1n 31.001u 2n 47u 2n 47.001u 3n
-+ 63u 3n 63.001u 4n 79u 4n 79.001u 6n 95u 6n 95.001u 0)
-.tran 2n 96u 0 10n
+idet pixi vdd pwl(0 0 5u 0 5.001u 2n 17u 2n 17.001u 1n 33u 1n 33.001u 2n 49u 2n 49.001u 3n
++ 65u 3n 65.001u 4n 81u 4n 81.001u 6n 97u 6n 97.001u 0)
+.tran 2n 98u 0 10n
 .control
 set num_threads=1
 save v(pulse) i(vsense) v(xch.trip)

@@ -1,18 +1,20 @@
-* Jestr fine_ramp: fine range; 10 us at 0.5 nA for the quantum, then 0.25/0.5/0.75/1 nA for 16 us each.
+* Jestr fine_ramp: fine range; 12 us at 0.5 nA for the quantum, then 0.25/0.5/0.75/1 nA for 16 us each.
 * Figures (python3 -m jestr.measure fine_ramp): count_error and rtd_error_pct for each step, the quantum and latency.
 .include $ROOT/spice/jestr_front.spice
 .include $ROOT/spice/jestr_seq_cosim.spice
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
+* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN (design-notes 5)
+.option gmin=1e-15
 vdd vdd 0 {vdd}
 * power-on reset until 3 us; fine range throughout
 vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 vrngb rngb 0 {vdd}
 * 1 ns edges
-idet pixi vdd pwl(0 0 5u 0 5.001u 0.5n 15u 0.5n 15.001u 0.25n 31u 0.25n 31.001u 0.5n 47u 0.5n 47.001u 0.75n
-+ 63u 0.75n 63.001u 1n 79u 1n 79.001u 0)
-.tran 2n 80u 0 10n
+idet pixi vdd pwl(0 0 5u 0 5.001u 0.5n 17u 0.5n 17.001u 0.25n 33u 0.25n 33.001u 0.5n 49u 0.5n 49.001u 0.75n
++ 65u 0.75n 65.001u 1n 81u 1n 81.001u 0)
+.tran 2n 82u 0 10n
 .control
 set num_threads=1
 save v(pulse) i(vsense) v(xch.trip)

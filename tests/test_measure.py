@@ -245,3 +245,53 @@ def dict_lines(lines):
         k, v = (x.strip() for x in ln.split("="))
         out.setdefault(k, []).append(float(v))
     return out
+
+
+def synth_reset_waves(q, amps, dv=0.16, pedestal=0.0, t_low=600e-9, dt=5e-9, t_end=30e-6, vcm_kick=0.0):
+    """A channel integrating `amps` from 5 us: GOUT falls dv per quantum from VCM, trips at VTH, RESETBAR is low
+    for t_low (GOUT held at VCM), and when RESETBAR rises GOUT steps by the parked charge plus `pedestal`
+    (volts, positive = GOUT down). VCM moves by `vcm_kick` while RESETBAR is low."""
+    vcm0, vth0 = 0.9, 0.9 - dv
+    n = int(t_end / dt)
+    t, g, rb, vcm, trip, pulse, cur = [], [], [], [], [], [], []
+    sig = 0.0  # VCM - GOUT, volts
+    low_until = -1.0
+    trip_at = []
+    for k in range(n):
+        tk = k * dt
+        a = amps if tk >= 5e-6 else 0.0
+        if tk < low_until:
+            g.append(vcm0)
+            rb.append(0.0)
+            vcm.append(vcm0 + vcm_kick)
+        else:
+            if low_until > 0 and tk - dt < low_until:
+                sig += a * t_low / q * dv + pedestal
+                low_until = -1.0
+            sig += a * dt / q * dv
+            if sig >= dv:
+                trip_at.append(tk)
+                low_until = tk + t_low
+                sig = 0.0
+            g.append(vcm0 - sig)
+            rb.append(VDD)
+            vcm.append(vcm0)
+        t.append(tk)
+        cur.append(a)
+        trip.append(VDD if any(x <= tk < x + 30e-9 for x in trip_at[-1:]) else 0.0)
+        pulse.append(VDD if any(x + 250e-9 <= tk < x + 350e-9 for x in trip_at[-2:]) else 0.0)
+    return {"time": t, "i(vsense)": cur, "v(pulse)": pulse, "trip": trip, "resetbar": rb, "gout": g,
+            "vcm": vcm, "vth": [vth0] * n}
+
+
+def test_reset_figures_pedestal_sign_and_vcm_step():
+    q = 1.32e-15
+    seg = m.Segment(5e-6, 30e-6, 0.5e-9)
+    clean = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9), VDD, seg, q))
+    assert abs(clean["pedestal_pct"][0]) < 1.0 and clean["vcm_step_mv"][0] < 0.01
+    assert abs(clean["threshold_mv"][0] - 160) < 1
+    up = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, pedestal=-0.016), VDD, seg, q))
+    down = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, pedestal=+0.016), VDD, seg, q))
+    assert abs(up["pedestal_pct"][0] + 10) < 1.5 and abs(down["pedestal_pct"][0] - 10) < 1.5
+    kick = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, vcm_kick=0.002), VDD, seg, q))
+    assert abs(kick["vcm_step_mv"][0] - 2.0) < 0.05
