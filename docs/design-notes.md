@@ -43,3 +43,11 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
 11. **An early trip from a deliberate skew.** A 1.46x sink skew in the second stage gave 1.7 ns of apparent delay
     but +5.9 mV of current-dependent threshold error, which is worse for linearity than the delay. Reverted to the
     exact replica ratio.
+
+## Channel
+12. **A 10 mV supply step moves the signal by about one quantum** (vdd_step at tt: step_quanta = 1.02, no false
+    count). Cause: AIN, and with it AOUT, sits at VDD - VSG and follows VDD one to one, while VCM is 0.5 x VDD; A2
+    holds GSUM at VCM, so a supply step puts Cc x (dAOUT - dVCM) plus Cf2 x dVCM onto Cf2:
+    dGOUT = 26 x dVCM - 25 x dAOUT = 130 mV - 250 mV for 10 mV, more than half of VCM - VTH. Returning the
+    detector to VDD (R11) removes only the pixel's share. Fix (not built yet): VCM referred to VDD as AIN is (for
+    example VDD minus a replica of the input device's VSG), with VCM - VTH kept a fraction of VDD. Open, listed.
