@@ -51,3 +51,29 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     dGOUT = 26 x dVCM - 25 x dAOUT = 130 mV - 250 mV for 10 mV, more than half of VCM - VTH. Returning the
     detector to VDD (R11) removes only the pixel's share. Fix (not built yet): VCM referred to VDD as AIN is (for
     example VDD minus a replica of the input device's VSG), with VCM - VTH kept a fraction of VDD. Open, listed.
+
+## jestr_bias
+13. **VCM 18 mV low after a 1 us supply ramp, relaxing with a 12 us time constant.** Cause: the strings'
+    poly-to-substrate capacitance unbalanced the split decoupling (MIM to VDD and to VSS in the string's ratio).
+    Fix: trim MIMs to VDD (about 170 fF on VCM, 200 fF on VTH).
+14. **Reference 0.473 uA at tt instead of 0.5 uA.** Cause: moderate inversion and body effect lower the beta
+    multiplier's voltage across its resistor. Fix: core resistor from 600 to 570 kohm.
+15. **VTH's source resistance is about 245 kohm (280 kohm at res high), over the 200 kohm aimed at**, because a
+    plain string that stiff would need about 2.2 uA of the 2.5 uA budget. Kept the budget; VTH is decoupled with
+    about 9 pF so that the Schmitt trigger's hysteresis current steps it slowly. Open.
+
+## Benches (startup)
+16. **settle_us printed 0.** Cause: `>` inside a `.control` `let` is output redirection in ngspice (it wrote a
+    file named "0.05"). Fix: `gt`.
+17. **The start-up measures found nothing.** Cause: `{param}` expressions are not evaluated inside `.control`.
+    Fix: the ramp's parameters are carried as voltages of dummy sources and read there.
+
+## jestr_seq
+18. **Yosys left the outputs undriven.** Cause: the asynchronous-set and enable flops were not mapped, and the
+    cells had no pin directions. Fix: `dfflegalize` before `dfflibmap`, `read_liberty -lib`, no lpflow cells.
+19. **In Verilator RESET was low for the first 50 ns.** Cause: a two-state start with no RST_N edge at t = 0.
+    Fix: `--x-initial-edge`.
+20. **The sequencer draws 3.9 uA at 10 MHz against 2.0 uA** (7.0 uW; the channel still fits 40 uW). Cause: 33
+    flops clocked at 10 MHz, 16 of them the watchdog counter. Fix (open): a prescaled or gated watchdog.
+21. **Icarus's `$isunknown` on a concatenation of wires returned true on known outputs.** Fix: XOR-reduce the
+    outputs and compare with `=== 1'bx`.
