@@ -159,37 +159,37 @@ C {lab_pin.sym} 2820 980 0 1 {name=l96 lab=VDD}
 T {MDPRST1B: W=1 L=0.15 nf=1: half-size PMOS dummy on AOUT, opposite phase (R2)} 2860 920 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1240 0 0 {name=MNRST2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1210 0 1 {name=l97 lab=GSUM}
-C {lab_pin.sym} 180 1240 0 0 {name=l98 lab=A1}
+C {lab_pin.sym} 180 1240 0 0 {name=l98 lab=C2}
 C {lab_pin.sym} 220 1270 0 1 {name=l99 lab=GOUT}
 C {lab_pin.sym} 220 1240 0 1 {name=l100 lab=VSS}
 T {MNRST2: W=6 L=0.15 nf=1: RST2, closed when RESETBAR low (GSUM/GOUT near VCM): NMOS carries the low end (0.5..1.0 V)} 260 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1240 0 0 {name=MPRST2 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 1 {name=l101 lab=GSUM}
-C {lab_pin.sym} 700 1240 0 0 {name=l102 lab=A2}
+C {lab_pin.sym} 700 1240 0 0 {name=l102 lab=C2B}
 C {lab_pin.sym} 740 1210 0 1 {name=l103 lab=GOUT}
 C {lab_pin.sym} 740 1240 0 1 {name=l104 lab=VDD}
 T {MPRST2: W=6 L=0.15 nf=1: RST2, closed when RESETBAR low (GSUM/GOUT near VCM): PMOS carries the high end (0.9..1.4 V), 2x W for mobility} 780 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1240 0 0 {name=MDNRST2A W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1210 0 1 {name=l105 lab=GSUM}
-C {lab_pin.sym} 1220 1240 0 0 {name=l106 lab=A2}
+C {lab_pin.sym} 1220 1240 0 0 {name=l106 lab=C2B}
 C {lab_pin.sym} 1260 1270 0 1 {name=l107 lab=GSUM}
 C {lab_pin.sym} 1260 1240 0 1 {name=l108 lab=VSS}
 T {MDNRST2A: W=3 L=0.15 nf=1: half-size NMOS dummy on GSUM, opposite phase: takes back half the NMOS channel charge (R2)} 1300 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 1240 0 0 {name=MDPRST2A W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1270 0 1 {name=l109 lab=GSUM}
-C {lab_pin.sym} 1740 1240 0 0 {name=l110 lab=A1}
+C {lab_pin.sym} 1740 1240 0 0 {name=l110 lab=C2}
 C {lab_pin.sym} 1780 1210 0 1 {name=l111 lab=GSUM}
 C {lab_pin.sym} 1780 1240 0 1 {name=l112 lab=VDD}
 T {MDPRST2A: W=3 L=0.15 nf=1: half-size PMOS dummy on GSUM, opposite phase (R2)} 1820 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 1240 0 0 {name=MDNRST2B W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 1210 0 1 {name=l113 lab=GOUT}
-C {lab_pin.sym} 2260 1240 0 0 {name=l114 lab=A2}
+C {lab_pin.sym} 2260 1240 0 0 {name=l114 lab=C2B}
 C {lab_pin.sym} 2300 1270 0 1 {name=l115 lab=GOUT}
 C {lab_pin.sym} 2300 1240 0 1 {name=l116 lab=VSS}
 T {MDNRST2B: W=3 L=0.15 nf=1: half-size NMOS dummy on GOUT, opposite phase: takes back half the NMOS channel charge (R2)} 2340 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1240 0 0 {name=MDPRST2B W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1270 0 1 {name=l117 lab=GOUT}
-C {lab_pin.sym} 2780 1240 0 0 {name=l118 lab=A1}
+C {lab_pin.sym} 2780 1240 0 0 {name=l118 lab=C2}
 C {lab_pin.sym} 2820 1210 0 1 {name=l119 lab=GOUT}
 C {lab_pin.sym} 2820 1240 0 1 {name=l120 lab=VDD}
 T {MDPRST2B: W=3 L=0.15 nf=1: half-size PMOS dummy on GOUT, opposite phase (R2)} 2860 1180 0 0 0.15 0.15 {}
@@ -245,7 +245,55 @@ C {lab_pin.sym} 2800 1790 0 0 {name=l146 lab=VSS}
 T {CW_A4: 2f: estimated wire load on A4 (not a device; lvs_ignore=open)} 2860 1700 0 0 0.15 0.15 {}
 T {jestr_switches: ISO (PIX-AIN, RESETBAR high), RST1 (AIN-AOUT, RESET high), RST2 (GSUM-GOUT, RESETBAR low); static current 0.} -300 -500 0 0 0.25 0.25 {}
 T {Each switch is a transmission gate between half-size dummies of both types on the opposite phase (R2).} -300 -475 0 0 0.25 0.25 {}
-T {RESETBAR chain A1..A4: at RESETBAR rising RST2 opens (A1 falls, A2 rises), then ISO closes one gate delay later (A3, A4) (R9).} -300 -450 0 0 0.25 0.25 {}
+T {RST2 gates C2 = NAND(RESETBAR, NOT RESET), C2B: at RESETBAR rising RST2 opens (C2 falls, C2B rises), then ISO closes (A3, A4 of the RESETBAR chain A1..A4) (R9); RESET high also closes RST2 (power-on: A2 held at VCM).} -300 -450 0 0 0.25 0.25 {}
 T {Ron (benches/switch_ron.sp, 0.5..1.4 V sweep, worst): ISO 5.9 / 209 / 1.9 kohm, RST1 12.5 / 438 / 4.1 kohm, RST2 2.8 / 89 / 1.1 kohm (tt / slow_cold / fast_hot);} -300 -425 0 0 0.25 0.25 {}
 T {the slow_cold worst lies in the 1.0..1.1 V gap where neither device conducts at 1.7 V; at the slow_cold levels (AIN 0.68 V, GSUM 0.85 V): ISO 7.8, RST1 25, RST2 81 kohm.} -300 -400 0 0 0.25 0.25 {}
 T {Net AIN leakage with the preamp (switch_ron, gmin 1e-15): +0.08 pA tt, +1.02 pA fast_hot out of AIN (counting direction); -0.014 pA slow_cold (into AIN).} -300 -375 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2060 0 0 {name=MNN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2030 0 1 {name=l201 lab=C2}
+C {lab_pin.sym} 180 2060 0 0 {name=l202 lab=RESETBAR}
+C {lab_pin.sym} 220 2090 0 1 {name=l203 lab=NX}
+C {lab_pin.sym} 220 2060 0 1 {name=l204 lab=VSS}
+T {MNN1: W=0.84 L=0.15 nf=1: RST2 gate NAND, series NMOS (RESETBAR): C2 = NOT(RESETBAR AND NOT RESET): RST2 closed while RESETBAR is low or RESET is high, so A2 is held at VCM through the power-on reset (RESET and RESETBAR both high); 2x minimum for the series stack} 260 2000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2060 0 0 {name=MNN2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2030 0 1 {name=l205 lab=NX}
+C {lab_pin.sym} 700 2060 0 0 {name=l206 lab=RB1}
+C {lab_pin.sym} 740 2090 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 740 2060 0 1 {name=l208 lab=VSS}
+T {MNN2: W=0.84 L=0.15 nf=1: RST2 gate NAND, series NMOS (RB1 = NOT RESET): 2x minimum for the series stack} 780 2000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 2060 0 0 {name=MPN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 2090 0 1 {name=l209 lab=C2}
+C {lab_pin.sym} 1220 2060 0 0 {name=l210 lab=RESETBAR}
+C {lab_pin.sym} 1260 2030 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 1260 2060 0 1 {name=l212 lab=VDD}
+T {MPN1: W=0.84 L=0.15 nf=1: RST2 gate NAND, parallel PMOS (RESETBAR)} 1300 2000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 2060 0 0 {name=MPN2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 2090 0 1 {name=l213 lab=C2}
+C {lab_pin.sym} 1740 2060 0 0 {name=l214 lab=RB1}
+C {lab_pin.sym} 1780 2030 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 1780 2060 0 1 {name=l216 lab=VDD}
+T {MPN2: W=0.84 L=0.15 nf=1: RST2 gate NAND, parallel PMOS (RB1); RB1 is steady when RESETBAR moves, so each RESETBAR edge passes one gate delay} 1820 2000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 2060 0 0 {name=MNC W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 2030 0 1 {name=l217 lab=C2B}
+C {lab_pin.sym} 2260 2060 0 0 {name=l218 lab=C2}
+C {lab_pin.sym} 2300 2090 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 2300 2060 0 1 {name=l220 lab=VSS}
+T {MNC: W=0.42 L=0.15 nf=1: C2 inverter: C2B = RST2 PMOS gate; RST2 open two gate delays after RESETBAR rises, ISO closes after A3 (three gate delays)} 2340 2000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2060 0 0 {name=MPC W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 2090 0 1 {name=l221 lab=C2B}
+C {lab_pin.sym} 2780 2060 0 0 {name=l222 lab=C2}
+C {lab_pin.sym} 2820 2030 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 2820 2060 0 1 {name=l224 lab=VDD}
+T {MPC: W=0.84 L=0.15 nf=1: C2 inverter (PMOS 2x for equal edges)} 2860 2000 0 0 0.15 0.15 {}
+C {capa.sym} 200 2320 0 0 {name=CW_C2 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 2290 0 0 {name=l225 lab=C2}
+C {lab_pin.sym} 200 2350 0 0 {name=l226 lab=VSS}
+T {CW_C2: 2f: estimated wire load on C2 (not a device; lvs_ignore=open)} 260 2260 0 0 0.15 0.15 {}
+C {capa.sym} 720 2320 0 0 {name=CW_C2B value=2f lvs_ignore=open}
+C {lab_pin.sym} 720 2290 0 0 {name=l227 lab=C2B}
+C {lab_pin.sym} 720 2350 0 0 {name=l228 lab=VSS}
+T {CW_C2B: 2f: estimated wire load on C2B (not a device; lvs_ignore=open)} 780 2260 0 0 0.15 0.15 {}
+C {capa.sym} 1240 2320 0 0 {name=CW_NX value=2f lvs_ignore=open}
+C {lab_pin.sym} 1240 2290 0 0 {name=l229 lab=NX}
+C {lab_pin.sym} 1240 2350 0 0 {name=l230 lab=VSS}
+T {CW_NX: 2f: estimated wire load on NX (not a device; lvs_ignore=open)} 1300 2260 0 0 0.15 0.15 {}
