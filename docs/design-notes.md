@@ -77,3 +77,14 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     flops clocked at 10 MHz, 16 of them the watchdog counter. Fix (open): a prescaled or gated watchdog.
 21. **Icarus's `$isunknown` on a concatenation of wires returned true on known outputs.** Fix: XOR-reduce the
     outputs and compare with `=== 1'bx`.
+22. **A2 railed during power-on, then a false trip.** RESETBAR is high during power-on, so RST2 was open and A2
+    went to a rail (GOUT 1.8 V, GSUM 0.62 V). When RST2 closed at the power-on cycle it pushed AOUT up 76 mV
+    through Cc while A1 was in unity gain; A1 had not settled when RST1 opened (AIN 14 mV off), and the channel
+    tripped with no input. Fix: RST2's gate is NAND(RESETBAR, NOT RESET), so A2 is held at VCM through power-on.
+23. **The quantum grows with the current, about 0.49 fC per nA** (quantum bench and fine_ramp at tt: 2.25 fC at
+    0.25 nA, 2.40 at 0.5, 2.53 at 0.75, 2.64 at 1 nA). Cause: the charge that arrives between the moment a quantum
+    is complete and ISO's opening is integrated and then discarded by the reset: A2's lag in integration (its loop
+    crosses over at 1.4 MHz, about 160 ns), the comparator's delay (about 63 ns), A1's charge still on AIN's own
+    capacitance (about 90 ns) and about 150 ns not yet accounted for. Speed alone would need under 20 ns in all.
+    A resistor in series with the fine Cf1 unit (tried in a scratch run) gave a lead but RST1 then shorted the
+    resistor and the capacitor together, and Cf1 discharged with a 400 ns time constant inside a 200 ns reset.
