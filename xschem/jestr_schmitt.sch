@@ -11,94 +11,94 @@ C {opin.sym} -400 -1140 0 0 {name=p4 lab=TRIP}
 C {iopin.sym} -400 -1120 0 0 {name=p5 lab=IBIAS}
 C {iopin.sym} -400 -1100 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VSS}
-T {jestr_schmitt: NMOS pair with PMOS mirror -> current-starved inverter -> output inverter. TRIP high when VIN < VREF.} -200 -1200 0 0 0.25 0.25 {}
-T {VREF = VTH through R1, R2 from TRIP back to VREF (positive hysteresis). R1 shorted by a transmission gate while INTEG is high.} -200 -1170 0 0 0.25 0.25 {}
-T {Static current at tt (schmitt_levels): 0.5 uA IBIAS + 1.5 uA tail + ~0.3 uA starved inverter = ~2.3 uA (budget 2.5 uA).} -200 -1140 0 0 0.25 0.25 {}
-T {CW*: estimated wire loads (ideal, lvs_ignore=open).} -200 -1110 0 0 0.25 0.25 {}
+T {jestr_schmitt: symmetric NMOS pair with diode || cross-coupled PMOS loads (YA, YB) -> mirror output stage onto Z -> output inverter. TRIP high when VIN < VREF.} -200 -1200 0 0 0.25 0.25 {}
+T {Both halves are identical, so the DC threshold is the pair's balance at every corner: no replica ratio or skew sets it. Z is a high-gain node (PMOS out of YB side mirrored against YA side).} -200 -1170 0 0 0.25 0.25 {}
+T {VREF = VTH through R1, R2 from TRH back to VREF (positive hysteresis). R1 shorted by a transmission gate while INTEG is high. Static current at tt (schmitt_levels idd_ua): 0.5 uA IBIAS + ~1.85 uA tail = ~2.35 uA (budget 2.5 uA).} -200 -1140 0 0 0.25 0.25 {}
+T {The output branches (MPO/MPN/MN1/MN2) carry current only while VIN is within ~50 mV of VREF or below it (during the reset): at VIN = VCM Z sits at VDD and MN1/MN2 are off. CW*: estimated wire loads (ideal, lvs_ignore=open).} -200 -1110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M0 W=2 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 180 -700 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 220 -670 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 -700 0 1 {name=l4 lab=VSS}
-T {M0: IBIAS diode (0.5 uA), mirror reference} 270 -760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MT W=6 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M0: W=2 L=1 nf=2: IBIAS diode (0.5 uA), mirror reference} 270 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MT W=8 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 880 -700 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 920 -670 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 920 -700 0 1 {name=l8 lab=VSS}
-T {MT: pair tail, 3x M0 = 1.5 uA (0.75 uA a side: the first stage sets the speed)} 970 -760 0 0 0.15 0.15 {}
+T {MT: W=8 L=1 nf=8: pair tail, 4x M0 = ~1.85 uA at tt: the pair gm sets the speed (3x gave 29/35/28 ns, 5x would pass the 2.5 uA budget)} 970 -760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=MA W=6 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -730 0 1 {name=l9 lab=Y}
+C {lab_pin.sym} 1620 -730 0 1 {name=l9 lab=YA}
 C {lab_pin.sym} 1580 -700 0 0 {name=l10 lab=VIN}
 C {lab_pin.sym} 1620 -670 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 1620 -700 0 1 {name=l12 lab=VSS}
-T {MA: pair, VIN side: W/L=12, weak inversion: VGS ~0.55 V at slow_cold leaves ~0.16 V on the tail; W*L=3 um2 for offset} 1670 -760 0 0 0.15 0.15 {}
+T {MA: W=6 L=0.5 nf=2: pair, VIN side: W/L=12, weak inversion: VGS ~0.6 V at slow_cold (VIN ~0.7 V) leaves the tail out of deep triode; W/L=4 left TAIL at 24 mV and 42 ns} 1670 -760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -700 0 0 {name=MB W=6 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 -730 0 1 {name=l13 lab=XM}
+C {lab_pin.sym} 2320 -730 0 1 {name=l13 lab=YB}
 C {lab_pin.sym} 2280 -700 0 0 {name=l14 lab=VREF}
 C {lab_pin.sym} 2320 -670 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 2320 -700 0 1 {name=l16 lab=VSS}
-T {MB: pair, VREF side, matched to MA} 2370 -760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -700 0 0 {name=ML1 W=2 L=0.3 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -670 0 1 {name=l17 lab=XM}
-C {lab_pin.sym} 2980 -700 0 0 {name=l18 lab=XM}
+T {MB: W=6 L=0.5 nf=2: pair, VREF side, matched to MA} 2370 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -700 0 0 {name=MDA W=1 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -670 0 1 {name=l17 lab=YA}
+C {lab_pin.sym} 2980 -700 0 0 {name=l18 lab=YA}
 C {lab_pin.sym} 3020 -730 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 3020 -700 0 1 {name=l20 lab=VDD}
-T {ML1: mirror diode on the VREF side, 4 units W=0.5 L=0.3 (unit devices: ML/MC/M5 ratios fix the stage-2 threshold)} 3070 -760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -480 0 0 {name=ML2 W=2 L=0.3 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -450 0 1 {name=l21 lab=Y}
-C {lab_pin.sym} 180 -480 0 0 {name=l22 lab=XM}
+T {MDA: W=1 L=0.3 nf=1: diode load of YA: sets the balance level and bounds the swing} 3070 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -480 0 0 {name=MDB W=1 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -450 0 1 {name=l21 lab=YB}
+C {lab_pin.sym} 180 -480 0 0 {name=l22 lab=YB}
 C {lab_pin.sym} 220 -510 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 220 -480 0 1 {name=l24 lab=VDD}
-T {ML2: mirror output (4 units); Y falls when VIN > VREF} 270 -540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -480 0 0 {name=MC1 W=0.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -450 0 1 {name=l25 lab=XM}
-C {lab_pin.sym} 880 -480 0 0 {name=l26 lab=XM}
+T {MDB: W=1 L=0.3 nf=1: diode load of YB, matched to MDA} 270 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -480 0 0 {name=MXA W=0.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -450 0 1 {name=l25 lab=YA}
+C {lab_pin.sym} 880 -480 0 0 {name=l26 lab=YB}
 C {lab_pin.sym} 920 -510 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 920 -480 0 1 {name=l28 lab=VDD}
-T {MC1: 1 unit diode beside ML1 (symmetry with MC2)} 970 -540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -480 0 0 {name=MC2 W=0.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -450 0 1 {name=l29 lab=Y}
-C {lab_pin.sym} 1580 -480 0 0 {name=l30 lab=Y}
+T {MXA: W=0.5 L=0.3 nf=1: cross-coupled load (gate YB): half of MDA, so the load conductance is (1-0.5)/(1+0.5) of a diode: stage gain ~3x with no latch and the threshold still at balance} 970 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -480 0 0 {name=MXB W=0.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -450 0 1 {name=l29 lab=YB}
+C {lab_pin.sym} 1580 -480 0 0 {name=l30 lab=YA}
 C {lab_pin.sym} 1620 -510 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1620 -480 0 1 {name=l32 lab=VDD}
-T {MC2: 1 unit diode on Y: stage-1 gain ~5 and a bounded swing, so Y never recovers from a rail; its time constant C_Y/gm(MC2) is the main lag} 1670 -540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -480 0 0 {name=M5C W=1 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MXB: W=0.5 L=0.3 nf=1: cross-coupled load (gate YA), matched to MXA} 1670 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -480 0 0 {name=MPO W=1 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -450 0 1 {name=l33 lab=Z}
-C {lab_pin.sym} 2280 -480 0 0 {name=l34 lab=TAIL}
-C {lab_pin.sym} 2320 -510 0 1 {name=l35 lab=Z5}
+C {lab_pin.sym} 2280 -480 0 0 {name=l34 lab=YA}
+C {lab_pin.sym} 2320 -510 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 2320 -480 0 1 {name=l36 lab=VDD}
-T {M5C: PMOS cascode of M5, gate on the pair tail (~0.15..0.4 V): raises the gain of the starved inverter so that its threshold sits at the balance level of Y at every corner} 2370 -540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -480 0 0 {name=M5 W=1 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -450 0 1 {name=l37 lab=Z5}
-C {lab_pin.sym} 2980 -480 0 0 {name=l38 lab=Y}
+T {MPO: W=1 L=0.3 nf=1: output source, mirrors the YA side 1:1 (W of MDA): pulls Z up while VIN > VREF} 2370 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -480 0 0 {name=MPN W=1 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -450 0 1 {name=l37 lab=N1}
+C {lab_pin.sym} 2980 -480 0 0 {name=l38 lab=YB}
 C {lab_pin.sym} 3020 -510 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 3020 -480 0 1 {name=l40 lab=VDD}
-T {M5: current-starved inverter, PMOS 2 units: 0.3 uA when Y is at its balance level} 3070 -540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -290 0 1 {name=l41 lab=Z}
-C {lab_pin.sym} 180 -260 0 0 {name=l42 lab=Y}
-C {lab_pin.sym} 220 -230 0 1 {name=l43 lab=S6}
+T {MPN: W=1 L=0.3 nf=1: mirrors the YB side 1:1 into MN1} 3070 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=MN1 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -290 0 1 {name=l41 lab=N1}
+C {lab_pin.sym} 180 -260 0 0 {name=l42 lab=N1}
+C {lab_pin.sym} 220 -230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 220 -260 0 1 {name=l44 lab=VSS}
-T {M6: current-starved inverter, NMOS switch (gate Y), also cascodes M7} 270 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -260 0 0 {name=M7 W=1.2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -290 0 1 {name=l45 lab=S6}
-C {lab_pin.sym} 880 -260 0 0 {name=l46 lab=IBIAS}
+T {MN1: W=0.5 L=0.5 nf=1: NMOS mirror diode; short and narrow for a fast pole at N1} 270 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -260 0 0 {name=MN2 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -290 0 1 {name=l45 lab=Z}
+C {lab_pin.sym} 880 -260 0 0 {name=l46 lab=N1}
 C {lab_pin.sym} 920 -230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 -260 0 1 {name=l48 lab=VSS}
-T {M7: starving sink, 1.2 units = 0.3 uA = the current of its replica M5 when Y sits at its balance level, so the stage-2 threshold is the balance of the pair (no skew); static during integration} 970 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -260 0 0 {name=MP9 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN2: W=0.5 L=0.5 nf=1: NMOS mirror output: pulls Z down once VIN < VREF; both branches push Z, so its current grows on both sides} 970 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -260 0 0 {name=MP9 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l49 lab=TRIP}
 C {lab_pin.sym} 1580 -260 0 0 {name=l50 lab=Z}
 C {lab_pin.sym} 1620 -290 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1620 -260 0 1 {name=l52 lab=VDD}
-T {MP9: output inverter, drives TRIP (digital load)} 1670 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -260 0 0 {name=MN9 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP9: W=0.84 L=0.15 nf=1: output inverter (PMOS 2x NMOS: Z falls from VDD, so a higher switching point trips sooner; 0.42 was 1 to 2 ns slower, 1.68 no faster)} 1670 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -260 0 0 {name=MN9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -290 0 1 {name=l53 lab=TRIP}
 C {lab_pin.sym} 2280 -260 0 0 {name=l54 lab=Z}
 C {lab_pin.sym} 2320 -230 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 2320 -260 0 1 {name=l56 lab=VSS}
-T {MN9: output inverter} 2370 -320 0 0 0.15 0.15 {}
+T {MN9: W=0.42 L=0.15 nf=1: output inverter, minimum: small load on Z} 2370 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 -260 0 0 {name=R1 W=0.35 L=220 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 3000 -290 0 0 {name=l57 lab=VTH}
 C {lab_pin.sym} 3000 -230 0 0 {name=l58 lab=VREF}
@@ -190,42 +190,38 @@ C {lab_pin.sym} 200 590 0 0 {name=l111 lab=TAIL}
 C {lab_pin.sym} 200 650 0 0 {name=l112 lab=VSS}
 T {CW5: estimated wire load on TAIL, lvs_ignore=open} 270 560 0 0 0.15 0.15 {}
 C {capa.sym} 900 620 0 0 {name=CW6 value=2f lvs_ignore=open}
-C {lab_pin.sym} 900 590 0 0 {name=l113 lab=Y}
+C {lab_pin.sym} 900 590 0 0 {name=l113 lab=YA}
 C {lab_pin.sym} 900 650 0 0 {name=l114 lab=VSS}
-T {CW6: estimated wire load on Y, lvs_ignore=open} 970 560 0 0 0.15 0.15 {}
+T {CW6: estimated wire load on YA, lvs_ignore=open} 970 560 0 0 0.15 0.15 {}
 C {capa.sym} 1600 620 0 0 {name=CW7 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1600 590 0 0 {name=l115 lab=XM}
+C {lab_pin.sym} 1600 590 0 0 {name=l115 lab=YB}
 C {lab_pin.sym} 1600 650 0 0 {name=l116 lab=VSS}
-T {CW7: estimated wire load on XM, lvs_ignore=open} 1670 560 0 0 0.15 0.15 {}
+T {CW7: estimated wire load on YB, lvs_ignore=open} 1670 560 0 0 0.15 0.15 {}
 C {capa.sym} 2300 620 0 0 {name=CW8 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2300 590 0 0 {name=l117 lab=Z}
 C {lab_pin.sym} 2300 650 0 0 {name=l118 lab=VSS}
 T {CW8: estimated wire load on Z, lvs_ignore=open} 2370 560 0 0 0.15 0.15 {}
 C {capa.sym} 3000 620 0 0 {name=CW9 value=2f lvs_ignore=open}
-C {lab_pin.sym} 3000 590 0 0 {name=l119 lab=S6}
+C {lab_pin.sym} 3000 590 0 0 {name=l119 lab=N1}
 C {lab_pin.sym} 3000 650 0 0 {name=l120 lab=VSS}
-T {CW9: estimated wire load on S6, lvs_ignore=open} 3070 560 0 0 0.15 0.15 {}
-C {capa.sym} 200 840 0 0 {name=CW15 value=2f lvs_ignore=open}
-C {lab_pin.sym} 200 810 0 0 {name=l121 lab=Z5}
+T {CW9: estimated wire load on N1, lvs_ignore=open} 3070 560 0 0 0.15 0.15 {}
+C {capa.sym} 200 840 0 0 {name=CW10 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 810 0 0 {name=l121 lab=VREF}
 C {lab_pin.sym} 200 870 0 0 {name=l122 lab=VSS}
-T {CW15: estimated wire load on Z5, lvs_ignore=open} 270 780 0 0 0.15 0.15 {}
-C {capa.sym} 900 840 0 0 {name=CW10 value=2f lvs_ignore=open}
-C {lab_pin.sym} 900 810 0 0 {name=l123 lab=VREF}
+T {CW10: estimated wire load on VREF, lvs_ignore=open} 270 780 0 0 0.15 0.15 {}
+C {capa.sym} 900 840 0 0 {name=CW14 value=2f lvs_ignore=open}
+C {lab_pin.sym} 900 810 0 0 {name=l123 lab=TRH}
 C {lab_pin.sym} 900 870 0 0 {name=l124 lab=VSS}
-T {CW10: estimated wire load on VREF, lvs_ignore=open} 970 780 0 0 0.15 0.15 {}
-C {capa.sym} 1600 840 0 0 {name=CW14 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1600 810 0 0 {name=l125 lab=TRH}
+T {CW14: estimated wire load on TRH, lvs_ignore=open} 970 780 0 0 0.15 0.15 {}
+C {capa.sym} 1600 840 0 0 {name=CW11 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1600 810 0 0 {name=l125 lab=INB}
 C {lab_pin.sym} 1600 870 0 0 {name=l126 lab=VSS}
-T {CW14: estimated wire load on TRH, lvs_ignore=open} 1670 780 0 0 0.15 0.15 {}
-C {capa.sym} 2300 840 0 0 {name=CW11 value=2f lvs_ignore=open}
-C {lab_pin.sym} 2300 810 0 0 {name=l127 lab=INB}
+T {CW11: estimated wire load on INB, lvs_ignore=open} 1670 780 0 0 0.15 0.15 {}
+C {capa.sym} 2300 840 0 0 {name=CW12 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2300 810 0 0 {name=l127 lab=INP}
 C {lab_pin.sym} 2300 870 0 0 {name=l128 lab=VSS}
-T {CW11: estimated wire load on INB, lvs_ignore=open} 2370 780 0 0 0.15 0.15 {}
-C {capa.sym} 3000 840 0 0 {name=CW12 value=2f lvs_ignore=open}
-C {lab_pin.sym} 3000 810 0 0 {name=l129 lab=INP}
+T {CW12: estimated wire load on INP, lvs_ignore=open} 2370 780 0 0 0.15 0.15 {}
+C {capa.sym} 3000 840 0 0 {name=CW13 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3000 810 0 0 {name=l129 lab=INTEG}
 C {lab_pin.sym} 3000 870 0 0 {name=l130 lab=VSS}
-T {CW12: estimated wire load on INP, lvs_ignore=open} 3070 780 0 0 0.15 0.15 {}
-C {capa.sym} 200 1060 0 0 {name=CW13 value=2f lvs_ignore=open}
-C {lab_pin.sym} 200 1030 0 0 {name=l131 lab=INTEG}
-C {lab_pin.sym} 200 1090 0 0 {name=l132 lab=VSS}
-T {CW13: estimated wire load on INTEG, lvs_ignore=open} 270 1000 0 0 0.15 0.15 {}
+T {CW13: estimated wire load on INTEG, lvs_ignore=open} 3070 780 0 0 0.15 0.15 {}
