@@ -38,11 +38,23 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
 
 ## jestr_schmitt
 10. **Trip delay 72 ns.** Node Y sat near 0.23 V and had to climb 0.6 V to the inverter's switching point at
-    about 0.12 mV/ns. Partial fix: a diode on Y bounds its swing: 60 to 66 ns at the three corners
-    (schmitt_levels, tdelay_ns), still over the 10 ns aim; open (R7).
+    about 0.12 mV/ns. Partial fix: a diode on Y bounds its swing: 60 to 66 ns. Second fix: the pair (W/L = 12,
+    weak inversion, tail 4 x IBIAS) with equal loads of a PMOS diode in parallel with a cross-coupled PMOS of half
+    its width (a symmetric positive feedback: the DC threshold stays at the pair's balance), and a mirror output
+    stage that pushes and pulls node Z: 23.5 ns (tt), 30.7 ns (slow_cold), 22.3 ns (fast_hot) in schmitt_levels,
+    still over the 20 ns row; open (R7).
 11. **An early trip from a deliberate skew.** A 1.46x sink skew in the second stage gave 1.7 ns of apparent delay
     but +5.9 mV of current-dependent threshold error, which is worse for linearity than the delay. Reverted to the
     exact replica ratio.
+12a. **A second cross-coupled gain stage made the comparator slower (67 ns at tt).** Cause: far from the
+    threshold the weakly driven side of each stage goes to VDD and takes tens of ns to come back. Fix: one
+    cross-coupled stage at half the diode width, then a mirror output stage.
+12b. **A narrower pair (W/L = 4) took 42 to 54 ns at slow_cold.** Cause: with VIN about 0.7 V and VGS about
+    0.67 V the tail node sat at 24 mV, the tail device deep in triode. Fix: W/L = 12 (W = 6, L = 0.5) and the tail
+    at 4 x IBIAS.
+12c. **The bench's delay at the 0.25 nA slope first read 189 ns.** Cause: the crossing was taken against VTH
+    sampled once, while VTH was still settling from the hysteresis current step. Fix: the crossing is taken as
+    v(vin) = v(vth).
 
 ## Channel
 12. **A 10 mV supply step moves the signal by about one quantum** (vdd_step at tt: step_quanta = 1.02, no false
