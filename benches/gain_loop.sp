@@ -6,11 +6,12 @@ Jestr A2 (jestr_gain): loop gain by double injection, integration and reset mode
 *  integration (copies a, b): loop broken between GOUT and GFB (GFB feeds Cf2); copy a gets the series voltage
 *    injection, copy b the shunt current injection (Middlebrook's double injection, T = (Tv*Ti-1)/(Tv+Ti+2)).
 *    RST2 is open: its stand-in is a kit transmission gate (nfet 1/0.15 + pfet 2/0.15) from GSUM to GOUT with its
-*    gates off (a jestr_switches RST2 is not used in this bench). The DC path is held by a bench pseudo-resistor:
+*    gates off, and a second one (nfet 2/0.15 + pfet 2/0.15) from GMID (Cf2's plate, the lead resistor's far end)
+*    to GOUT (a jestr_switches RST2 is not used in this bench). The DC path is held by a bench pseudo-resistor:
 *    a kit nfet_01v8 (W=0.42 L=1) from GOUT to GSUM whose gate sits at the VGS of a replica nfet carrying 1 pA,
 *    so its channel conductance is about 1 pA / UT (>= 10 Gohm; printed from the device's gds).
-*  reset (copies c, d): the same stand-in gate on (unity feedback through RST2); the loop is broken at the OTA's
-*    output pin, before both feedback paths (RST2 and Cf2).
+*  reset (copies c, d): the same stand-in gates on (unity feedback through RST2; Cf2 and the lead resistor shorted
+*    by the GMID gate); the loop is broken at the OTA's output pin, before every feedback path (RST2, Cf2, RZ).
 * Load of GOUT in both modes: a jestr_schmitt instance (its VIN gate) with INTEG high and 5 fF on its TRIP, the
 * RST2 stand-in gate, and GFB (Cf2) through the loop break.
 * VIN: 1.0 V through 1 kohm (stands in for the preamp output's source impedance).
@@ -35,7 +36,9 @@ vvtha vthsa 0 {0.411*vdd}
 rvtha vthsa vtha 50k
 vdda vdd vdda 0
 iba vdd iba 0.5u
-xga vina gsuma gouta gfba vcma iba vdda 0 jestr_gain
+xga vina gsuma gouta gfba gmida vcma iba vdda 0 jestr_gain
+xtnma gouta 0 gmida 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xtpma gouta vdd gmida vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vinja gfba gouta dc 0 ac 1
 vrepa vrsa 0 {vdd/2}
 irepa vdd vgpa 1p
@@ -56,7 +59,9 @@ vvthb vthsb 0 {0.411*vdd}
 rvthb vthsb vthb 50k
 vddb vdd vddb 0
 ibb vdd ibb 0.5u
-xgb vinb gsumb goutb gfbb vcmb ibb vddb 0 jestr_gain
+xgb vinb gsumb goutb gfbb gmidb vcmb ibb vddb 0 jestr_gain
+xtnmb goutb 0 gmidb 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xtpmb goutb vdd gmidb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vinjb gfbb goutb dc 0 ac 0
 iinjb 0 goutb dc 0 ac 1
 vrepb vrsb 0 {vdd/2}
@@ -78,7 +83,9 @@ vvthc vthsc 0 {0.411*vdd}
 rvthc vthsc vthc 50k
 vddc vdd vddc 0
 ibc vdd ibc 0.5u
-xgc vinc gsumc goac gxc vcmc ibc vddc 0 jestr_gain
+xgc vinc gsumc goac gxc gmidc vcmc ibc vddc 0 jestr_gain
+xtnmc gxc vdd gmidc 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xtpmc gxc 0 gmidc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vinjc gxc goac dc 0 ac 1
 xtnc gxc vdd gsumc 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpc gxc 0 gsumc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -95,7 +102,9 @@ vvthd vthsd 0 {0.411*vdd}
 rvthd vthsd vthd 50k
 vddd vdd vddd 0
 ibd vdd ibd 0.5u
-xgd vind gsumd goad gxd vcmd ibd vddd 0 jestr_gain
+xgd vind gsumd goad gxd gmidd vcmd ibd vddd 0 jestr_gain
+xtnmd gxd vdd gmidd 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xtpmd gxd 0 gmidd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vinjd gxd goad dc 0 ac 0
 iinjd 0 goad dc 0 ac 1
 xtnd gxd vdd gsumd 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0

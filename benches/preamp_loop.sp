@@ -4,7 +4,7 @@
 * VCM = vdd/2) and CFB (load side). Every feedback path returns through CFB: the Cf1 bank (CFB port), the switches'
 * AOUT pin (RST1) and the pseudo-resistor, so the series source Vz and the shunt source Iz see the whole loop.
 * Real load: jestr_switches with its own gate drivers (RESET, RESETBAR from bench sources through 1 kohm), the
-* detector's 0.5 pF on PIX returned to VDD, GSUM/GOUT at VCM. IBIAS: a 0.5 uA bench current source (DC stimulus).
+* detector's 0.5 pF on PIX returned to VDD, GSUM/GOUT/GMID at VCM. IBIAS: a 0.5 uA bench current source (DC stimulus).
 * Operating point (R8): RST1 open in integration; the DC path is a kit nfet_01v8 pseudo-resistor from CFB (= AOUT at
 * DC) to AIN whose gate voltage is set by a bisection (16 steps) so that its channel resistance at the operating point is 20 Gohm
 * (printed as rps_gohm; the figures fail if it is under 10 Gohm).
@@ -34,7 +34,7 @@ vrb rb_s 0 dc {vdd}
 rrb rb_s rb 1k
 vcm vcm 0 dc {vdd/2}
 xdut ain aout cfb rq ibias vdd 0 jestr_preamp
-xsw pix ain cfb vcm vcm rst rb vdd 0 jestr_switches
+xsw pix ain cfb vcm vcm vcm rst rb vdd 0 jestr_switches
 cdet pix vdd 0.5p
 * break: Vz from AOUT (driver) to CFB (load), Iz injected into AOUT
 vz cfb aout dc 0 ac 0

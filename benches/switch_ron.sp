@@ -27,9 +27,10 @@ egs gsum_s 0 sw 0 1
 vgs gsum gsum_s dc 1m
 ego gout_s 0 sw 0 1
 vgo gout_s gout dc 0
-xsw pix ain aout gsum gout rst rb vdd 0 jestr_switches
+* GMID is tied to GOUT: the second RST2 gate (GMID-GOUT) carries no current and RST2 is measured GSUM-GOUT
+xsw pix ain aout gsum gout gout rst rb vdd 0 jestr_switches
 * Leak: a second switches instance with the preamp on its AIN; the level comes from a third, closed-loop preamp
-xsw2 pix2 ain2 aout2 gsum2 gout2 rst2 rb2 vdd 0 jestr_switches
+xsw2 pix2 ain2 aout2 gsum2 gout2 gout2 rst2 rb2 vdd 0 jestr_switches
 vrst2 rst2 0 dc 0
 vrb2 rb2 0 dc {vdd}
 cdet2 pix2 vdd 0.5p

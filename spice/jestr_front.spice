@@ -1,16 +1,17 @@
 * jestr_front: the five analog blocks of one Jestr channel (hand-written level above the xschem leaves).
 * Ports: PIX (pixel), RANGE_Q (1 = coarse), RESET (RST1 closed when high), RESETBAR (ISO closed when high,
 * RST2 closed when low; also INTEG of the Schmitt trigger), TRIP (comparator out), VDD, VSS.
-* Signal path: PIX -ISO- AIN -[A1, Cf1 to CFB=AOUT]- AOUT -Cc- GSUM -[A2, Cf2 to GFB=GOUT]- GOUT -> Schmitt -> TRIP.
+* Signal path: PIX -ISO- AIN -[A1, Cf1 to CFB=AOUT]- AOUT -Cc- GSUM -[A2, Cf2 to GMID, RZ||CZ to GFB=GOUT]- GOUT
+* -> Schmitt -> TRIP.
 .subckt jestr_front PIX RANGE_Q RESET RESETBAR TRIP VDD VSS
 * bias: three 0.5 uA outputs, the quiet common-mode level and the threshold
 xbias ib_pre ib_gain ib_sch vcm vth VDD VSS jestr_bias
-* ISO, RST1, RST2 with their dummies and local drivers; the counting-direction leak on AIN
-xsw PIX ain aout gsum gout RESET RESETBAR VDD VSS jestr_switches
+* ISO, RST1, RST2 (GSUM-GOUT and GMID-GOUT) with their dummies and local drivers; the counting-direction leak on AIN
+xsw PIX ain aout gsum gout gmid RESET RESETBAR VDD VSS jestr_switches
 * A1: the feedback plate CFB joins AOUT here (the loop bench breaks the loop between them)
 xpre ain aout aout RANGE_Q ib_pre VDD VSS jestr_preamp
-* A2: Cc from AOUT into GSUM, Cf2 from GSUM to GFB = GOUT
-xgain aout gsum gout gout vcm ib_gain VDD VSS jestr_gain
+* A2: Cc from AOUT into GSUM, Cf2 from GSUM to GMID, the lead network from GMID to GFB = GOUT
+xgain aout gsum gout gout gmid vcm ib_gain VDD VSS jestr_gain
 * comparator: the hysteresis resistor is shorted while RESETBAR (INTEG) is high
 xsch gout vth RESETBAR TRIP ib_sch VDD VSS jestr_schmitt
 .ends jestr_front

@@ -8,13 +8,14 @@ C {ipin.sym} -400 -1200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -1180 0 0 {name=p2 lab=GSUM}
 C {opin.sym} -400 -1160 0 0 {name=p3 lab=GOUT}
 C {iopin.sym} -400 -1140 0 0 {name=p4 lab=GFB}
+C {iopin.sym} -400 -1130 0 0 {name=p9 lab=GMID}
 C {ipin.sym} -400 -1120 0 0 {name=p5 lab=VCM}
 C {iopin.sym} -400 -1100 0 0 {name=p6 lab=IBIAS}
 C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p8 lab=VSS}
 T {jestr_gain: second integrator A2. Telescopic OTA, NMOS pair (- GSUM, + VCM), output GOUT.} -200 -1200 0 0 0.25 0.25 {}
 T {Static current at tt: 0.5 uA IBIAS + 2.0 uA tail + 0.25 uA VBP branch = 2.75 uA (budget 3.0 uA).} -200 -1170 0 0 0.25 0.25 {}
-T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GFB (1 unit); GFB is tied to GOUT at the level above.} -200 -1140 0 0 0.25 0.25 {}
+T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GMID (1 unit), lead network RZ || CZ from GMID to GFB; GFB is tied to GOUT at the level above, and RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
 T {CW*: estimated wire loads (ideal, lvs_ignore=open).} -200 -1110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M0 W=2 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 1 {name=l1 lab=IBIAS}
@@ -106,8 +107,21 @@ C {lab_pin.sym} 3000 -230 0 0 {name=l58 lab=VIN}
 T {CC[24:0]: Cc: 25 unit MIM caps W=5 L=5 (53 fF each), charge gain Cc/Cf2 = 25; bottom plate (c1) on VIN} 3070 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 0 0 {name=CF2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -70 0 0 {name=l59 lab=GSUM}
-C {lab_pin.sym} 200 -10 0 0 {name=l60 lab=GFB}
-T {CF2: Cf2: one unit W=5 L=5, bottom plate on GFB (= GOUT)} 270 -100 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 -10 0 0 {name=l60 lab=GMID}
+T {CF2: Cf2: one unit W=5 L=5, bottom plate on GMID (through RZ to GFB = GOUT)} 270 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZ W=0.35 L=4600 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
+C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=GFB}
+C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
+T {RZ: W=0.35 L=2400 (about 2.2 Mohm, 0.33 pF to substrate at tt): lead in series with Cf2. For a ramp GOUT leads by the network's Elmore time RZ x (Cf2 + half its own substrate capacitance), about 0.48 us at tt, which puts back the charge that arrives between a quantum's end and ISO opening (design-notes 23); minimum W keeps the substrate capacitance per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
+C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
+T {CZ: one unit W=5 L=5 across RZ: carries no current on a ramp (leaves the lead unchanged) but returns the loop's phase above 1/(RZ CZ): integration margin 64 -> 71 deg at tt} 3770 -100 0 0 0.15 0.15 {}
+C {capa.sym} 3700 180 0 0 {name=CW15 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3700 150 0 0 {name=l94 lab=GMID}
+C {lab_pin.sym} 3700 210 0 0 {name=l95 lab=VSS}
+T {CW15: estimated wire load on GMID, lvs_ignore=open} 3770 120 0 0 0.15 0.15 {}
 C {capa.sym} 900 -40 0 0 {name=CW1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 900 -70 0 0 {name=l61 lab=GSUM}
 C {lab_pin.sym} 900 -10 0 0 {name=l62 lab=VSS}

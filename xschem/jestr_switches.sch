@@ -9,6 +9,7 @@ C {iopin.sym} -300 160 0 0 {name=p2 lab=AIN}
 C {iopin.sym} -300 190 0 0 {name=p3 lab=AOUT}
 C {iopin.sym} -300 220 0 0 {name=p4 lab=GSUM}
 C {iopin.sym} -300 250 0 0 {name=p5 lab=GOUT}
+C {iopin.sym} -300 265 0 0 {name=p10 lab=GMID}
 C {ipin.sym} -300 280 0 0 {name=p6 lab=RESET}
 C {ipin.sym} -300 310 0 0 {name=p7 lab=RESETBAR}
 C {iopin.sym} -300 340 0 0 {name=p8 lab=VDD}
@@ -243,7 +244,7 @@ C {capa.sym} 2800 1760 0 0 {name=CW_A4 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2800 1730 0 0 {name=l145 lab=A4}
 C {lab_pin.sym} 2800 1790 0 0 {name=l146 lab=VSS}
 T {CW_A4: 2f: estimated wire load on A4 (not a device; lvs_ignore=open)} 2860 1700 0 0 0.15 0.15 {}
-T {jestr_switches: ISO (PIX-AIN, RESETBAR high), RST1 (AIN-AOUT, RESET high), RST2 (GSUM-GOUT, RESETBAR low); static current 0.} -300 -500 0 0 0.25 0.25 {}
+T {jestr_switches: ISO (PIX-AIN, RESETBAR high), RST1 (AIN-AOUT, RESET high), RST2 (GSUM-GOUT and GMID-GOUT, RESETBAR low); static current 0.} -300 -500 0 0 0.25 0.25 {}
 T {Each switch is a transmission gate between half-size dummies of both types on the opposite phase (R2).} -300 -475 0 0 0.25 0.25 {}
 T {RST2 gates C2 = NAND(RESETBAR, NOT RESET), C2B: at RESETBAR rising RST2 opens (C2 falls, C2B rises), then ISO closes (A3, A4 of the RESETBAR chain A1..A4) (R9); RESET high also closes RST2 (power-on: A2 held at VCM).} -300 -450 0 0 0.25 0.25 {}
 T {Ron (benches/switch_ron.sp, 0.5..1.4 V sweep, worst): ISO 5.9 / 209 / 1.9 kohm, RST1 12.5 / 438 / 4.1 kohm, RST2 2.8 / 89 / 1.1 kohm (tt / slow_cold / fast_hot);} -300 -425 0 0 0.25 0.25 {}
@@ -297,3 +298,43 @@ C {capa.sym} 1240 2320 0 0 {name=CW_NX value=2f lvs_ignore=open}
 C {lab_pin.sym} 1240 2290 0 0 {name=l229 lab=NX}
 C {lab_pin.sym} 1240 2350 0 0 {name=l230 lab=VSS}
 T {CW_NX: 2f: estimated wire load on NX (not a device; lvs_ignore=open)} 1300 2260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2580 0 0 {name=MNRST2M W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2550 0 1 {name=l300 lab=GMID}
+C {lab_pin.sym} 180 2580 0 0 {name=l301 lab=C2}
+C {lab_pin.sym} 220 2610 0 1 {name=l302 lab=GOUT}
+C {lab_pin.sym} 220 2580 0 1 {name=l303 lab=VSS}
+T {MNRST2M: W=2 L=0.15 nf=1: RST2 second gate, GMID-GOUT, same drive as RST2 (C2): shorts the lead resistor RZ of jestr_gain in reset so that A2 resets in unity gain with no pole from RZ; a third of RST2, RZ is 2.2 Mohm (Ron about 0.25 Mohm at slow_cold levels still leaves the Cf2 reset time constant near 20 ns)} 260 2520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2580 0 0 {name=MPRST2M W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2610 0 1 {name=l304 lab=GOUT}
+C {lab_pin.sym} 700 2580 0 0 {name=l305 lab=C2B}
+C {lab_pin.sym} 740 2550 0 1 {name=l306 lab=GMID}
+C {lab_pin.sym} 740 2580 0 1 {name=l307 lab=VDD}
+T {MPRST2M: W=2 L=0.15 nf=1: RST2 second gate, PMOS half (C2B), GMID-GOUT} 780 2520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2580 0 0 {name=MDNRST2C W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 2550 0 1 {name=l308 lab=GMID}
+C {lab_pin.sym} 1220 2580 0 0 {name=l309 lab=C2B}
+C {lab_pin.sym} 1260 2610 0 1 {name=l310 lab=GMID}
+C {lab_pin.sym} 1260 2580 0 1 {name=l311 lab=VSS}
+T {MDNRST2C: W=1 L=0.15 nf=1: half-size NMOS dummy on GMID, opposite phase (R2); charge left on GMID leaves through RZ and puts no pedestal on Cf2 (GSUM keeps its charge)} 1300 2520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 2580 0 0 {name=MDPRST2C W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 2610 0 1 {name=l312 lab=GMID}
+C {lab_pin.sym} 1740 2580 0 0 {name=l313 lab=C2}
+C {lab_pin.sym} 1780 2550 0 1 {name=l314 lab=GMID}
+C {lab_pin.sym} 1780 2580 0 1 {name=l315 lab=VDD}
+T {MDPRST2C: W=1 L=0.15 nf=1: half-size PMOS dummy on GMID, opposite phase (R2)} 1820 2520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 2580 0 0 {name=MDNRST2D W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 2550 0 1 {name=l316 lab=GOUT}
+C {lab_pin.sym} 2260 2580 0 0 {name=l317 lab=C2B}
+C {lab_pin.sym} 2300 2610 0 1 {name=l318 lab=GOUT}
+C {lab_pin.sym} 2300 2580 0 1 {name=l319 lab=VSS}
+T {MDNRST2D: W=1 L=0.15 nf=1: half-size NMOS dummy on GOUT for the second gate, opposite phase (R2)} 2340 2520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2580 0 0 {name=MDPRST2D W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 2610 0 1 {name=l320 lab=GOUT}
+C {lab_pin.sym} 2780 2580 0 0 {name=l321 lab=C2}
+C {lab_pin.sym} 2820 2550 0 1 {name=l322 lab=GOUT}
+C {lab_pin.sym} 2820 2580 0 1 {name=l323 lab=VDD}
+T {MDPRST2D: W=1 L=0.15 nf=1: half-size PMOS dummy on GOUT for the second gate, opposite phase (R2)} 2860 2520 0 0 0.15 0.15 {}
+C {capa.sym} 1760 2320 0 0 {name=CW_GMID value=2f lvs_ignore=open}
+C {lab_pin.sym} 1760 2290 0 0 {name=l324 lab=GMID}
+C {lab_pin.sym} 1760 2350 0 0 {name=l325 lab=VSS}
+T {CW_GMID: 2f: estimated wire load on GMID (not a device; lvs_ignore=open)} 1820 2260 0 0 0.15 0.15 {}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 180 100 180 {}
-L 4 -100 -20 -100 180 {}
-L 4 100 -20 100 180 {}
+L 4 -100 200 100 200 {}
+L 4 -100 -20 -100 200 {}
+L 4 100 -20 100 200 {}
 T {@symname} -90 -45 0 0 0.3 0.3 {}
-T {@name} -90 185 0 0 0.25 0.25 {}
+T {@name} -90 205 0 0 0.25 0.25 {}
 L 7 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=PIX dir=inout}
 T {PIX} -95 -6 0 0 0.2 0.2 {}
@@ -29,14 +29,17 @@ L 7 -120 80 -100 80 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=GOUT dir=inout}
 T {GOUT} -95 74 0 0 0.2 0.2 {}
 L 7 -120 100 -100 100 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=RESET dir=in}
-T {RESET} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=GMID dir=inout}
+T {GMID} -95 94 0 0 0.2 0.2 {}
 L 7 -120 120 -100 120 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=RESETBAR dir=in}
-T {RESETBAR} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=RESET dir=in}
+T {RESET} -95 114 0 0 0.2 0.2 {}
 L 7 -120 140 -100 140 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=VDD dir=inout}
-T {VDD} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=RESETBAR dir=in}
+T {RESETBAR} -95 134 0 0 0.2 0.2 {}
 L 7 -120 160 -100 160 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=VSS dir=inout}
-T {VSS} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=VDD dir=inout}
+T {VDD} -95 154 0 0 0.2 0.2 {}
+L 7 -120 180 -100 180 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=VSS dir=inout}
+T {VSS} -95 174 0 0 0.2 0.2 {}
