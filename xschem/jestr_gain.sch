@@ -113,11 +113,11 @@ C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZ W=0.35 L=4600 model=res_
 C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
 C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=GFB}
 C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
-T {RZ: W=0.35 L=2400 (about 2.2 Mohm, 0.33 pF to substrate at tt): lead in series with Cf2. For a ramp GOUT leads by the network's Elmore time RZ x (Cf2 + half its own substrate capacitance), about 0.48 us at tt, which puts back the charge that arrives between a quantum's end and ISO opening (design-notes 23); minimum W keeps the substrate capacitance per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
+T {RZ: W=0.35 L=4600 (about 4.6 Mohm, about 80 fF to substrate at each end at tt): lead in series with Cf2. On a ramp GOUT leads GMID by RZ x (Cf2 + substrate C at GMID), about 0.6 us; the substrate C loads the OTA and adds back about 0.15 us of lag, net about 0.45 us, which puts back the charge that arrives between the end of a quantum and ISO opening (design-notes 23). L chosen from the channel ramps (trip intervals, fine 0.25..0.75 nA flat within 0.3 pct at tt). Minimum W keeps the substrate C per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
 C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
-T {CZ: one unit W=5 L=5 across RZ: carries no current on a ramp (leaves the lead unchanged) but returns the loop's phase above 1/(RZ CZ): integration margin 64 -> 71 deg at tt} 3770 -100 0 0 0.15 0.15 {}
+T {CZ: one unit W=5 L=5 across RZ: carries no current on a steady ramp (leaves the lead unchanged) but returns the loop phase above 1/(RZ CZ): integration margin 66..71 deg over the corners (gain_loop)} 3770 -100 0 0 0.15 0.15 {}
 C {capa.sym} 3700 180 0 0 {name=CW15 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3700 150 0 0 {name=l94 lab=GMID}
 C {lab_pin.sym} 3700 210 0 0 {name=l95 lab=VSS}
