@@ -244,7 +244,10 @@ def ramp(data: dict[str, list[float]], vdd: float, steps: int, extra: int = 0) -
         n, exp, err = count_error(pulses, s, q, shift)
         out.append(f"count = {n}")
         out.append(f"count_error = {err:.3f}")
-        out.append(f"rtd_error_pct = {interval_error_pct(pulses, s, q, shift):.2f}")
+        # the interval error needs two intervals from the step's second reset on; a step with fewer resets
+        # prints none (its count_error above still stands)
+        if len(pulses_in(pulses, s.t0 + shift, s.t1 + shift)) >= 3:
+            out.append(f"rtd_error_pct = {interval_error_pct(pulses, s, q, shift):.2f}")
     for s in segs[1 + steps:]:
         n, exp, err = count_error(pulses, s, q, shift)
         na = round(abs(s.amps) * 1e9)

@@ -295,3 +295,12 @@ def test_reset_figures_pedestal_sign_and_vcm_step():
     assert abs(up["pedestal_pct"][0] + 10) < 1.5 and abs(down["pedestal_pct"][0] - 10) < 1.5
     kick = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, vcm_kick=0.002), VDD, seg, q))
     assert abs(kick["vcm_step_mv"][0] - 2.0) < 0.05
+
+
+def test_ramp_step_with_two_resets_keeps_its_count_error():
+    # a 2.2 fC quantum: the 0.25 nA step holds 1..2 resets: its count error is printed, its interval error is not
+    q = 2.2e-15
+    steps = [(0.5e-9, 20e-6), (0.25e-9, 16e-6), (0.5e-9, 16e-6), (0.75e-9, 16e-6), (1e-9, 16e-6)]
+    data, _ = synth_channel(steps, q, gap=0.0)
+    out = dict_lines(m.ramp(data, VDD, steps=4))
+    assert len(out["count_error"]) == 4 and len(out["rtd_error_pct"]) == 3

@@ -100,3 +100,12 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     capacitance (about 90 ns) and about 150 ns not yet accounted for. Speed alone would need under 20 ns in all.
     A resistor in series with the fine Cf1 unit (tried in a scratch run) gave a lead but RST1 then shorted the
     resistor and the capacitor together, and Cf1 discharged with a 400 ns time constant inside a 200 ns reset.
+24. **The lead in A2** (for 23): a res_high_po RZ (W = 0.35, L = 4600, about 4.6 Mohm) in series with Cf2, with
+    one MIM unit CZ across it; RST2 has a second gate from the Cf2/RZ midpoint (GMID) to GOUT, so the reset shorts
+    both. The comparator then sees each quantum RZ x Cf2 ahead, which cancels the charge lost to the latency.
+    Fine quantum across 0.25 / 0.5 / 0.75 / 1 nA at tt went from 2.25 / 2.40 / 2.53 / 2.64 fC to
+    2.05 / 2.09 / 2.10 / 2.17 fC (scratch trip-edge timing). The first RZ (2.4 Mohm) cut the slope by only a quarter:
+    res_high_po's end capacitance to substrate (about 40 fF) at GOUT and GMID adds a lag of its own; L = 4600 was
+    chosen from the measured ramps. Without CZ the margin fell to 64 deg (2.4 Mohm) and 46 deg (6.6 Mohm), RZ and
+    GOUT's capacitance putting a pole near the crossover; CZ carries no current on a steady ramp, so the lead stays:
+    66 to 71 deg (gain_loop). ENC went from 538 to 670 e (noise, tt), RZ's noise reaching GOUT unamplified.
