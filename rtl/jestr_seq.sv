@@ -16,7 +16,10 @@
 // All outputs are flop outputs except RESETBAR, which is the NOR of the latch and a flop (both only fall
 // together at the clearing edge, so it does not glitch).
 module jestr_seq #(
-    parameter int WD_CYCLES = 65536
+    parameter int WD_CYCLES = 65536,
+    // cycles from RESET falling to RESETBAR rising: A1's and A2's settling after RST1 opens is absorbed while
+    // RST2 is still closed (R9); two cycles, since one left about 0.2 fC a reset (design-notes 25)
+    parameter int HOLD_CYCLES = 2
 ) (
     input  logic CLK,
     input  logic RST_N,
@@ -75,7 +78,10 @@ module jestr_seq #(
   logic rb_low;  // holds RESETBAR low for the whole cycle (the power-on and watchdog cycles have no latch)
   logic start;
   assign start = (state == ST_IDLE) && (lat_s2 || wd_done);
-  assign clr   = (state == ST_REL) && !trip_s2;
+  logic [1:0] hold_cnt;
+  logic held;
+  assign held  = (hold_cnt == 2'(HOLD_CYCLES - 1));
+  assign clr   = (state == ST_REL) && !trip_s2 && held;
 
   always_ff @(posedge CLK or negedge rst_n_s)
     if (!rst_n_s) begin
@@ -86,6 +92,7 @@ module jestr_seq #(
       PULSE   <= 1'b0;
       RANGE_Q <= 1'b0;
       wd_cnt  <= WDW'(WD_CYCLES - 1);
+      hold_cnt <= '0;
     end else begin
       PULSE <= 1'b0;
       case (state)
@@ -104,10 +111,12 @@ module jestr_seq #(
           RANGE_Q <= range_s2;  // RESET is high before and after this edge
         end
         ST_R2: begin
-          state <= ST_REL;
-          RESET <= 1'b0;
+          state    <= ST_REL;
+          RESET    <= 1'b0;
+          hold_cnt <= '0;
         end
         ST_REL: begin
+          if (!held) hold_cnt <= hold_cnt + 1'b1;
           if (clr) begin
             state  <= ST_IDLE;
             rb_low <= 1'b0;

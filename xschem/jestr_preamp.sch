@@ -150,10 +150,10 @@ C {lab_pin.sym} 2780 980 0 0 {name=l89 lab=RQB}
 C {lab_pin.sym} 2820 950 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 2820 980 0 1 {name=l91 lab=VDD}
 T {MRI4: W=0.84 L=0.15 nf=1: second inverter} 2860 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=CF1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=CF1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1210 0 0 {name=l92 lab=AIN}
 C {lab_pin.sym} 200 1270 0 0 {name=l93 lab=F1}
-T {CF1: W=10 L=10: Cf1 coarse unit 1: equal to CF0 (ratio 4 by matching)} 260 1180 0 0 0.15 0.15 {}
+T {CF1: W=10.5 L=10.5: Cf1 coarse unit 1: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here (design-notes 28)} 260 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1240 0 0 {name=MNSEL1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1210 0 1 {name=l94 lab=F1}
 C {lab_pin.sym} 700 1240 0 0 {name=l95 lab=RQ}
@@ -226,10 +226,10 @@ C {lab_pin.sym} 180 1760 0 0 {name=l139 lab=RQB}
 C {lab_pin.sym} 220 1730 0 1 {name=l140 lab=AIN}
 C {lab_pin.sym} 220 1760 0 1 {name=l141 lab=VDD}
 T {MDPDES1B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 260 1700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1760 0 0 {name=CF2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1760 0 0 {name=CF2 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 1730 0 0 {name=l142 lab=AIN}
 C {lab_pin.sym} 720 1790 0 0 {name=l143 lab=F2}
-T {CF2: W=10 L=10: Cf1 coarse unit 2: equal to CF0 (ratio 4 by matching)} 780 1700 0 0 0.15 0.15 {}
+T {CF2: W=10.5 L=10.5: Cf1 coarse unit 2: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here (design-notes 28)} 780 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=MNSEL2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1730 0 1 {name=l144 lab=F2}
 C {lab_pin.sym} 1220 1760 0 0 {name=l145 lab=RQ}
@@ -302,10 +302,10 @@ C {lab_pin.sym} 700 2280 0 0 {name=l189 lab=RQB}
 C {lab_pin.sym} 740 2250 0 1 {name=l190 lab=AIN}
 C {lab_pin.sym} 740 2280 0 1 {name=l191 lab=VDD}
 T {MDPDES2B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 780 2220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2280 0 0 {name=CF3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2280 0 0 {name=CF3 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 2250 0 0 {name=l192 lab=AIN}
 C {lab_pin.sym} 1240 2310 0 0 {name=l193 lab=F3}
-T {CF3: W=10 L=10: Cf1 coarse unit 3: equal to CF0 (ratio 4 by matching)} 1300 2220 0 0 0.15 0.15 {}
+T {CF3: W=10.5 L=10.5: Cf1 coarse unit 3: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here (design-notes 28)} 1300 2220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 2280 0 0 {name=MNSEL3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 2250 0 1 {name=l194 lab=F3}
 C {lab_pin.sym} 1740 2280 0 0 {name=l195 lab=RQ}

@@ -86,42 +86,42 @@ C {lab_pin.sym} 2780 460 0 0 {name=l46 lab=A3}
 C {lab_pin.sym} 2820 430 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 2820 460 0 1 {name=l48 lab=VDD}
 T {MPA4: W=0.84 L=0.15 nf=1: RESETBAR driver 4: A4 = ISO NMOS gate (PMOS 2x for equal edges)} 2860 400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MNISO W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MNISO W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 690 0 1 {name=l49 lab=PIX}
 C {lab_pin.sym} 180 720 0 0 {name=l50 lab=A4}
 C {lab_pin.sym} 220 750 0 1 {name=l51 lab=AIN}
 C {lab_pin.sym} 220 720 0 1 {name=l52 lab=VSS}
-T {MNISO: W=2 L=0.15 nf=1: ISO, closed when RESETBAR high; Ron x 0.5 pF stays far above the loop bandwidth: NMOS carries the low end (0.5..1.0 V)} 260 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 720 0 0 {name=MPISO W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MNISO: W=0.84 L=0.15 nf=1: ISO, closed when RESETBAR high; NMOS carries the low end (0.5..1.0 V); small, since its injection at closing is counted (W=2 gave 0.08 fC more per reset); Ron x 0.5 pF still far below a reset window} 260 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 720 0 0 {name=MPISO W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 750 0 1 {name=l53 lab=PIX}
 C {lab_pin.sym} 700 720 0 0 {name=l54 lab=A3}
 C {lab_pin.sym} 740 690 0 1 {name=l55 lab=AIN}
 C {lab_pin.sym} 740 720 0 1 {name=l56 lab=VDD}
-T {MPISO: W=4 L=0.15 nf=1: ISO, closed when RESETBAR high; Ron x 0.5 pF stays far above the loop bandwidth: PMOS carries the high end (0.9..1.4 V), 2x W for mobility} 780 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 720 0 0 {name=MDNISOA W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MPISO: W=1.68 L=0.15 nf=1: ISO, closed when RESETBAR high; PMOS carries the high end (0.9..1.4 V), 2x W for mobility; small for injection (see MNISO)} 780 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 720 0 0 {name=MDNISOA W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 690 0 1 {name=l57 lab=PIX}
 C {lab_pin.sym} 1220 720 0 0 {name=l58 lab=A3}
 C {lab_pin.sym} 1260 750 0 1 {name=l59 lab=PIX}
 C {lab_pin.sym} 1260 720 0 1 {name=l60 lab=VSS}
-T {MDNISOA: W=1 L=0.15 nf=1: half-size NMOS dummy on PIX, opposite phase: takes back half the NMOS channel charge (R2)} 1300 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 720 0 0 {name=MDPISOA W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MDNISOA: W=0.42 L=0.15 nf=1: half-size NMOS dummy on PIX, opposite phase: takes back half the NMOS channel charge (R2)} 1300 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 720 0 0 {name=MDPISOA W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 750 0 1 {name=l61 lab=PIX}
 C {lab_pin.sym} 1740 720 0 0 {name=l62 lab=A4}
 C {lab_pin.sym} 1780 690 0 1 {name=l63 lab=PIX}
 C {lab_pin.sym} 1780 720 0 1 {name=l64 lab=VDD}
-T {MDPISOA: W=2 L=0.15 nf=1: half-size PMOS dummy on PIX, opposite phase (R2)} 1820 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 720 0 0 {name=MDNISOB W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MDPISOA: W=0.84 L=0.15 nf=1: half-size PMOS dummy on PIX, opposite phase (R2)} 1820 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 720 0 0 {name=MDNISOB W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 690 0 1 {name=l65 lab=AIN}
 C {lab_pin.sym} 2260 720 0 0 {name=l66 lab=A3}
 C {lab_pin.sym} 2300 750 0 1 {name=l67 lab=AIN}
 C {lab_pin.sym} 2300 720 0 1 {name=l68 lab=VSS}
-T {MDNISOB: W=1 L=0.15 nf=1: half-size NMOS dummy on AIN, opposite phase: takes back half the NMOS channel charge (R2)} 2340 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 720 0 0 {name=MDPISOB W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MDNISOB: W=0.42 L=0.15 nf=1: half-size NMOS dummy on AIN, opposite phase: takes back half the NMOS channel charge (R2)} 2340 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 720 0 0 {name=MDPISOB W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 750 0 1 {name=l69 lab=AIN}
 C {lab_pin.sym} 2780 720 0 0 {name=l70 lab=A4}
 C {lab_pin.sym} 2820 690 0 1 {name=l71 lab=AIN}
 C {lab_pin.sym} 2820 720 0 1 {name=l72 lab=VDD}
-T {MDPISOB: W=2 L=0.15 nf=1: half-size PMOS dummy on AIN, opposite phase (R2)} 2860 660 0 0 0.15 0.15 {}
+T {MDPISOB: W=0.84 L=0.15 nf=1: half-size PMOS dummy on AIN, opposite phase (R2)} 2860 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=MNRST1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 950 0 1 {name=l73 lab=AIN}
 C {lab_pin.sym} 180 980 0 0 {name=l74 lab=R1}
@@ -247,7 +247,7 @@ T {CW_A4: 2f: estimated wire load on A4 (not a device; lvs_ignore=open)} 2860 17
 T {jestr_switches: ISO (PIX-AIN, RESETBAR high), RST1 (AIN-AOUT, RESET high), RST2 (GSUM-GOUT and GMID-GOUT, RESETBAR low); static current 0.} -300 -500 0 0 0.25 0.25 {}
 T {Each switch is a transmission gate between half-size dummies of both types on the opposite phase (R2).} -300 -475 0 0 0.25 0.25 {}
 T {RST2 gates C2 = NAND(RESETBAR, NOT RESET), C2B: at RESETBAR rising RST2 opens (C2 falls, C2B rises), then ISO closes (A3, A4 of the RESETBAR chain A1..A4) (R9); RESET high also closes RST2 (power-on: A2 held at VCM).} -300 -450 0 0 0.25 0.25 {}
-T {Ron (benches/switch_ron.sp, 0.5..1.4 V sweep, worst): ISO 5.9 / 209 / 1.9 kohm, RST1 12.5 / 438 / 4.1 kohm, RST2 2.8 / 89 / 1.1 kohm (tt / slow_cold / fast_hot);} -300 -425 0 0 0.25 0.25 {}
+T {Ron (benches/switch_ron.sp, 0.5..1.4 V sweep, worst; ISO before it was made W=0.84/1.68): ISO 5.9 / 209 / 1.9 kohm, RST1 12.5 / 438 / 4.1 kohm, RST2 2.8 / 89 / 1.1 kohm (tt / slow_cold / fast_hot);} -300 -425 0 0 0.25 0.25 {}
 T {the slow_cold worst lies in the 1.0..1.1 V gap where neither device conducts at 1.7 V; at the slow_cold levels (AIN 0.68 V, GSUM 0.85 V): ISO 7.8, RST1 25, RST2 81 kohm.} -300 -400 0 0 0.25 0.25 {}
 T {Net AIN leakage with the preamp (switch_ron, gmin 1e-15): +0.08 pA tt, +1.02 pA fast_hot out of AIN (counting direction); -0.014 pA slow_cold (into AIN).} -300 -375 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2060 0 0 {name=MNN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

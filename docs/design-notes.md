@@ -109,3 +109,19 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     chosen from the measured ramps. Without CZ the margin fell to 64 deg (2.4 Mohm) and 46 deg (6.6 Mohm), RZ and
     GOUT's capacitance putting a pole near the crossover; CZ carries no current on a steady ramp, so the lead stays:
     66 to 71 deg (gain_loop). ENC went from 538 to 670 e (noise, tt), RZ's noise reaching GOUT unamplified.
+25. **A constant charge lost at every reset** (quantum bench at tt with the lead: fine 2.08 fC and coarse 7.25 fC
+    where Cf1 x (VCM - VTH) / 25 gives 1.47 and 5.86). Cause: A1 and A2 are still settling when RST2 opens one
+    cycle after RST1: AIN is about 1.2 mV above its operating point when RESET falls (A1's reset-mode tail of about
+    150 ns), and A2 is still recharging Cc after A1's reset step. Fix: the sequencer holds RESETBAR low two cycles
+    after RESET falls (HOLD_CYCLES = 2; the plan had one): fine 1.87 fC, coarse 6.55 fC at tt. RESETBAR is then low
+    for about 650 ns, the plan's bound for the parked charge.
+26. **ISO's closing injection is counted** (it closes after RST2 has opened, as R9 requires). ISO at W = 2/4 um
+    (N/P) with half-size dummies left about 0.08 fC a reset. Fix: W = 0.84/1.68 um with 0.42/0.84 um dummies; its
+    on-resistance at AIN's level stays far below what a reset window needs (fine 1.78 fC at tt).
+27. **The quantum centred by the threshold.** The remaining charge per reset (about 0.3 fC fine and 0.6 fC coarse
+    at tt, more at slow_cold) does not scale with Cf1, so one threshold cannot put both ranges on nominal. The VTH
+    string's ratio (0.411 to 0.441 of VDD, unloaded) was chosen from the quantum bench at tt so that the fine and
+    coarse quanta sit about equally far from nominal on either side.
+28. **Coarse quantum 15.04% low at fast_hot** (4.486 fC, quantum bench, after 27), with the fine quantum at
+    +11.7% at slow_cold: the coarse/fine ratio was 3.46 to 3.52, not 4, because of the constant charge of 25.
+    Fix: the three coarse Cf1 units are 10.5 um squares (10% more each), the fine unit stays 10 um.
