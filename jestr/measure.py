@@ -8,8 +8,9 @@ a figure is never guessed.
 Conventions
 - The detector draws current out of PIX; the benches record that current, positive, through a 0 V sense source.
 - A PULSE is one reset of the channel: a rising edge through 70% of VDD after having been below 30%.
-- The quantum is the charge per reset: the current times the mean interval between pulses in a constant-current
-  segment, from the second reset of the segment on (the first interval's phase is unknown).
+- The quantum is the charge per reset: the current times the mean interval between resets in a constant-current
+  segment, from the second reset of the segment on (the first interval's phase is unknown). The resets are timed
+  by TRIP's rising edges, which are asynchronous; PULSE lies on the clock's 100 ns grid.
 - Counts are the pulses in a step's window, shifted by the channel's latency (trip to PULSE, measured in the same
   run as the median delay from each TRIP rise to the next PULSE rise), so that a pulse is counted with the charge
   that caused it.
@@ -238,7 +239,8 @@ def ramp(data: dict[str, list[float]], vdd: float, steps: int, extra: int = 0) -
     if len(segs) != 1 + steps + extra:
         raise MeasureError(f"found {len(segs)} constant-current segments, expected {1 + steps + extra}")
     shift = latency(trips, pulses)
-    q = quantum(pulses, segs[0], shift)
+    # the quantum and the interval errors from the TRIP edges (asynchronous: PULSE is on the clock's 100 ns grid)
+    q = quantum(trips, segs[0])
     out = [f"quantum_fc = {q * 1e15:.4f}", f"latency_ns = {shift * 1e9:.1f}"]
     for s in segs[1:1 + steps]:
         n, exp, err = count_error(pulses, s, q, shift)
@@ -246,8 +248,8 @@ def ramp(data: dict[str, list[float]], vdd: float, steps: int, extra: int = 0) -
         out.append(f"count_error = {err:.3f}")
         # the interval error needs two intervals from the step's second reset on; a step with fewer resets
         # prints none (its count_error above still stands)
-        if len(pulses_in(pulses, s.t0 + shift, s.t1 + shift)) >= 3:
-            out.append(f"rtd_error_pct = {interval_error_pct(pulses, s, q, shift):.2f}")
+        if len(pulses_in(trips, s.t0, s.t1)) >= 3:
+            out.append(f"rtd_error_pct = {interval_error_pct(trips, s, q, 0.0):.2f}")
     for s in segs[1 + steps:]:
         n, exp, err = count_error(pulses, s, q, shift)
         na = round(abs(s.amps) * 1e9)
@@ -265,10 +267,10 @@ def quantum_bench(data: dict[str, list[float]], vdd: float) -> list[str]:
     segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
     if len(segs) != 2:
         raise MeasureError(f"found {len(segs)} constant-current segments, expected 2 (fine, then coarse)")
-    shift = latency(trips, pulses)
+    latency(trips, pulses)  # fails if no TRIP is followed by a PULSE: the channel did not reset
     out = []
     for name, seg in (("fine", segs[0]), ("coarse", segs[1])):
-        q = quantum(pulses, seg, shift)
+        q = quantum(trips, seg)  # from the TRIP edges (PULSE is on the clock's grid)
         out.append(f"{name}_fc = {q * 1e15:.4f}")
         if name == "fine":
             out += reset_figures(data, vdd, seg, q)
