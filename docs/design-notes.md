@@ -125,3 +125,9 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
 28. **Coarse quantum 15.04% low at fast_hot** (4.486 fC, quantum bench, after 27), with the fine quantum at
     +11.7% at slow_cold: the coarse/fine ratio was 3.46 to 3.52, not 4, because of the constant charge of 25.
     Fix: the three coarse Cf1 units are 10.5 um squares (10% more each), the fine unit stays 10 um.
+29. **The top step of each ramp runs high** once the quantum is nominal (fine_ramp and coarse_ramp, all corners:
+    the 1 nA fine step's quantum 11 to 18% above the 0.5 nA one, count_error 1.3 to 1.85; the 4 nA coarse step
+    7 to 17%). Cause: a quantum now arrives every 1.3 us at the top steps while RESETBAR is low for about 650 ns of
+    it, and the loops' transients after each reset (A2's virtual-ground error, 2.3 mV at 1 nA fine, which the reset
+    clears and which must build again, times 1 + Cc/Cf2 = 26 at GOUT; the lead's own rebuild through CZ) are not
+    over before the next crossing. Open: the ramp rows are listed.
