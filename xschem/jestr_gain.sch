@@ -14,7 +14,7 @@ C {iopin.sym} -400 -1100 0 0 {name=p6 lab=IBIAS}
 C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p8 lab=VSS}
 T {jestr_gain: second integrator A2. Telescopic OTA, NMOS pair (- GSUM, + VCM), output GOUT.} -200 -1200 0 0 0.25 0.25 {}
-T {Static current at tt: 0.5 uA IBIAS + 2.0 uA tail + 0.25 uA VBP branch = 2.75 uA (budget 3.0 uA).} -200 -1170 0 0 0.25 0.25 {}
+T {Static current at tt: 0.5 uA IBIAS + 4.0 uA tail + 0.25 uA VBP branch = 4.75 uA (budget 3.0 uA + 2.0 uA granted for the ramp linearity).} -200 -1170 0 0 0.25 0.25 {}
 T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GMID (1 unit), lead network RZ || CZ from GMID to GFB; GFB is tied to GOUT at the level above, and RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
 T {CW*: estimated wire loads (ideal, lvs_ignore=open).} -200 -1110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M0 W=2 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -23,12 +23,12 @@ C {lab_pin.sym} 180 -700 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 220 -670 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 -700 0 1 {name=l4 lab=VSS}
 T {M0: IBIAS diode (0.5 uA), mirror reference; L=2 for matching} 270 -760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MT W=8 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MT W=16 L=2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 880 -700 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 920 -670 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 920 -700 0 1 {name=l8 lab=VSS}
-T {MT: tail, 4x M0: 2.0 uA = pair 1.75 uA + VBN branch 0.25 uA} 970 -760 0 0 0.15 0.15 {}
+T {MT: tail, 8x M0: 4.0 uA = pair 3.75 uA + VBN branch 0.25 uA; doubled from 2.0 uA so that A2's virtual-ground error and its settling after each reset halve: the fine 1 nA ramp step's quantum came 17 pct above the 0.5 nA one at tt (fine_ramp)} 970 -760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=MSK W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 1 {name=l9 lab=VBP}
 C {lab_pin.sym} 1580 -700 0 0 {name=l10 lab=IBIAS}
@@ -109,11 +109,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 0 0 {name=CF2 model=cap_mim_m3_1 W=5 L
 C {lab_pin.sym} 200 -70 0 0 {name=l59 lab=GSUM}
 C {lab_pin.sym} 200 -10 0 0 {name=l60 lab=GMID}
 T {CF2: Cf2: one unit W=5 L=5, bottom plate on GMID (through RZ to GFB = GOUT)} 270 -100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZ W=0.35 L=4600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZ W=0.35 L=2600 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
 C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=GFB}
 C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
-T {RZ: W=0.35 L=4600 (about 4.6 Mohm, about 80 fF to substrate at each end at tt): lead in series with Cf2. On a ramp GOUT leads GMID by RZ x (Cf2 + substrate C at GMID), about 0.6 us; the substrate C loads the OTA and adds back about 0.15 us of lag, net about 0.45 us, which puts back the charge that arrives between the end of a quantum and ISO opening (design-notes 23). L chosen from the channel ramps (trip intervals, fine 0.25..0.75 nA flat within 0.3 pct at tt). Minimum W keeps the substrate C per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
+T {RZ: W=0.35 L=2600 (about 2.6 Mohm, about 45 fF to substrate at each end at tt): lead in series with Cf2. On a ramp GOUT leads GMID by RZ x (Cf2 + substrate C at GMID), about 0.25 us, which puts back the charge that arrives between the end of a quantum and ISO opening (design-notes 23). L chosen from the channel ramps: 4600 with the 2 uA tail; 2600 with the 4 uA tail (A2 lags less, so less lead is needed, and the shorter RZ builds its lead sooner after each reset): trip-interval quantum at 0.5/0.75/1 nA fine within 0.7 pct at tt, 1.4 pct at slow_cold and fast_hot (scratch runs). Minimum W keeps the substrate C per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
 C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
