@@ -19,7 +19,7 @@ module jestr_seq #(
     parameter int WD_CYCLES = 65536,
     // cycles from RESET falling to RESETBAR rising: A1's and A2's settling after RST1 opens is absorbed while
     // RST2 is still closed (R9); one cycle: two left less charge per reset (design-notes 25) but parked more of
-    // each quantum at 1 nA, which made the top ramp step's quantum run high (design-notes 29)
+    // each quantum at 1 nA fine / 4 nA coarse and left A2 unsettled there, so the top ramp steps ran high
     parameter int HOLD_CYCLES = 1
 ) (
     input  logic CLK,
