@@ -113,7 +113,7 @@ C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZ W=0.35 L=2300 model=res_
 C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
 C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=GFB}
 C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
-T {RZ: W=0.35 L=2300 (about 2.3 Mohm, about 40 fF to substrate at each end at tt): lead in series with Cf2. On a ramp GOUT leads GMID by RZ x (Cf2 + substrate C at GMID), about 0.25 us, which puts back the charge that arrives between the end of a quantum and ISO opening (design-notes 23). L chosen from the channel ramps: 4600 with the 2 uA tail; 2600 with the 4 uA tail (A2 lags less, so less lead is needed, and the shorter RZ builds its lead sooner after each reset): trip-interval quantum at 0.5/0.75/1 nA fine within 0.7 pct at tt, 1.4 pct at slow_cold and fast_hot (scratch runs). Minimum W keeps the substrate C per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
+T {RZ: W=0.35 L=2300 (about 2.3 Mohm, about 40 fF to substrate at each end at tt): lead in series with Cf2. On a ramp GOUT leads GMID by RZ x (Cf2 + substrate C at GMID), about 0.25 us, which puts back the charge that arrives between the end of a quantum and ISO opening (design-notes 23). L chosen from the channel ramps: 4600 with the 2 uA tail; 2300 with the 4 uA tail (A2 lags less, so less lead is needed, and the shorter RZ builds its lead sooner after each reset). More lead lowers the coarse top step, less raises the fine one: 2600 gave fine +0.4..+1.9 and coarse -4.4..-6.0 pct at the top steps, 2300 gives fine +0.7..+2.1 and coarse -1.8..-3.8 pct (fine_ramp, coarse_ramp). Minimum W keeps the substrate C per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
 C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
