@@ -91,8 +91,8 @@ module seq_tb;
     RST_N = 1'b1;  // released between edges
     #(20 * TCK);
     check("poweron_cycle", n_rb_fall == 1 && n_rb_rise == 1 && t_reset_fall - t_rb_fall > 2 * TCK - 1
-          && t_reset_fall - t_rb_fall < 2 * TCK + 1 && t_rb_rise - t_reset_fall > 2 * TCK - 1
-          && t_rb_rise - t_reset_fall < 2 * TCK + 1 && RESET === 1'b0 && RESETBAR === 1'b1,
+          && t_reset_fall - t_rb_fall < 2 * TCK + 1 && t_rb_rise - t_reset_fall > TCK - 1
+          && t_rb_rise - t_reset_fall < TCK + 1 && RESET === 1'b0 && RESETBAR === 1'b1,
           $sformatf("RESETBAR falls %0d rises %0d, RESET high %0.1f ns after RESETBAR fell, RESETBAR back %0.1f ns after RESET fell",
                     n_rb_fall, n_rb_rise, t_reset_fall - t_rb_fall, t_rb_rise - t_reset_fall));
     check("poweron_no_pulse", n_pulse_cyc == 0, $sformatf("%0d PULSE cycles", n_pulse_cyc));
@@ -110,7 +110,7 @@ module seq_tb;
                     n_rb_fall, n_rb_rise));
     check("short_trip_reset_2cyc", t_reset_fall - t_reset_rise > 2 * TCK - 1 && t_reset_fall - t_reset_rise < 2 * TCK + 1,
           $sformatf("RESET high %0.1f ns", t_reset_fall - t_reset_rise));
-    check("short_trip_restore_2cyc", t_rb_rise - t_reset_fall > 2 * TCK - 1 && t_rb_rise - t_reset_fall < 2 * TCK + 1,
+    check("short_trip_restore_1cyc", t_rb_rise - t_reset_fall > TCK - 1 && t_rb_rise - t_reset_fall < TCK + 1,
           $sformatf("RESETBAR rose %0.1f ns after RESET fell", t_rb_rise - t_reset_fall));
 
     // ---- glitching TRIP: five 15 ns pulses 40 ns apart, then low ----

@@ -17,7 +17,7 @@ TB = ROOT / "tests" / "seq_tb.sv"
 
 CHECKS = [
     "poweron_levels", "poweron_cycle", "poweron_no_pulse",
-    "short_trip_resetbar_at_once", "short_trip_one_cycle", "short_trip_reset_2cyc", "short_trip_restore_2cyc",
+    "short_trip_resetbar_at_once", "short_trip_one_cycle", "short_trip_reset_2cyc", "short_trip_restore_1cyc",
     "glitch_trip_one_cycle", "held_trip_waits", "range_applied_in_reset", "range_applied_again",
     "watchdog_cycle", "watchdog_no_pulse", "no_x_on_outputs", "range_only_in_reset",
     "reset_width_always_2cyc", "pulse_width_always_1cyc",

@@ -109,12 +109,14 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     chosen from the measured ramps. Without CZ the margin fell to 64 deg (2.4 Mohm) and 46 deg (6.6 Mohm), RZ and
     GOUT's capacitance putting a pole near the crossover; CZ carries no current on a steady ramp, so the lead stays:
     66 to 71 deg (gain_loop). ENC went from 538 to 670 e (noise, tt), RZ's noise reaching GOUT unamplified.
+    RZ was later cut to 2.3 Mohm (L = 2300) with a faster A2 (29, 30).
 25. **A constant charge lost at every reset** (quantum bench at tt with the lead: fine 2.08 fC and coarse 7.25 fC
     where Cf1 x (VCM - VTH) / 25 gives 1.47 and 5.86). Cause: A1 and A2 are still settling when RST2 opens one
     cycle after RST1: AIN is about 1.2 mV above its operating point when RESET falls (A1's reset-mode tail of about
     150 ns), and A2 is still recharging Cc after A1's reset step. Fix: the sequencer holds RESETBAR low two cycles
     after RESET falls (HOLD_CYCLES = 2; the plan had one): fine 1.87 fC, coarse 6.55 fC at tt. RESETBAR is then low
-    for about 650 ns, the plan's bound for the parked charge.
+    for about 650 ns, the plan's bound for the parked charge. Later set back to one cycle (29): the constant
+    charge is taken back by the threshold, and a shorter dead time serves the top ramp steps better.
 26. **ISO's closing injection is counted** (it closes after RST2 has opened, as R9 requires). ISO at W = 2/4 um
     (N/P) with half-size dummies left about 0.08 fC a reset. Fix: W = 0.84/1.68 um with 0.42/0.84 um dummies; its
     on-resistance at AIN's level stays far below what a reset window needs (fine 1.78 fC at tt).
@@ -130,4 +132,18 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     7 to 17%). Cause: a quantum now arrives every 1.3 us at the top steps while RESETBAR is low for about 650 ns of
     it, and the loops' transients after each reset (A2's virtual-ground error, 2.3 mV at 1 nA fine, which the reset
     clears and which must build again, times 1 + Cc/Cf2 = 26 at GOUT; the lead's own rebuild through CZ) are not
-    over before the next crossing. Open: the ramp rows are listed.
+    over before the next crossing. Fix: A2's tail from 2 to 4 uA (A2 draws 4.57 uA, 1.8 uA over the plan's
+    3.0 uA; the channel about 31.7 uW of 40), HOLD_CYCLES back to 1, RZ 2.3 Mohm, and the VTH string re-centred
+    (0.4486 of VDD unloaded, VCM - VTH about 122 mV at tt): the fine 1 nA step +0.7 to +2.1%, the coarse 4 nA step
+    -1.8 to -3.8%, count_error at most 0.85 on both ramps at the three corners (fine_ramp, coarse_ramp).
+30. **One lead cannot suit both ranges.** RZ 2.6 Mohm gave fine +0.4 to +1.9% but coarse -4.4 to -6.0% at the
+    top step (count_error 1.2 at tt); 3.2 Mohm made coarse worse (-7.8% at tt); 2.0 Mohm put fine at +3.75% at tt.
+    Cause: without the lead the coarse range has less latency than the fine one (A1's larger feedback factor), so
+    one time advance cannot cancel both. Fix: 2.3 Mohm as the compromise; a range-dependent lead or a faster A1 on
+    the fine range would remove it. Open.
+31. **A threshold nudged to 0.4503 of VDD** (to bring the slow_cold fine quantum from 1.50 to 1.46 fC) made the
+    coarse ramp fail its row (count_error 1.03 at tt) and the 6 nA step worse, since the ramps are measured
+    against their own 0.5 nA / 2 nA quantum. Reverted to 0.4486.
+32. **Plain ngspice on a signoff deck stopped with BSIM4 "Vsat not positive".** Cause: the kit needs
+    `set ngbehavior=hsa` (and signoff's start-up file skips the model check). Fix: the same .spiceinit lines in a
+    private run folder, found through SPICE_USERINIT_DIR.
