@@ -3,6 +3,16 @@
 Each design failure met while building Jestr: what failed, its cause, the fix. Figures are from schematic
 simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unless a note says otherwise.
 
+## Where the design departs from the plan (architecture.md)
+- Ports: jestr_preamp has CFB (the Cf1 bank's output plate, tied to AOUT in the front) and jestr_gain has GFB
+  (tied to GOUT) so that the loop benches can break each loop by double injection; jestr_gain and jestr_switches
+  have GMID, the midpoint of A2's lead network (24), which RST2's second gate ties to GOUT in reset.
+- A2 has a lead (RZ || CZ in series with Cf2, 24, 29, 30) and draws 4.57 uA, over the plan's 3.0 uA (29).
+- RST2 is also closed while RESET is high (22). The three coarse Cf1 units are 10.5 um squares (28).
+- VCM - VTH is about 122 mV at tt (0.4486 of VDD, unloaded, on the VTH string), not 200 mV, with
+  Cc/Cf2 = 25 and a 10 um fine unit (27, 29).
+- The comparator is a pair with diode and cross-coupled loads and a mirror output stage (10).
+
 ## jestr_preamp (A1)
 1. **Current-source headroom at fast_hot.** With the NMOS follower's body at VSS, VDD - Y was only 0.01 to 0.12 V
    at fast_hot. Cause: body effect at AOUT (about 1.1 V) raised the follower's VGS to about 0.68 V against a PMOS
