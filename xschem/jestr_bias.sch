@@ -12,7 +12,7 @@ C {opin.sym} -400 -520 0 0 {name=p5 lab=VTH}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=VSS}
 T {jestr_bias: weak-inversion beta-multiplier reference (PTAT/res_high_po), capacitive start-up with no} -400 -760 0 0 0.2 0.2 {}
-T {static current, three 0.5 uA PMOS outputs, VCM = VDD/2 and VTH = 0.441 VDD (less its load) from separate res_high_po strings.} -400 -740 0 0 0.2 0.2 {}
+T {static current, three 0.5 uA PMOS outputs, VCM = VDD/2 and VTH = 0.4486 VDD unloaded (less its load) from separate res_high_po strings.} -400 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=NB}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=VDD}
@@ -41,7 +41,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=0.35 L=94.5 model=res_high
 C {lab_pin.sym} 0 270 0 0 {name=l17 lab=NR1}
 C {lab_pin.sym} 0 330 0 0 {name=l18 lab=NR2}
 C {lab_pin.sym} -20 300 0 0 {name=l19 lab=VSS}
-T {R1: W=0.35 L=94.5: core resistor unit; sum ~600 kohm sets Iref = n.UT.ln8/R ~ 0.125 uA} 20 290 0 0 0.2 0.2 {}
+T {R1: W=0.35 L=94.5: core resistor unit (one of six in series, R1..R6); sum ~570 kohm sets Iref = n.UT.ln8/R ~ 0.125 uA} 20 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 380 0 0 {name=R2 W=0.35 L=94.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 350 0 0 {name=l20 lab=NR2}
 C {lab_pin.sym} 0 410 0 0 {name=l21 lab=NR3}
@@ -100,7 +100,7 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=RC1 W=0.35 L=500 model=res_
 C {lab_pin.sym} 1800 -330 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1800 -270 0 0 {name=l58 lab=CM1}
 C {lab_pin.sym} 1780 -300 0 0 {name=l59 lab=VSS}
-T {RC1: W=0.35 L=500: VCM string unit: 2x7 equal units ~7 Mohm, 0.26 uA, exact VDD/2} 1820 -310 0 0 0.2 0.2 {}
+T {RC1: W=0.35 L=500: VCM string unit (RC1..RC14 equal): 2x7 equal units ~7 Mohm, 0.26 uA, exact VDD/2} 1820 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -220 0 0 {name=RC2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -250 0 0 {name=l60 lab=CM1}
 C {lab_pin.sym} 1800 -190 0 0 {name=l61 lab=CM2}
@@ -160,7 +160,7 @@ T {CCA1: W=30 L=30: VCM decoupling to VDD; equal to the one to VSS: VDD/2 at all
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 550 0 0 {name=CCB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 520 0 0 {name=l101 lab=VCM}
 C {lab_pin.sym} 1800 580 0 0 {name=l102 lab=VSS}
-T {CCB1: W=30 L=30: VCM decoupling to VSS (~1.8 pF each)} 1820 540 0 0 0.2 0.2 {}
+T {CCB1: W=30 L=30: VCM decoupling to VSS (~1.8 pF each; CCA2, CCB2 are the second pair)} 1820 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=CCA2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 370 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 2000 430 0 0 {name=l104 lab=VCM}
@@ -196,7 +196,7 @@ C {sky130_fd_pr/res_high_po.sym} 3000 -300 0 0 {name=RT6 W=0.35 L=89.21 model=re
 C {lab_pin.sym} 3000 -330 0 0 {name=l124 lab=VTH}
 C {lab_pin.sym} 3000 -270 0 0 {name=l125 lab=TH6}
 C {lab_pin.sym} 2980 -300 0 0 {name=l126 lab=VSS}
-T {RT6: W=0.35 L=89.21: VTH string bottom unit} 3020 -310 0 0 0.2 0.2 {}
+T {RT6: W=0.35 L=89.21: VTH string bottom unit (RT6..RT10 equal; RT1..RT5 the top units)} 3020 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 -220 0 0 {name=RT7 W=0.35 L=89.21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -250 0 0 {name=l127 lab=TH6}
 C {lab_pin.sym} 3000 -190 0 0 {name=l128 lab=TH7}
@@ -216,14 +216,14 @@ C {lab_pin.sym} 2980 20 0 0 {name=l138 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 400 0 0 {name=CTA1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 370 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 2800 430 0 0 {name=l140 lab=VTH}
-T {CTA1: W=30 L=30: VTH decoupling to VDD (2 of 5 units ~ 0.4 VDD at HF)} 2820 390 0 0 0.2 0.2 {}
+T {CTA1: W=30 L=30: VTH decoupling to VDD (CTA1, CTA2: 2 of 5 units ~ 0.4 VDD at HF)} 2820 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 400 0 0 {name=CTA2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 370 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 3000 430 0 0 {name=l142 lab=VTH}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 550 0 0 {name=CTB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 520 0 0 {name=l143 lab=VTH}
 C {lab_pin.sym} 2800 580 0 0 {name=l144 lab=VSS}
-T {CTB1: W=30 L=30: VTH decoupling to VSS (3 of 5 units); ~9 pF in all for the hysteresis current step} 2820 540 0 0 0.2 0.2 {}
+T {CTB1: W=30 L=30: VTH decoupling to VSS (CTB1..CTB3: 3 of 5 units); ~9 pF in all for the hysteresis current step} 2820 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 550 0 0 {name=CTB2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 520 0 0 {name=l145 lab=VTH}
 C {lab_pin.sym} 3000 580 0 0 {name=l146 lab=VSS}
