@@ -6,11 +6,11 @@ Jestr A2 (jestr_gain): loop gain by double injection, integration and reset mode
 *  integration (copies a, b): loop broken between GOUT and GFB (GFB feeds Cf2); copy a gets the series voltage
 *    injection, copy b the shunt current injection (Middlebrook's double injection, T = (Tv*Ti-1)/(Tv+Ti+2)).
 *    RST2 is open: its stand-in is a kit transmission gate (nfet 1/0.15 + pfet 2/0.15) from GSUM to GOUT with its
-*    gates off, and a second one (nfet 2/0.15 + pfet 2/0.15) from GMID (Cf2's plate, the lead resistor's far end)
+*    gates off, and a second one (nfet 2/0.15 + pfet 2/0.15) from GMID (Cf2's plate, the phase-advance resistor's far end)
 *    to GOUT (a jestr_switches RST2 is not used in this bench). The DC path is held by a bench pseudo-resistor:
 *    a kit nfet_01v8 (W=0.42 L=1) from GOUT to GSUM whose gate sits at the VGS of a replica nfet carrying 1 pA,
 *    so its channel conductance is about 1 pA / UT (>= 10 Gohm; printed from the device's gds).
-*  reset (copies c, d): the same stand-in gates on (unity feedback through RST2; Cf2 and the lead resistor shorted
+*  reset (copies c, d): the same stand-in gates on (unity feedback through RST2; Cf2 and the phase-advance resistor shorted
 *    by the GMID gate); the loop is broken at the OTA's output pin, before every feedback path (RST2, Cf2, RZ).
 * Load of GOUT in both modes: a jestr_schmitt instance (its VIN gate) with INTEG high and 5 fF on its TRIP, the
 * RST2 stand-in gate, and GFB (Cf2) through the loop break.

@@ -15,7 +15,7 @@ C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p8 lab=VSS}
 T {jestr_gain: second integrator A2. Telescopic OTA, NMOS pair (- GSUM, + VCM), output GOUT.} -200 -1200 0 0 0.25 0.25 {}
 T {Static current at tt: 0.5 uA IBIAS + 4.0 uA tail + 0.25 uA VBP branch = 4.75 uA (budget 3.0 uA + 2.0 uA granted for the ramp linearity).} -200 -1170 0 0 0.25 0.25 {}
-T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GMID (1 unit), lead network RZ || CZ from GMID to GFB; GFB is tied to GOUT at the level above, and RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
+T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GMID (1 unit), phase-advance network RZ || CZ from GMID to GFB; GFB is tied to GOUT at the level above, and RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
 T {CW*: estimated wire loads (ideal, lvs_ignore=open).} -200 -1110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M0 W=2 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 1 {name=l1 lab=IBIAS}
@@ -113,11 +113,11 @@ C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZ W=0.35 L=2300 model=res_
 C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
 C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=GFB}
 C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
-T {RZ: W=0.35 L=2300 (about 2.3 Mohm, about 40 fF to substrate at each end at tt): lead in series with Cf2. On a ramp GOUT leads GMID by RZ x (Cf2 + substrate C at GMID), about 0.25 us, which puts back the charge that arrives between the end of a quantum and ISO opening (design-notes 23). L chosen from the channel ramps: 4600 with the 2 uA tail; 2300 with the 4 uA tail (A2 lags less, so less lead is needed, and the shorter RZ builds its lead sooner after each reset). More lead lowers the coarse top step, less raises the fine one: 2600 gave fine +0.4..+1.9 and coarse -4.4..-6.0 pct at the top steps, 2300 gives fine +0.7..+2.1 and coarse -1.8..-3.8 pct (fine_ramp, coarse_ramp). Minimum W keeps the substrate C per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
+T {RZ: W=0.35 L=2300 (about 2.3 Mohm, about 40 fF to substrate at each end at tt): phase advance in series with Cf2. On a ramp GOUT leads GMID by RZ x (Cf2 + substrate C at GMID), about 0.25 us, which puts back the charge that arrives between the end of a quantum and ISO opening (design-notes 23). L chosen from the channel ramps: 4600 with the 2 uA tail; 2300 with the 4 uA tail (A2 lags less, so less phase advance is needed, and the shorter RZ builds its phase advance sooner after each reset). More phase advance lowers the coarse top step, less raises the fine one: 2600 gave fine +0.4..+1.9 and coarse -4.4..-6.0 pct at the top steps, 2300 gives fine +0.7..+2.1 and coarse -1.8..-3.8 pct (fine_ramp, coarse_ramp). Minimum W keeps the substrate C per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
 C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
-T {CZ: one unit W=5 L=5 across RZ: carries no current on a steady ramp (leaves the lead unchanged) but returns the loop phase above 1/(RZ CZ): integration margin 66..71 deg over the corners (gain_loop)} 3770 -100 0 0 0.15 0.15 {}
+T {CZ: one unit W=5 L=5 across RZ: carries no current on a steady ramp (leaves the phase advance unchanged) but returns the loop phase above 1/(RZ CZ): integration margin 66..71 deg over the corners (gain_loop)} 3770 -100 0 0 0.15 0.15 {}
 C {capa.sym} 3700 180 0 0 {name=CW15 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3700 150 0 0 {name=l94 lab=GMID}
 C {lab_pin.sym} 3700 210 0 0 {name=l95 lab=VSS}

@@ -303,7 +303,7 @@ C {lab_pin.sym} 220 2550 0 1 {name=l300 lab=GMID}
 C {lab_pin.sym} 180 2580 0 0 {name=l301 lab=C2}
 C {lab_pin.sym} 220 2610 0 1 {name=l302 lab=GOUT}
 C {lab_pin.sym} 220 2580 0 1 {name=l303 lab=VSS}
-T {MNRST2M: W=2 L=0.15 nf=1: RST2 second gate, GMID-GOUT, same drive as RST2 (C2): shorts the lead resistor RZ of jestr_gain in reset so that A2 resets in unity gain with no pole from RZ; a third of RST2; RZ is 4.6 Mohm, Ron about 0.25 Mohm at slow_cold levels, so the Cf2 reset time constant stays near 20 ns} 260 2520 0 0 0.15 0.15 {}
+T {MNRST2M: W=2 L=0.15 nf=1: RST2 second gate, GMID-GOUT, same drive as RST2 (C2): shorts the phase-advance resistor RZ of jestr_gain in reset so that A2 resets in unity gain with no pole from RZ; a third of RST2; RZ is 4.6 Mohm, Ron about 0.25 Mohm at slow_cold levels, so the Cf2 reset time constant stays near 20 ns} 260 2520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2580 0 0 {name=MPRST2M W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2610 0 1 {name=l304 lab=GOUT}
 C {lab_pin.sym} 700 2580 0 0 {name=l305 lab=C2B}

@@ -6,8 +6,8 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
 ## Where the design departs from the plan (architecture.md)
 - Ports: jestr_preamp has CFB (the Cf1 bank's output plate, tied to AOUT in the front) and jestr_gain has GFB
   (tied to GOUT) so that the loop benches can break each loop by double injection; jestr_gain and jestr_switches
-  have GMID, the midpoint of A2's lead network (24), which RST2's second gate ties to GOUT in reset.
-- A2 has a lead (RZ || CZ in series with Cf2, 24, 29, 30) and draws 4.57 uA, over the plan's 3.0 uA (29).
+  have GMID, the midpoint of A2's phase-advance network (24), which RST2's second gate ties to GOUT in reset.
+- A2 has a phase advance (RZ || CZ in series with Cf2, 24, 29, 30) and draws 4.57 uA, over the plan's 3.0 uA (29).
 - RST2 is also closed while RESET is high (22). The three coarse Cf1 units are 10.5 um squares (28).
 - VCM - VTH is about 122 mV at tt (0.4486 of VDD, unloaded, on the VTH string), not 200 mV, with
   Cc/Cf2 = 25 and a 10 um fine unit (27, 29).
@@ -108,19 +108,19 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     is complete and ISO's opening is integrated and then discarded by the reset: A2's lag in integration (its loop
     crosses over at 1.4 MHz, about 160 ns), the comparator's delay (about 63 ns), A1's charge still on AIN's own
     capacitance (about 90 ns) and about 150 ns not yet accounted for. Speed alone would need under 20 ns in all.
-    A resistor in series with the fine Cf1 unit (tried in a scratch run) gave a lead but RST1 then shorted the
+    A resistor in series with the fine Cf1 unit (tried in a scratch run) gave a phase advance but RST1 then shorted the
     resistor and the capacitor together, and Cf1 discharged with a 400 ns time constant inside a 200 ns reset.
-24. **The lead in A2** (for 23): a res_high_po RZ (W = 0.35, L = 4600, about 4.6 Mohm) in series with Cf2, with
+24. **The phase advance in A2** (for 23): a res_high_po RZ (W = 0.35, L = 4600, about 4.6 Mohm) in series with Cf2, with
     one MIM unit CZ across it; RST2 has a second gate from the Cf2/RZ midpoint (GMID) to GOUT, so the reset shorts
     both. The comparator then sees each quantum RZ x Cf2 ahead, which cancels the charge lost to the latency.
     Fine quantum across 0.25 / 0.5 / 0.75 / 1 nA at tt went from 2.25 / 2.40 / 2.53 / 2.64 fC to
     2.05 / 2.09 / 2.10 / 2.17 fC (scratch trip-edge timing). The first RZ (2.4 Mohm) cut the slope by only a quarter:
     res_high_po's end capacitance to substrate (about 40 fF) at GOUT and GMID adds a lag of its own; L = 4600 was
     chosen from the measured ramps. Without CZ the margin fell to 64 deg (2.4 Mohm) and 46 deg (6.6 Mohm), RZ and
-    GOUT's capacitance putting a pole near the crossover; CZ carries no current on a steady ramp, so the lead stays:
+    GOUT's capacitance putting a pole near the crossover; CZ carries no current on a steady ramp, so the phase advance stays:
     66 to 71 deg (gain_loop). ENC went from 538 to 670 e (noise, tt), RZ's noise reaching GOUT unamplified.
     RZ was later cut to 2.3 Mohm (L = 2300) with a faster A2 (29, 30).
-25. **A constant charge lost at every reset** (quantum bench at tt with the lead: fine 2.08 fC and coarse 7.25 fC
+25. **A constant charge lost at every reset** (quantum bench at tt with the phase advance: fine 2.08 fC and coarse 7.25 fC
     where Cf1 x (VCM - VTH) / 25 gives 1.47 and 5.86). Cause: A1 and A2 are still settling when RST2 opens one
     cycle after RST1: AIN is about 1.2 mV above its operating point when RESET falls (A1's reset-mode tail of about
     150 ns), and A2 is still recharging Cc after A1's reset step. Fix: the sequencer holds RESETBAR low two cycles
@@ -141,15 +141,15 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     the 1 nA fine step's quantum 11 to 18% above the 0.5 nA one, count_error 1.3 to 1.85; the 4 nA coarse step
     7 to 17%). Cause: a quantum now arrives every 1.3 us at the top steps while RESETBAR is low for about 650 ns of
     it, and the loops' transients after each reset (A2's virtual-ground error, 2.3 mV at 1 nA fine, which the reset
-    clears and which must build again, times 1 + Cc/Cf2 = 26 at GOUT; the lead's own rebuild through CZ) are not
+    clears and which must build again, times 1 + Cc/Cf2 = 26 at GOUT; the phase advance's own rebuild through CZ) are not
     over before the next crossing. Fix: A2's tail from 2 to 4 uA (A2 draws 4.57 uA, 1.8 uA over the plan's
     3.0 uA; the channel about 31.7 uW of 40), HOLD_CYCLES back to 1, RZ 2.3 Mohm, and the VTH string re-centred
     (0.4486 of VDD unloaded, VCM - VTH about 122 mV at tt): the fine 1 nA step +0.7 to +2.1%, the coarse 4 nA step
     -1.8 to -3.8%, count_error at most 0.85 on both ramps at the three corners (fine_ramp, coarse_ramp).
-30. **One lead cannot suit both ranges.** RZ 2.6 Mohm gave fine +0.4 to +1.9% but coarse -4.4 to -6.0% at the
+30. **One phase advance cannot suit both ranges.** RZ 2.6 Mohm gave fine +0.4 to +1.9% but coarse -4.4 to -6.0% at the
     top step (count_error 1.2 at tt); 3.2 Mohm made coarse worse (-7.8% at tt); 2.0 Mohm put fine at +3.75% at tt.
-    Cause: without the lead the coarse range has less latency than the fine one (A1's larger feedback factor), so
-    one time advance cannot cancel both. Fix: 2.3 Mohm as the compromise; a range-dependent lead or a faster A1 on
+    Cause: without the phase advance the coarse range has less latency than the fine one (A1's larger feedback factor), so
+    one time advance cannot cancel both. Fix: 2.3 Mohm as the compromise; a range-dependent phase advance or a faster A1 on
     the fine range would remove it. Open.
 31. **A threshold nudged to 0.4503 of VDD** (to bring the slow_cold fine quantum from 1.50 to 1.46 fC) made the
     coarse ramp fail its row (count_error 1.03 at tt) and the 6 nA step worse, since the ramps are measured

@@ -13,7 +13,7 @@ The second review's cases are in doc/design_review.rst.
 | R4 leakage against the signal | dark bench: signed leak_pa at every corner; own row dark_leak_direction (>= 0 at tt and fast_hot); the watchdog in tests/test_seq.py (watchdog_cycle, watchdog_no_pulse) | A long off nfet_01v8 drain on AIN sets the counting direction: leak_pa +0.125 pA at tt, +1.47 pA at fast_hot, -0.04 pA at slow_cold, rate_khz from its magnitude. The watchdog runs a reset cycle with no PULSE after 2^16 clocks: tests pass |
 | R5 quantum at slow_cold past +15% | quantum bench at the three corners (rows quantum_fine, quantum_coarse) | Met at the three corners (fine 1.33 to 1.50 fC, coarse 5.00 to 5.52 fC) after the changes of design-notes 25 to 29. The mismatch rows are open (sigma/mean 0.19, with outlier samples). The term-by-term budget against measured terms is not written yet |
 | R6 ratiometric quantum at the crossings | `make crossings` (crossings/jestr_crossings.toml, jestr/crossings.py) | Not run yet: the target exists; its record (docs/crossings.md) is to be made before the corners count as closed |
-| R7 count phase and a quantum that moves with current | fine_ramp and coarse_ramp print rtd_error_pct per step beside count_error; schmitt_levels prints tdelay_ns (own row trip_delay <= 20 ns) | The A2 lead, a faster A2 and a one-cycle hold (design-notes 24, 29, 30): the ramp rows are met at the three corners (count_error at most 0.94); the top steps' quanta still differ by +3.0% (fine 1 nA) and -4.2% (coarse 4 nA), over the plan's 1% (listed). Comparator delay 22 to 31 ns: open |
+| R7 count phase and a quantum that moves with current | fine_ramp and coarse_ramp print rtd_error_pct per step beside count_error; schmitt_levels prints tdelay_ns (own row trip_delay <= 20 ns) | The A2 phase advance, a faster A2 and a one-cycle hold (design-notes 24, 29, 30): the ramp rows are met at the three corners (count_error at most 0.94); the top steps' quanta still differ by +3.0% (fine 1 nA) and -4.2% (coarse 4 nA), over the plan's 1% (listed). Comparator delay 22 to 31 ns: open |
 | R8 loop and noise benches need an operating point | preamp_loop, gain_loop and noise hold the integrators with bench pseudo-resistors (kit nfet, gate bisected to 20 Gohm) and print the operating point, failing when it is out of range | Printed at every corner (preamp aout_v/ain_v, gain gout_v, noise ain_v/aout_v/gout_v and both pseudo-resistor values): in range |
 | R9 RST2 released too soon after RST1 | quantum bench, pedestal_pct (own row pedestal, +-2%); switches' gate drivers (RST2 opens before ISO closes) | RST2 opens two gate delays before ISO closes; RESETBAR rises one cycle after RESET falls. pedestal_pct reads -24 to -43%: open. The figure also holds the parked charge that A1 has not yet moved onto Cf1 in its 150..450 ns window, so it overstates the pedestal; the quantum's constant part is re-centred by VTH |
 | R10 RANGE change mid-integration | tests/test_seq.py (range_applied_in_reset, range_only_in_reset, range_applied_again); the T-switches in the preamp schematic | RTL: RANGE reaches RANGE_Q only while RESET is high: tests pass. The range_change bench is not built yet (listed) |
