@@ -202,18 +202,6 @@ def mean_over(t: list[float], v: list[float], t0: float, t1: float) -> float:
     return sum(pts) / len(pts)
 
 
-def value_at(t: list[float], v: list[float], at: float) -> float:
-    if not t or at < t[0] or at > t[-1]:
-        raise MeasureError(f"{at * 1e6:.3f} us lies outside the waveform")
-    for k in range(1, len(t)):
-        if t[k] >= at:
-            if t[k] == t[k - 1]:
-                return v[k]
-            frac = (at - t[k - 1]) / (t[k] - t[k - 1])
-            return v[k - 1] + frac * (v[k] - v[k - 1])
-    return v[-1]
-
-
 # ---------------------------------------------------------------- benches
 
 

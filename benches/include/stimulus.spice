@@ -9,10 +9,3 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.
 cw y vss 2f
 .ends bench_inv
 
-* bench_pseudo: a pseudo-resistor (two diode-connected pfet_01v8 back to back, bodies at their common source) that
-* holds an integrator's DC operating point in .op/.ac/.noise with its reset switch open (R8). Near zero bias it is
-* some tens of Gohm; the benches print its value from a 10 mV .dc on a copy.
-.subckt bench_pseudo a b
-xp1 a a m m sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xp2 b b m m sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-.ends bench_pseudo

@@ -34,6 +34,9 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
    AIN's leakage read about 8 pA. Cause: ngspice's default gmin puts 1e-12 S across every junction, about 1 pA per
    junction per volt, which a 10 Gohm pseudo-resistor turns into volts. Fix: `.option gmin=1e-15` in the benches
    that hold a high-impedance node (loop, noise, dark).
+6a. **A back-to-back diode-connected pfet pseudo-resistor in the noise bench read 1e14 ohm** and left A1 at
+   AOUT = 1.30 V, AIN = 0.86 V (out of range, no ENC printed). Cause: at near-zero bias the subthreshold current
+   of a pfet diode pair is far below a pA. Fix: the loop benches' kit nfet with its gate bisected to 20 Gohm.
 6. **Pseudo-resistor bisection stuck at 2 Gohm.** Cause: the gate step was taken relative to a stale AIN level.
    Fix: bisect the absolute gate voltage (16 steps toward 20 Gohm).
 
@@ -56,19 +59,20 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
 11. **An early trip from a deliberate skew.** A 1.46x sink skew in the second stage gave 1.7 ns of apparent delay
     but +5.9 mV of current-dependent threshold error, which is worse for linearity than the delay. Reverted to the
     exact replica ratio.
-12a. **A second cross-coupled gain stage made the comparator slower (67 ns at tt).** Cause: far from the
+11a. **A second cross-coupled gain stage made the comparator slower (67 ns at tt).** Cause: far from the
     threshold the weakly driven side of each stage goes to VDD and takes tens of ns to come back. Fix: one
     cross-coupled stage at half the diode width, then a mirror output stage.
-12b. **A narrower pair (W/L = 4) took 42 to 54 ns at slow_cold.** Cause: with VIN about 0.7 V and VGS about
+11b. **A narrower pair (W/L = 4) took 42 to 54 ns at slow_cold.** Cause: with VIN about 0.7 V and VGS about
     0.67 V the tail node sat at 24 mV, the tail device deep in triode. Fix: W/L = 12 (W = 6, L = 0.5) and the tail
     at 4 x IBIAS.
-12c. **The bench's delay at the 0.25 nA slope first read 189 ns.** Cause: the crossing was taken against VTH
+11c. **The bench's delay at the 0.25 nA slope first read 189 ns.** Cause: the crossing was taken against VTH
     sampled once, while VTH was still settling from the hysteresis current step. Fix: the crossing is taken as
     v(vin) = v(vth).
 
 ## Channel
 12. **A 10 mV supply step moves the signal by about one quantum** (vdd_step at tt: step_quanta = 1.02, no false
-    count). Cause: AIN, and with it AOUT, sits at VDD - VSG and follows VDD one to one, while VCM is 0.5 x VDD; A2
+    count, with the first threshold of 187 mV; with the final one of 122 mV: 0.13 to 0.26 quanta and one false
+    count at every corner, from the step's transient). Cause: AIN, and with it AOUT, sits at VDD - VSG and follows VDD one to one, while VCM is 0.5 x VDD; A2
     holds GSUM at VCM, so a supply step puts Cc x (dAOUT - dVCM) plus Cf2 x dVCM onto Cf2:
     dGOUT = 26 x dVCM - 25 x dAOUT = 130 mV - 250 mV for 10 mV, more than half of VCM - VTH. Returning the
     detector to VDD (R11) removes only the pixel's share. Fix (not built yet): VCM referred to VDD as AIN is (for
