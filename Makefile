@@ -1,10 +1,3 @@
-# Jestr: build the views that the benches and sign-off use, run the tests and the benches.
-#   make            netlists of the xschem leaves, the sequencer's d_cosim library and its kit-cell netlist
-#   make test       unit tests, then `signoff run` on every configuration in signoff/, then the pending list
-#   make sim-BENCH  one bench at typical (e.g. make sim-quantum)
-#   make demo       the channel counting the three 40 fC cases at typical, with a PNG of its waveform
-#   make crossings  each block's shortest bench at the crossings of the specification's ranges (outside CI)
-
 SHELL := /bin/bash
 BUILD ?= build
 LEAVES := jestr_preamp jestr_gain jestr_schmitt jestr_switches jestr_bias
@@ -12,16 +5,29 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/jestr_*.tcl))
+LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists seq test unit signoff pending demo crossings clean
-all: netlists seq
+.PHONY: all netlists layout seq test unit signoff pending demo crossings clean
+all: netlists layout seq
 
 netlists: $(NETLISTS)
 
+# xschem and magic keep dot-files in HOME: each run gets its own, so parallel runs never race there
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
-	@mkdir -p $(BUILD)/netlist
-	cd xschem && xschem -q -n -s -r -x --rcfile xschemrc -o ../$(BUILD)/netlist $*.sch > ../$(BUILD)/netlist/$*.xschem.txt 2>&1
+	@mkdir -p $(BUILD)/netlist $(BUILD)/home/xschem-$*
+	cd xschem && HOME=$(abspath $(BUILD))/home/xschem-$* xschem -q -n -s -r -x --rcfile xschemrc \
+	    -o ../$(BUILD)/netlist $*.sch > ../$(BUILD)/netlist/$*.xschem.txt 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout $(BUILD)/home/magic-$*
+	cd $(BUILD)/layout && HOME=$(abspath $(BUILD))/home/magic-$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath $<) < /dev/null > $*.magic.txt 2>&1 || { cat $*.magic.txt; exit 1; }
+	@test -f $@ || { cat $(BUILD)/layout/$*.magic.txt; echo "$* wrote no GDS"; exit 1; }
 
 include rtl/seq.mk
 
