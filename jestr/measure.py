@@ -1,23 +1,4 @@
-"""Jestr measurements: counts per window, quantum from reset intervals, signed dark rate, interval error.
-
-Each channel bench writes its waveforms with ngspice's `wrdata` (single time scale, vector names in the first
-line) into its run folder; `python3 -m jestr.measure BENCH` reads them there ($SIGNOFF_DIR, or --dir) and prints
-one `name = number` line per figure. Anything missing or garbled ends the run with a message and exit status 2:
-a figure is never guessed.
-
-Conventions
-- The detector draws current out of PIX; the benches record that current, positive, through a 0 V sense source.
-- A PULSE is one reset of the channel: a rising edge through 70% of VDD after having been below 30%.
-- The quantum is the charge per reset: the current times the mean interval between resets in a constant-current
-  segment, from the second reset of the segment on (the first interval's phase is unknown). The resets are timed
-  by TRIP's rising edges, which are asynchronous; PULSE lies on the clock's 100 ns grid.
-- Counts are the pulses in a step's window, shifted by the channel's latency (trip to PULSE, measured in the same
-  run as the median delay from each TRIP rise to the next PULSE rise), so that a pulse is counted with the charge
-  that caused it.
-- Dark drift: GOUT falls by VCM - VTH per quantum, so the drift of (VCM - GOUT) over a window, in units of
-  VCM - VTH, is the rate of quanta; the leakage referred to AIN is that rate times the nominal fine quantum,
-  positive in the counting direction.
-"""
+"""Jestr measurements: counts per window, quantum from reset intervals, signed dark rate, interval error."""
 
 from __future__ import annotations
 
@@ -32,9 +13,6 @@ COARSE_Q_FC = 5.28  # nominal coarse quantum, fC (specification)
 
 class MeasureError(Exception):
     """A waveform file is missing, garbled or does not hold what the measurement needs."""
-
-
-# ---------------------------------------------------------------- reading
 
 
 def read_wrdata(path: str) -> dict[str, list[float]]:
@@ -75,9 +53,6 @@ def column(data: dict[str, list[float]], *names: str) -> list[float]:
     raise MeasureError(f"waveform has none of {', '.join(names)}; it has {', '.join(sorted(data))}")
 
 
-# ---------------------------------------------------------------- primitives
-
-
 def rising_edges(t: list[float], v: list[float], low: float, high: float) -> list[float]:
     """Times at which v rises through `high` after having been below `low` (linear interpolation)."""
     if not low < high:
@@ -97,6 +72,42 @@ def rising_edges(t: list[float], v: list[float], low: float, high: float) -> lis
 def falling_edges(t: list[float], v: list[float], low: float, high: float) -> list[float]:
     """Times at which v falls through `low` after having been above `high`."""
     return rising_edges(t, [-x for x in v], -high, -low)
+
+
+@dataclass
+class Excursion:
+    start: float  # s, rising through the level
+    end: float | None  # s, falling through it again; None if the run ends first
+    peak: float  # V
+
+
+def excursions(t: list[float], v: list[float], level: float, rearm: float) -> list[Excursion]:
+    """Each stretch of v above `level`, entered after v was below `rearm`, with its peak. A runt that never
+    reaches a logic high still counts once it passes `level`."""
+    if not rearm < level:
+        raise MeasureError("excursions: the re-arm level must lie below the level")
+    found: list[Excursion] = []
+    armed = bool(v) and v[0] < rearm
+    current: Excursion | None = None
+    for k in range(1, len(v)):
+        if current is None:
+            if v[k] < rearm:
+                armed = True
+            if armed and v[k - 1] < level <= v[k]:
+                frac = (level - v[k - 1]) / (v[k] - v[k - 1])
+                current = Excursion(t[k - 1] + frac * (t[k] - t[k - 1]), None, v[k])
+                armed = False
+        else:
+            current.peak = max(current.peak, v[k])
+            if v[k] < level <= v[k - 1]:
+                frac = (v[k - 1] - level) / (v[k - 1] - v[k])
+                current.end = t[k - 1] + frac * (t[k] - t[k - 1])
+                found.append(current)
+                current = None
+                armed = v[k] < rearm
+    if current is not None:
+        found.append(current)
+    return found
 
 
 @dataclass
@@ -202,9 +213,6 @@ def mean_over(t: list[float], v: list[float], t0: float, t1: float) -> float:
     return sum(pts) / len(pts)
 
 
-# ---------------------------------------------------------------- benches
-
-
 def _vdd() -> float:
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -216,13 +224,22 @@ def _edges(data, name, vdd):
     return rising_edges(data["time"], column(data, f"v({name})", name), 0.3 * vdd, 0.7 * vdd)
 
 
+def _trip_pulses(data, vdd):
+    return excursions(data["time"], column(data, "v(trip)", "trip"), 0.5 * vdd, 0.25 * vdd)
+
+
+def _trips(data, vdd):
+    # every trip counts, runts too: one that the logic misses still stopped the integration
+    return [x.start for x in _trip_pulses(data, vdd)]
+
+
 def ramp(data: dict[str, list[float]], vdd: float, steps: int, extra: int = 0) -> list[str]:
     """A ramp bench: one quantum segment, then `steps` counted steps, then `extra` further steps whose count
     errors are printed under count_error_<n>na."""
     t = data["time"]
     i = column(data, "i(vsense)", "vsense#branch")
     pulses = _edges(data, "pulse", vdd)
-    trips = _edges(data, "trip", vdd)
+    trips = _trips(data, vdd)
     segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
     if len(segs) != 1 + steps + extra:
         raise MeasureError(f"found {len(segs)} constant-current segments, expected {1 + steps + extra}")
@@ -251,7 +268,8 @@ def quantum_bench(data: dict[str, list[float]], vdd: float) -> list[str]:
     t = data["time"]
     i = column(data, "i(vsense)", "vsense#branch")
     pulses = _edges(data, "pulse", vdd)
-    trips = _edges(data, "trip", vdd)
+    trip_pulses = _trip_pulses(data, vdd)
+    trips = [x.start for x in trip_pulses]
     segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
     if len(segs) != 2:
         raise MeasureError(f"found {len(segs)} constant-current segments, expected 2 (fine, then coarse)")
@@ -261,15 +279,24 @@ def quantum_bench(data: dict[str, list[float]], vdd: float) -> list[str]:
         q = quantum(trips, seg)  # from the TRIP edges (PULSE is on the clock's grid)
         out.append(f"{name}_fc = {q * 1e15:.4f}")
         if name == "fine":
-            out += reset_figures(data, vdd, seg, q)
+            out += reset_figures(data, vdd, seg)
+    out += trip_shape(trip_pulses, vdd, segs[0].t0, segs[-1].t1)
     return out
 
 
-def reset_figures(data, vdd: float, seg: Segment, q: float) -> list[str]:
-    """VCM's worst movement around the trips (vcm_step_mv) and the pedestal left on GOUT when RST2 opens, as a
-    share of VCM - VTH after the parked charge is accounted for (pedestal_pct)."""
+def trip_shape(trip_pulses: list[Excursion], vdd: float, t0: float, t1: float) -> list[str]:
+    """Each TRIP's peak as a share of VDD and its width at half VDD, for the trips in [t0, t1]."""
+    inside = [x for x in trip_pulses if t0 <= x.start < t1]
+    if not inside:
+        raise MeasureError("no TRIP inside the counted segments")
+    out = [f"trip_peak_vdd = {x.peak / vdd:.3f}" for x in inside]
+    out += [f"trip_width_ns = {(x.end - x.start) * 1e9:.1f}" for x in inside if x.end is not None]
+    return out
+
+
+def reset_figures(data, vdd: float, seg: Segment) -> list[str]:
+    """VCM's worst movement around the trips (vcm_step_mv) and the threshold VCM - VTH (threshold_mv)."""
     t = data["time"]
-    gout = column(data, "v(gout)", "gout")
     vcm = column(data, "v(vcm)", "vcm")
     vth = column(data, "v(vth)", "vth")
     rb = column(data, "v(resetbar)", "resetbar")
@@ -283,7 +310,8 @@ def reset_figures(data, vdd: float, seg: Segment, q: float) -> list[str]:
     if len(cycles) < 2:
         raise MeasureError(f"only {len(cycles)} complete reset cycles inside the segment")
     cycles = cycles[1:]
-    # VCM: its level over the 1 us before each cycle against its extremes through the cycle
+
+    # VCM over the 1 us before each cycle against its extremes through the cycle
     step = 0.0
     for f, r in cycles:
         base = mean_over(t, vcm, f - 1.0e-6, f - 0.05e-6)
@@ -292,15 +320,7 @@ def reset_figures(data, vdd: float, seg: Segment, q: float) -> list[str]:
     dv = mean_over(t, vcm, seg.t0, seg.t1) - mean_over(t, vth, seg.t0, seg.t1)
     if dv <= 0:
         raise MeasureError("VCM is not above VTH")
-    peds = []
-    for f, r in cycles:
-        before = mean_over(t, gout, r - 60e-9, r - 10e-9)
-        k = slope(t, gout, r + 150e-9, r + 450e-9)
-        after = mean_over(t, gout, r + 150e-9, r + 450e-9) - k * ((r + 300e-9) - r)
-        parked = abs(seg.amps) * (r - f) / q * dv  # GOUT's expected fall from the charge parked on the pixel
-        peds.append(100.0 * ((before - after) - parked) / dv)
-    worst = worst_abs(peds)
-    return [f"vcm_step_mv = {step * 1e3:.3f}", f"pedestal_pct = {worst:.2f}", f"threshold_mv = {dv * 1e3:.1f}"]
+    return [f"vcm_step_mv = {step * 1e3:.3f}", f"threshold_mv = {dv * 1e3:.1f}"]
 
 
 def three_ways(data: dict[str, list[float]], vdd: float) -> list[str]:

@@ -284,17 +284,46 @@ def synth_reset_waves(q, amps, dv=0.16, pedestal=0.0, t_low=600e-9, dt=5e-9, t_e
             "vcm": vcm, "vth": [vth0] * n}
 
 
-def test_reset_figures_pedestal_sign_and_vcm_step():
+def test_reset_figures_threshold_and_vcm_step():
     q = 1.32e-15
     seg = m.Segment(5e-6, 30e-6, 0.5e-9)
-    clean = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9), VDD, seg, q))
-    assert abs(clean["pedestal_pct"][0]) < 1.0 and clean["vcm_step_mv"][0] < 0.01
+    clean = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9), VDD, seg))
+    assert clean["vcm_step_mv"][0] < 0.01
     assert abs(clean["threshold_mv"][0] - 160) < 1
-    up = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, pedestal=-0.016), VDD, seg, q))
-    down = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, pedestal=+0.016), VDD, seg, q))
-    assert abs(up["pedestal_pct"][0] + 10) < 1.5 and abs(down["pedestal_pct"][0] - 10) < 1.5
-    kick = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, vcm_kick=0.002), VDD, seg, q))
+    kick = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, vcm_kick=0.002), VDD, seg))
     assert abs(kick["vcm_step_mv"][0] - 2.0) < 0.05
+    down = dict_lines(m.reset_figures(synth_reset_waves(q, 0.5e-9, vcm_kick=-0.003), VDD, seg))
+    assert abs(down["vcm_step_mv"][0] - 3.0) < 0.05
+
+
+def test_trip_runt_case_counts_every_trip():
+    # four trips 2.64 us apart at 0.5 nA; the third is a 5 ns runt that peaks at 0.7 VDD
+    data = m.read_wrdata(os.path.join(CASES, "trip_runt.txt"))
+    seg = m.segments(data["time"], data["i(vsense)"], min_len=5e-6)[0]
+    trips = m._trips(data, VDD)
+    assert len(trips) == 4
+    assert abs(m.quantum(trips, seg) - 1.32e-15) < 0.01e-15
+    assert m.quantum(trips[:2] + trips[3:], seg) > 1.9e-15  # a missed runt doubles an interval
+    shape = dict_lines(m.trip_shape(m._trip_pulses(data, VDD), VDD, seg.t0, seg.t1))
+    assert shape["trip_peak_vdd"] == [1.0, 1.0, 0.7, 1.0]
+    assert abs(shape["trip_width_ns"][2] - 1.43) < 0.1 and abs(shape["trip_width_ns"][0] - 40.0) < 0.5
+
+
+def test_excursions_level_rearm_and_unfinished():
+    t = [k * 1e-9 for k in range(12)]
+    v = [0.0, 1.0, 0.6, 0.8, 0.6, 0.95, 0.3, 0.0, 1.8, 1.8, 1.8, 1.8]
+    found = m.excursions(t, v, 0.9, 0.45)
+    # 0.8 never passes the level; 0.95 after 0.6 is not re-armed; the last one never ends
+    assert [round(x.start * 1e9, 3) for x in found] == [0.9, 7.5]
+    assert found[0].peak == 1.0 and abs(found[0].end - 1.25e-9) < 1e-12
+    assert found[1].end is None and found[1].peak == 1.8
+    with pytest.raises(m.MeasureError):
+        m.excursions(t, v, 0.45, 0.9)
+
+
+def test_trip_shape_without_trips_fails():
+    with pytest.raises(m.MeasureError):
+        m.trip_shape([m.Excursion(1e-6, 1.1e-6, 1.8)], VDD, 2e-6, 3e-6)
 
 
 def test_ramp_step_with_two_resets_keeps_its_count_error():
