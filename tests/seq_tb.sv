@@ -1,9 +1,3 @@
-// Self-checking Icarus bench of rtl/jestr_seq.sv (iverilog -g2012).
-// Prints one line per check, "CHECK <name> PASS|FAIL <detail>", and "FAILURES = <n>" at the end.
-// Scenarios, in order: power-on, a short TRIP between clock edges, a glitching TRIP, a TRIP held high past the
-// reset, RANGE changes, the watchdog (WD_CYCLES shortened to 64 here; the product keeps 2^16).
-// Monitors running throughout: no X/Z on any output after RST_N first falls, RANGE_Q moves only while RESET is
-// high, every RESET pulse lasts exactly two clock cycles, every PULSE exactly one.
 `timescale 1ns / 1ps
 module seq_tb;
   localparam real TCK = 100.0;  // 10 MHz
@@ -18,7 +12,7 @@ module seq_tb;
 
   always #(TCK / 2) CLK = ~CLK;
 
-  // ---------------- bookkeeping ----------------
+  // bookkeeping
   int failures = 0;
   task automatic check(input string name, input bit ok, input string detail);
     if (ok) $display("CHECK %s PASS %s", name, detail);
@@ -41,7 +35,7 @@ module seq_tb;
     n_reset_rise = 0; n_pulse_cyc = 0; n_rb_fall = 0; n_rb_rise = 0;
   endtask
 
-  // ---------------- monitors ----------------
+  // monitors
   bit armed = 0;          // X/Z monitor armed once RST_N has fallen
   int n_xz = 0, n_range_bad = 0, n_reset_width_bad = 0, n_pulse_width_bad = 0;
   always @(CLK or RESET or RESETBAR or PULSE or RANGE_Q)
@@ -75,12 +69,12 @@ module seq_tb;
     #(dt);
   endtask
 
-  // ---------------- scenarios ----------------
+  // scenarios
   realtime t0;
   bit ok;
   initial begin
 
-    // ---- power-on ----
+    // power-on
     #13 RST_N = 1'b0;
     #1 armed = 1;
     #486;
@@ -97,7 +91,7 @@ module seq_tb;
                     n_rb_fall, n_rb_rise, t_reset_fall - t_rb_fall, t_rb_rise - t_reset_fall));
     check("poweron_no_pulse", n_pulse_cyc == 0, $sformatf("%0d PULSE cycles", n_pulse_cyc));
 
-    // ---- short TRIP that rises and falls between two clock edges ----
+    // short TRIP that rises and falls between two clock edges
     clear_counts();
     after_edge(20);
     TRIP = 1'b1;
@@ -113,7 +107,7 @@ module seq_tb;
     check("short_trip_restore_1cyc", t_rb_rise - t_reset_fall > TCK - 1 && t_rb_rise - t_reset_fall < TCK + 1,
           $sformatf("RESETBAR rose %0.1f ns after RESET fell", t_rb_rise - t_reset_fall));
 
-    // ---- glitching TRIP: five 15 ns pulses 40 ns apart, then low ----
+    // glitching TRIP: five 15 ns pulses 40 ns apart, then low
     clear_counts();
     after_edge(5);
     repeat (5) begin
@@ -126,7 +120,7 @@ module seq_tb;
           $sformatf("%0d RESET pulses, %0d PULSE cycles, RESETBAR fell %0d rose %0d", n_reset_rise, n_pulse_cyc,
                     n_rb_fall, n_rb_rise));
 
-    // ---- TRIP held high past the reset: RESETBAR stays low until the synchronised TRIP reads low ----
+    // TRIP held high past the reset: RESETBAR stays low until the synchronised TRIP reads low
     clear_counts();
     after_edge(30);
     TRIP = 1'b1;
@@ -140,7 +134,7 @@ module seq_tb;
           $sformatf("RESETBAR low while TRIP high: %0d; rose %0.1f ns after TRIP fell; %0d RESET, %0d PULSE",
                     ok, t_rb_rise - t0, n_reset_rise, n_pulse_cyc));
 
-    // ---- RANGE: a change waits for RESET high ----
+    // RANGE: a change waits for RESET high
     clear_counts();
     after_edge(40);
     RANGE = ~RANGE_Q;
@@ -161,7 +155,7 @@ module seq_tb;
     #(10 * TCK);
     check("range_applied_again", RANGE_Q === RANGE, $sformatf("RANGE_Q=%b RANGE=%b", RANGE_Q, RANGE));
 
-    // ---- watchdog: no trip for more than WD cycles ----
+    // watchdog: no trip for more than WD cycles
     clear_counts();
     t0 = $realtime;
     #((WD + 12) * TCK);
@@ -170,7 +164,20 @@ module seq_tb;
                     (t_rb_fall - t0) / TCK));
     check("watchdog_no_pulse", n_pulse_cyc == 0, $sformatf("%0d PULSE cycles", n_pulse_cyc));
 
-    // ---- monitors ----
+    // RANGE held through RST_N: the first quantum after it counts on RANGE
+    RANGE = ~RANGE_Q;
+    #(3 * TCK);
+    after_edge(30);
+    RST_N = 1'b0;
+    #(3 * TCK);
+    RST_N = 1'b1;
+    @(posedge RESETBAR);
+    ok = (RANGE_Q === RANGE);
+    #(5 * TCK);
+    check("range_through_rst_n", ok && RANGE_Q === RANGE,
+          $sformatf("RANGE=%b, RANGE_Q=%b when RESETBAR rose after RST_N, %b later", RANGE, RANGE_Q, RANGE_Q));
+
+    // monitors
     check("no_x_on_outputs", n_xz == 0, $sformatf("%0d X/Z events", n_xz));
     check("range_only_in_reset", n_range_bad == 0, $sformatf("%0d RANGE_Q moves with RESET low", n_range_bad));
     check("reset_width_always_2cyc", n_reset_width_bad == 0, $sformatf("%0d bad RESET widths", n_reset_width_bad));

@@ -1,9 +1,5 @@
-"""Icarus tests of the reset sequencer rtl/jestr_seq.sv with tests/seq_tb.sv.
-
-test_check runs the bench on the RTL and requires every check to pass. test_mutant applies one deliberate slip
-to a copy of the RTL (a text replacement) and requires the named check to fail, so each check is shown able to
-fail. Run with: python3 -m pytest tests/test_seq.py
-"""
+"""Icarus tests of rtl/jestr_seq.sv with tests/seq_tb.sv: every check on the RTL, and each mutant of a copy
+failing the check named for it."""
 import pathlib
 import re
 import shutil
@@ -20,7 +16,7 @@ CHECKS = [
     "short_trip_resetbar_at_once", "short_trip_one_cycle", "short_trip_reset_2cyc", "short_trip_restore_1cyc",
     "glitch_trip_one_cycle", "held_trip_waits", "range_applied_in_reset", "range_applied_again",
     "watchdog_cycle", "watchdog_no_pulse", "no_x_on_outputs", "range_only_in_reset",
-    "reset_width_always_2cyc", "pulse_width_always_1cyc",
+    "reset_width_always_2cyc", "pulse_width_always_1cyc", "range_through_rst_n",
 ]
 
 
@@ -66,36 +62,41 @@ def test_no_failures_and_no_unknown_checks(clean):
 # one slip per check family: (name, [(old, new), ...], checks that must fail)
 MUTANTS = [
     ("start_on_synced_trip",
-     [("(lat_s2 || wd_done)", "(trip_s2 || wd_done)"), ("PULSE  <= lat_s2;", "PULSE  <= trip_s2;")],
+     [("(latch_sync || watchdog_done)", "(trip_sync || watchdog_done)"), ("PULSE          <= latch_sync;", "PULSE          <= trip_sync;")],
      ["short_trip_one_cycle"]),
     ("resetbar_from_synchroniser",
-     [("assign RESETBAR = !((lat & rst_n_s) | rb_low);", "assign RESETBAR = !((lat_s2 & rst_n_s) | rb_low);")],
+     [("assign RESETBAR = !((trip_latch & rst_n_sync) | resetbar_low);", "assign RESETBAR = !((latch_sync & rst_n_sync) | resetbar_low);")],
      ["short_trip_resetbar_at_once"]),
     ("reset_three_cycles",
-     [("          state    <= ST_REL;\n          RESET    <= 1'b0;", "          state    <= ST_REL;"),
-      ("        ST_REL: begin\n", "        ST_REL: begin\n          RESET <= 1'b0;\n")],
+     [("          state      <= ST_RELEASE;\n          RESET      <= 1'b0;", "          state      <= ST_RELEASE;"),
+      ("        ST_RELEASE: begin\n", "        ST_RELEASE: begin\n          RESET <= 1'b0;\n")],
      ["short_trip_reset_2cyc", "reset_width_always_2cyc"]),
     ("latch_follows_trip",
-     [("else if (clr)     lat <= 1'b0;", "else if (clr || !TRIP) lat <= 1'b0;")],
+     [("else if (clear)       trip_latch <= 1'b0;", "else if (clear || !TRIP) trip_latch <= 1'b0;")],
      ["glitch_trip_one_cycle"]),
     ("clear_without_trip_low",
-     [("assign clr   = (state == ST_REL) && !trip_s2 && held;", "assign clr   = (state == ST_REL) && held;")],
+     [("assign clear = (state == ST_RELEASE) && !trip_sync && held;", "assign clear = (state == ST_RELEASE) && held;")],
      ["held_trip_waits"]),
     ("pulse_on_every_cycle",
-     [("PULSE  <= lat_s2;", "PULSE  <= 1'b1;")],
+     [("PULSE          <= latch_sync;", "PULSE          <= 1'b1;")],
      ["poweron_no_pulse", "watchdog_no_pulse"]),
     ("range_applied_always",
-     [("      PULSE <= 1'b0;\n      case", "      PULSE <= 1'b0;\n      RANGE_Q <= range_s2;\n      case")],
+     [("      PULSE <= 1'b0;\n      case", "      PULSE <= 1'b0;\n      RANGE_Q <= range_sync;\n      case")],
      ["range_only_in_reset", "range_applied_in_reset"]),
     ("no_watchdog",
-     [("wd_cnt <= wd_cnt + 1'b1;", "wd_cnt <= wd_cnt;")],
+     [("watchdog_count <= watchdog_count + 1'b1;", "watchdog_count <= watchdog_count;")],
      ["watchdog_cycle"]),
     ("pulse_not_reset",
-     [("      PULSE   <= 1'b0;\n      RANGE_Q <= 1'b0;", "      RANGE_Q <= 1'b0;")],
+     [("      PULSE          <= 1'b0;\n      RANGE_Q        <= 1'b0;", "      RANGE_Q        <= 1'b0;")],
      ["no_x_on_outputs"]),
     ("no_poweron_cycle",
-     [("      wd_cnt  <= WDW'(WD_CYCLES - 1);", "      wd_cnt  <= '0;")],
+     [("      watchdog_count <= watchdog_width'(WD_CYCLES - 1);", "      watchdog_count <= '0;")],
      ["poweron_cycle"]),
+    ("range_cleared_in_reset",
+     [("  always_ff @(posedge CLK) {range_sync, range_stage} <= {range_stage, RANGE};",
+       "  always_ff @(posedge CLK or negedge rst_n_sync)\n    if (!rst_n_sync) {range_sync, range_stage} <= 2'b00;\n"
+       "    else {range_sync, range_stage} <= {range_stage, RANGE};")],
+     ["range_through_rst_n"]),
 ]
 
 
