@@ -52,7 +52,7 @@ sim-%: all
 
 demo: all
 	signoff sim signoff/jestr.toml three_ways --corner tt --samples 0
-	$(PYTHON) -m jestr.plot $(BUILD)/signoff/jestr.sim.three_ways/spec/three_ways/tt/wave.txt docs/three_ways_tt.png \
+	$(PYTHON) -m jestr.plot $(BUILD)/signoff/jestr.sim.three_ways/spec/three_ways/tt/wave.txt doc/three_ways_tt.png \
 	    --title "40 fC three ways, coarse, tt, schematic netlists (make demo)"
 
 crossings: all

@@ -1,12 +1,10 @@
-* Jestr coarse_ramp: coarse range; 12 us at 2 nA for the quantum, then 1/2/3/4 nA for 16 us each, then 6 nA for
-* 16 us (the stretch row). Figures (python3 -m jestr.measure coarse_ramp): count_error and rtd_error_pct for each
-* step, count_error_6na, the quantum and latency.
+* jestr coarse_ramp, 2 nA quantum segment, then 1/2/3/4 nA and 6 nA for 16 us each
 .include $ROOT/spice/jestr_front.spice
 .include $ROOT/spice/jestr_seq_cosim.spice
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN (design-notes 5)
+* ngspice's default gmin adds pA of false leakage at AIN
 .option gmin=1e-15
 vdd vdd 0 {vdd}
 * power-on reset until 3 us; coarse range (RANGE high) from the start, registered during the power-on reset cycle

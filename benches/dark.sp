@@ -1,12 +1,10 @@
-* Jestr dark: no input; the drift of VCM - GOUT over 10..30 us (20 us, after the power-on reset cycle has settled),
-* referred to AIN through the quantum. Figures (python3 -m jestr.measure dark): leak_pa (signed, positive in the
-* counting direction), rate_khz (from its magnitude).
+* jestr dark, drift of VCM - GOUT with no input
 .include $ROOT/spice/jestr_front.spice
 .include $ROOT/spice/jestr_seq_cosim.spice
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN (design-notes 5)
+* ngspice's default gmin adds pA of false leakage at AIN
 .option gmin=1e-15
 vdd vdd 0 {vdd}
 vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)

@@ -1,11 +1,10 @@
-* Jestr fine_ramp: fine range; 12 us at 0.5 nA for the quantum, then 0.25/0.5/0.75/1 nA for 16 us each.
-* Figures (python3 -m jestr.measure fine_ramp): count_error and rtd_error_pct for each step, the quantum and latency.
+* jestr fine_ramp, 0.5 nA quantum segment, then 0.25/0.5/0.75/1 nA for 16 us each
 .include $ROOT/spice/jestr_front.spice
 .include $ROOT/spice/jestr_seq_cosim.spice
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN (design-notes 5)
+* ngspice's default gmin adds pA of false leakage at AIN
 .option gmin=1e-15
 vdd vdd 0 {vdd}
 * power-on reset until 3 us; fine range throughout

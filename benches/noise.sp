@@ -1,13 +1,10 @@
-* Jestr noise: equivalent noise charge of the fine range at typical, A1 + A2 with the real switches, bias and
-* comparator load. An estimate from .noise (ngspice has no periodic noise analysis and its devices are silent in
-* transient): the output noise at GOUT, the comparator's input, integrated from 10 kHz (a fine quantum at 0.25 nA
-* takes 5.3 us) to 100 MHz (beyond the comparator input's bandwidth), divided by the charge gain at GOUT from an .ac
-* run at 50 kHz. Reset kT/C noise is not in this figure (the reset switches are open here).
-* Operating point (R8): RST1 and RST2 open (RESET low, RESETBAR high); the integrators' DC paths are held by bench
-* pseudo-resistors of tens of Gohm (printed), so .op, .ac and .noise see an integrating channel.
+* jestr noise, ENC of the fine range from .noise at GOUT
+* an estimate: ngspice has no periodic noise analysis, so the output noise at GOUT (the comparator input) is
+* integrated from 10 kHz to 100 MHz over the charge gain; reset kT/C noise is not in it
+* the integrators are held by bench pseudo-resistors of tens of Gohm, so .op, .ac and .noise see them integrating
 .include $ROOT/spice/jestr_front.spice
 .include $ROOT/benches/include/stimulus.spice
-* default gmin (1e-12 S on every junction) would push pA through the pseudo-resistors (design-notes 5)
+* the default gmin would push pA through the pseudo-resistors
 .option gmin=1e-15
 vdd vdd 0 {vdd}
 vrst reset 0 0

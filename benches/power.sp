@@ -1,13 +1,10 @@
-* Jestr power: supply power of the whole channel with no input, at the typical corner: the five analog blocks and
-* the sequencer as its synthesised sky130_fd_sc_hd netlist at transistor level (build/seq/jestr_seq_hd.spice, made
-* by `make seq`), clocked at 10 MHz. The bench's own drivers (clock, RST_N, RANGE) run from a separate supply so
-* that only the channel's current is counted. Figure: idle_uw, the mean of VDD x I(VDD) over 4..8 us (40 clock cycles), after the
-* power-on reset cycle (from a transient, as a failed operating point would leave the latches undefined).
+* jestr power, idle supply power of the channel with the kit-cell sequencer
 .include $ROOT/spice/jestr_front.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/seq/jestr_seq_hd.spice
 .include $ROOT/benches/include/stimulus.spice
 vdd vdd 0 {vdd}
+* the bench drivers have their own supply, so only the channel is counted
 vddb vddb 0 {vdd}
 vclkb clkb 0 pulse({vdd} 0 25n 1n 1n 49n 100n)
 xiclk clkb clk vddb 0 bench_inv

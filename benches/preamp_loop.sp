@@ -1,26 +1,8 @@
-* preamp_loop: loop gain of the charge integrator A1 (jestr_preamp) by double injection (Middlebrook)
-* signoff supplies .param vdd, .temp, the kit models and the cells' netlists, and .param coarse (0 fine, 1 coarse).
-* Loop broken between the preamp's AOUT (driver side: follower output, the 25 x 5x5 MIM Cc load into a node held at
-* VCM = vdd/2) and CFB (load side). Every feedback path returns through CFB: the Cf1 bank (CFB port), the switches'
-* AOUT pin (RST1) and the pseudo-resistor, so the series source Vz and the shunt source Iz see the whole loop.
-* Real load: jestr_switches with its own gate drivers (RESET, RESETBAR from bench sources through 1 kohm), the
-* detector's 0.5 pF on PIX returned to VDD, GSUM/GOUT/GMID at VCM. IBIAS: a 0.5 uA bench current source (DC stimulus).
-* Operating point (R8): RST1 open in integration; the DC path is a kit nfet_01v8 pseudo-resistor from CFB (= AOUT at
-* DC) to AIN whose gate voltage is set by a bisection (16 steps) so that its channel resistance at the operating point is 20 Gohm
-* (printed as rps_gohm; the figures fail if it is under 10 Gohm).
-* Integration mode: RESET low, RESETBAR high (ISO closed, RST1 open). Reset mode: RESET high (RST1 closed, unity
-* feedback), RESETBAR low (ISO open: the detector waits on PIX).
-* Figures: pm_deg (integration loop at the given range), pm_reset_deg, loop_gain_db (|T| at 0.1 Hz, where the
-* pseudo-resistor makes the feedback factor 1: the amplifier's DC gain), loop_gain_1k_db (|T| at 1 kHz, capacitive
-* feedback), ugf_khz, ugf_reset_khz, gain_margin_db and gain_margin_reset_db (-|T| where the phase of T
-* reaches -180 deg), headroom_mv, vds_min_mv, aout_v, ain_v, rps_gohm, idd_ua.
-* headroom_mv: the smallest |VDS| - |Vdsat| over the output devices of the current sources and the input pair of
-* transistors (M2C, M3C, M4C, M5C cascodes of the NMOS sinks, MPS PMOS follower source, M1 input, MC1 input cascode).
-* The sinks' lower devices (M2B..M5B) are the bottom halves of self-cascode composites and sit at the edge of
-* saturation by design; vds_min_mv is the smallest drain-source voltage across a whole current source
-* (X for the input sink, VDD - Y for the follower source, AOUT for the output sink).
-* .option gmin=1e-15: ngspice's default 1e-12 S across every junction would push pA through the 20 Gohm
-* pseudo-resistor and move the operating point by tens of mV.
+* jestr preamp_loop, loop gain of A1 by double injection between AOUT and CFB
+* RST1 is held open by a kit nfet pseudo-resistor (gate bisected to 20 Gohm), so the loop has an operating point
+* headroom_mv covers the sources' output devices only; the lower halves of the self-cascode sinks sit at the edge
+* of saturation by design, and vds_min_mv is the smallest voltage across a whole source
+* the default gmin would push pA through the pseudo-resistor and move the operating point by tens of mV
 .param coarse=0
 .option gmin=1e-15
 vsup vdd 0 dc {vdd}
@@ -70,7 +52,7 @@ xcc24 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 xcc25 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 .control
 set num_threads=1
-* ---- operating point, integration mode; pseudo-resistor gate by bisection on log(R) toward 20 Gohm ----
+* operating point, integration mode; pseudo-resistor gate by bisection on log(R) toward 20 Gohm
 set lo = 0.3
 set hi = 2.4
 repeat 16
@@ -138,7 +120,7 @@ if rps_gohm < 10
   let ok = 0
 end
 set ok_s = "$&ok"
-* ---- integration mode: double injection ----
+* integration mode: double injection
 alter vz acmag = 1
 alter iz acmag = 0
 ac dec 20 0.1 1g
@@ -175,7 +157,7 @@ if f180 > 0
   set gmg_s = "$&gain_margin_db"
 end
 set g1k_s = "$&g1k"
-* ---- reset mode: RESET high, RESETBAR low ----
+* reset mode: RESET high, RESETBAR low
 alter vrst dc = 0
 alter vrb dc = 0
 op

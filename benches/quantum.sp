@@ -1,13 +1,10 @@
-* Jestr quantum: charge per reset, fine at 0.5 nA (20 us) then coarse at 2 nA (20 us), with a power-on reset
-* through RST_N between them while RANGE changes. Figures (python3 -m jestr.measure quantum): fine_fc, coarse_fc,
-* vcm_step_mv (VCM's worst movement around a trip, R3), pedestal_pct (GOUT's step when RST2 opens, less the
-* parked charge, as a share of VCM - VTH, R9), threshold_mv (VCM - VTH).
+* jestr quantum, charge per reset at 0.5 nA fine and 2 nA coarse
 .include $ROOT/spice/jestr_front.spice
 .include $ROOT/spice/jestr_seq_cosim.spice
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN (design-notes 5)
+* ngspice's default gmin adds pA of false leakage at AIN
 .option gmin=1e-15
 vdd vdd 0 {vdd}
 * power-on reset until 3 us, and again from 27 us to 29 us

@@ -1,12 +1,10 @@
-* Jestr three_ways: coarse range, 40 fC three ways at typical: 1 nA x 40 us, 2 nA x 20 us, 4 nA x 10 us, each
-* after a power-on reset through RST_N, each counted from its start until 5 us after it ends.
-* Figures (python3 -m jestr.measure three_ways): count (3), count_spread (3 pairs).
+* jestr three_ways, 40 fC as 1 nA x 40 us, 2 nA x 20 us and 4 nA x 10 us on the coarse range
 .include $ROOT/spice/jestr_front.spice
 .include $ROOT/spice/jestr_seq_cosim.spice
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN (design-notes 5)
+* ngspice's default gmin adds pA of false leakage at AIN
 .option gmin=1e-15
 vdd vdd 0 {vdd}
 * RST_N low until 3 us, 51-53 us, 79-81 us

@@ -1,41 +1,52 @@
-"""Run each block's shortest bench and the quantum bench at the crossings (crossings/jestr_crossings.toml) and
-record what they print in docs/crossings.md. Outside CI: `make crossings`. A bench that prints nothing or fails is
-recorded as such, never skipped.
-"""
+"""Run the quantum bench at every crossing and each block's shortest bench at the named ones, and record what
+they print in doc/crossings.md."""
 
 from __future__ import annotations
 
 import datetime
+import os
 import re
 import subprocess
 import sys
 
 CONFIG = "crossings/jestr_crossings.toml"
-BENCHES = ["preamp_loop", "gain_loop", "startup", "switch_ron", "schmitt_levels", "quantum"]
-CORNERS = ["ss_cold_pass_low", "ff_hot_1v7", "ff_hot_pass_high"]
+BLOCK_BENCHES = ["preamp_loop", "gain_loop", "startup", "switch_ron", "schmitt_levels"]
+NAMED = ["ss_1v7_m40c_low", "ff_1v7_60c_low", "ff_1v9_60c_high"]
+ALL = [f"{p}_{v}_{t}_{x}" for p in ("ss", "ff") for v in ("1v7", "1v9") for t in ("m40c", "60c")
+       for x in ("low", "high")]
+RECORD = "doc/crossings.md"
 
 
-def run(bench: str, corner: str) -> str:
-    r = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                       capture_output=True, text=True)
-    lines = [ln for ln in r.stdout.splitlines() if re.match(rf"{bench} {corner}[ :]", ln)]
-    if r.returncode != 0 or not lines:
-        tail = (r.stdout + r.stderr).strip().splitlines()[-3:]
-        return "FAILED: " + " / ".join(tail)
-    return " ".join(ln.split(":", 1)[1].strip() for ln in lines)
+def run(bench: str, corners: list[str], jobs: str) -> dict[str, str]:
+    """The figures that one bench printed at each corner; a corner with none is recorded as failed."""
+    r = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+                        "-j", jobs, "--out", f"build/crossings/{bench}"], capture_output=True, text=True)
+    found = {}
+    for line in r.stdout.splitlines():
+        m = re.match(rf"{bench} (\S+?):\s*(.*)$", line)
+        if m and m.group(1) in corners:
+            found[m.group(1)] = m.group(2).strip()
+    tail = " / ".join((r.stdout + r.stderr).strip().splitlines()[-2:])
+    return {c: found.get(c) or f"FAILED (exit {r.returncode}): {tail}" for c in corners}
 
 
 def main() -> int:
-    rows = [(b, c, run(b, c)) for b in BENCHES for c in CORNERS]
-    with open("docs/crossings.md", "w") as f:
+    jobs = os.environ.get("CROSSINGS_JOBS", "4")
+    rows = [("quantum", c, s) for c, s in run("quantum", ALL, jobs).items()]
+    for bench in BLOCK_BENCHES:
+        rows += [(bench, c, s) for c, s in run(bench, NAMED, jobs).items()]
+    with open(RECORD, "w") as f:
         f.write("# Crossings record\n\n")
-        f.write(f"Written by `make crossings` (jestr/crossings.py) on {datetime.date.today()}: schematic netlists, "
-                f"`signoff sim {CONFIG} BENCH --corner CORNER --samples 0`.\n\n")
+        f.write(f"Written by `make crossings` (jestr/crossings.py) on {datetime.date.today()} from the schematic "
+                f"netlists, with `signoff sim {CONFIG} BENCH --corner ... --samples 0`. Corner names give the "
+                "process, the supply, the temperature and the passives' corner (res and cap together). The "
+                "quantum bench runs at every crossing and the block benches at the three that the specification "
+                "names. Nothing here is judged.\n\n")
         f.write("| bench | corner | figures printed |\n|---|---|---|\n")
         for b, c, s in rows:
             f.write(f"| {b} | {c} | {s} |\n")
-    print(open("docs/crossings.md").read())
-    return 0
+    print(open(RECORD).read())
+    return 0 if not any(s.startswith("FAILED") for _, _, s in rows) else 1
 
 
 if __name__ == "__main__":

@@ -380,11 +380,76 @@ def vdd_step(data: dict[str, list[float]], vdd: float, t_step: float, t_edge: fl
     return [f"step_quanta = {abs(after - before) / dv:.4f}", f"false_counts = {false}"]
 
 
+def range_change(data: dict[str, list[float]], vdd: float) -> list[str]:
+    """Count error of each stretch in which one range is applied, bounded by RANGE_Q's edges, RST_N's fall and
+    the end of the cycle that follows RST_N; each range's quantum comes from its longest stretch."""
+    t = data["time"]
+    i = column(data, "i(vsense)", "vsense#branch")
+    pulses = _edges(data, "pulse", vdd)
+    trips = _trips(data, vdd)
+    range_q = column(data, "v(range_q)", "range_q")
+    rst_n = column(data, "v(rst_n)", "rst_n")
+    resetbar = column(data, "v(resetbar)", "resetbar")
+    segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
+    if len(segs) != 1:
+        raise MeasureError(f"found {len(segs)} constant-current segments, expected 1")
+    seg = segs[0]
+    amps = abs(seg.amps)
+    shift = latency(trips, pulses)
+
+    rst_fall = [x for x in falling_edges(t, rst_n, 0.3 * vdd, 0.7 * vdd) if seg.t0 < x < seg.t1]
+    if len(rst_fall) != 1:
+        raise MeasureError(f"{len(rst_fall)} falls of RST_N inside the segment, expected 1")
+    restart = [x for x in rising_edges(t, resetbar, 0.3 * vdd, 0.7 * vdd) if x > rst_fall[0]]
+    if not restart:
+        raise MeasureError("RESETBAR never rose after RST_N: the channel locked up")
+    range_edges = [x for x in rising_edges(t, range_q, 0.3 * vdd, 0.7 * vdd)
+                   + falling_edges(t, range_q, 0.3 * vdd, 0.7 * vdd) if seg.t0 < x < seg.t1]
+    if len(range_edges) < 2:
+        raise MeasureError(f"RANGE_Q changed {len(range_edges)} times inside the segment, expected at least 2")
+    bounds = sorted([seg.t0, seg.t1, rst_fall[0], restart[0]] + range_edges)
+    stretches = [(a, b) for a, b in zip(bounds, bounds[1:]) if (a, b) != (rst_fall[0], restart[0])]
+
+    def coarse_at(x):
+        return mean_over(t, range_q, x, x + 0.2e-6) > 0.5 * vdd
+
+    quanta = {}
+    for a, b in sorted(stretches, key=lambda ab: ab[0] - ab[1]):
+        quanta.setdefault(coarse_at(a), quantum(trips, Segment(a, b, amps)))
+    if len(quanta) != 2:
+        raise MeasureError("the run holds only one range")
+    out = [f"fine_fc = {quanta[False] * 1e15:.4f}", f"coarse_fc = {quanta[True] * 1e15:.4f}"]
+    for a, b in stretches:
+        n, _, err = count_error(pulses, Segment(a, b, amps), quanta[coarse_at(a)], shift)
+        out.append(f"count = {n}")
+        out.append(f"count_error = {err:.3f}")
+    return out
+
+
+def seq_transistor(data: dict[str, list[float]], vdd: float) -> list[str]:
+    """Pulses of the channel with the d_cosim sequencer and of the one with kit cells, over the current segment
+    and the 2 us after it."""
+    t = data["time"]
+    i = column(data, "i(vsense)", "vsense#branch")
+    segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
+    if len(segs) != 1:
+        raise MeasureError(f"found {len(segs)} constant-current segments, expected 1")
+    t0, t1 = segs[0].t0, segs[0].t1 + 2e-6
+    if t[-1] < t1:
+        raise MeasureError("the run ends less than 2 us after the segment")
+    cosim = len(pulses_in(_edges(data, "pulse", vdd), t0, t1))
+    cells = len(pulses_in(_edges(data, "pulse_cells", vdd), t0, t1))
+    if cosim == 0:
+        raise MeasureError("the d_cosim channel gave no PULSE")
+    return [f"count_cosim = {cosim}", f"count_cells = {cells}", f"count_difference = {abs(cosim - cells)}"]
+
+
 def main(argv: list[str]) -> int:
     import argparse
 
     ap = argparse.ArgumentParser(prog="python3 -m jestr.measure", description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["fine_ramp", "coarse_ramp", "quantum", "three_ways", "dark", "vdd_step"])
+    ap.add_argument("bench", choices=["fine_ramp", "coarse_ramp", "quantum", "three_ways", "dark", "vdd_step",
+                                       "range_change", "seq_transistor"])
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
     d = args.dir
@@ -400,6 +465,10 @@ def main(argv: list[str]) -> int:
             out = three_ways(read_wrdata(os.path.join(d, "wave.txt")), vdd)
         elif args.bench == "dark":
             out = dark(read_wrdata(os.path.join(d, "wave.txt")), vdd, 10e-6, 30e-6)
+        elif args.bench == "range_change":
+            out = range_change(read_wrdata(os.path.join(d, "wave.txt")), vdd)
+        elif args.bench == "seq_transistor":
+            out = seq_transistor(read_wrdata(os.path.join(d, "wave.txt")), vdd)
         else:
             out = vdd_step(read_wrdata(os.path.join(d, "wave.txt")), vdd, 15e-6, 1e-6)
     except MeasureError as e:

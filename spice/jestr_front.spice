@@ -1,8 +1,4 @@
-* jestr_front: the five analog blocks of one Jestr channel (hand-written level above the xschem leaves).
-* Ports: PIX (pixel), RANGE_Q (1 = coarse), RESET (RST1 closed when high), RESETBAR (ISO closed when high,
-* RST2 closed when low; also INTEG of the Schmitt trigger), TRIP (comparator out), VDD, VSS.
-* Signal path: PIX -ISO- AIN -[A1, Cf1 to CFB=AOUT]- AOUT -Cc- GSUM -[A2, Cf2 to GMID, RZ||CZ to GFB=GOUT]- GOUT
-* -> Schmitt -> TRIP.
+* jestr_front, the five analog blocks of one channel
 .subckt jestr_front PIX RANGE_Q RESET RESETBAR TRIP VDD VSS
 * bias: three 0.5 uA outputs, the quiet common-mode level and the threshold
 xbias ib_pre ib_gain ib_sch vcm vth VDD VSS jestr_bias

@@ -1,6 +1,5 @@
-"""Tests of jestr.measure on signals with known answers, on both orders of unequal values, and on missing and
-garbled input. The synthetic channel below draws a PULSE of 100 ns each time a quantum has arrived, plus a fixed
-latency; its TRIP rises at the moment the quantum completes."""
+"""Tests of jestr.measure on signals with known answers, both orders of unequal values, and missing or garbled
+input."""
 
 import os
 import subprocess
@@ -61,7 +60,7 @@ def write_wrdata(path, cols):
             f.write(" ".join(f"{v:.10e}" for v in row) + "\n")
 
 
-# ---------------------------------------------------------------- primitives
+# primitives
 
 
 def test_rising_edges_known_times_and_not_falling():
@@ -137,7 +136,7 @@ def test_slope_known_and_sign():
     assert abs(m.slope(t, [1.0 + 1e3 * x for x in t], 0, 30e-6) - 1e3) < 1e-6
 
 
-# ---------------------------------------------------------------- benches on synthetic channels
+# benches on synthetic channels
 
 
 def test_ramp_counts_match_charge():
@@ -190,7 +189,7 @@ def test_three_ways_rejects_short_gap():
         m.three_ways(data, VDD)
 
 
-# ---------------------------------------------------------------- files and the command line
+# files and the command line
 
 
 def test_read_wrdata_case_file():

@@ -1,10 +1,6 @@
-* Channel bench harness (not part of the IP): 10 MHz clock, digital inputs through kit-transistor
-* inverters, the detector (0.5 pF returned to VDD, R11) and the channel. The deck that includes it adds
-*   vdd vdd 0 ...      the supply
-*   vrstb rstb 0 ...   the inverse of RST_N (high = power-on reset)
-*   vrngb rngb 0 ...   the inverse of RANGE (high = fine)
-*   idet pixi vdd ...  the detector current, drawn out of PIX (positive in i(vsense))
-* clock: 1 ns edges, 50% duty, first rising CLK edge at 25 ns
+* channel bench harness: clock, digital inputs through kit inverters, detector
+* the including deck adds vdd, vrstb (RST_N inverted), vrngb (RANGE inverted) and idet (out of PIX)
+* 10 MHz clock, 1 ns edges, first rising edge at 25 ns
 vclkb clkb 0 pulse({vdd} 0 25n 1n 1n 49n 100n)
 xiclk clkb clk vdd 0 bench_inv
 xirst rstb rst_n vdd 0 bench_inv

@@ -1,6 +1,4 @@
-* Bench stimulus parts (not part of the IP).
-* bench_inv: a kit-transistor inverter through which the bench's PWL/pulse sources reach the channel's digital
-* inputs, so that they arrive with a real driver's edges and source impedance.
+* bench stimulus parts
 .subckt bench_inv a y vdd vss
 * W: a small logic driver, about 1 ns edges into the sequencer's input bridge
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,0 +1,34 @@
+* jestr seq_transistor, the sequencer's kit-cell netlist against its d_cosim view on one fine segment
+.include $ROOT/spice/jestr_front.spice
+.include $ROOT/spice/jestr_seq_cosim.spice
+.include $ROOT/spice/jestr_channel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/seq/jestr_seq_hd.spice
+.include $ROOT/benches/include/stimulus.spice
+.include $ROOT/benches/include/channel_harness.spice
+.option gmin=1e-15
+vdd vdd 0 {vdd}
+vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vrngb rngb 0 {vdd}
+idet pixi vdd pwl(0 0 4u 0 4.001u 1n 10u 1n 10.001u 0)
+
+* the same channel with the synthesised sequencer on transistors
+cdet2 pix2 vdd 0.5p
+vsense2 pix2 pixi2 0
+idet2 pixi2 vdd pwl(0 0 4u 0 4.001u 1n 10u 1n 10.001u 0)
+xfront2 pix2 range_q2 reset2 resetbar2 trip2 vdd 0 jestr_front
+xseq2 clk rst_n trip2 range reset2 resetbar2 pulse2 range_q2 vdd 0 jestr_seq_hd
+cpulse2 pulse2 0 5f
+
+.tran 2n 12.5u 0 10n
+.control
+set num_threads=1
+save v(pulse) v(pulse2) i(vsense) v(trip2)
+run
+let pulse_cells = v(pulse2)
+let trip_cells = v(trip2)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(pulse) pulse_cells i(vsense) trip_cells
+.endc
+.end
