@@ -332,3 +332,88 @@ def test_ramp_step_with_two_resets_keeps_its_count_error():
     data, _ = synth_channel(steps, q, gap=0.0)
     out = dict_lines(m.ramp(data, VDD, steps=4))
     assert len(out["count_error"]) == 4 and len(out["rtd_error_pct"]) == 3
+
+
+def synth_range_change(amps=1.5e-9, qf=1.32e-15, qc=5.28e-15, dt=10e-9, lat=250e-9, lock_up=False,
+                       swap_range=False):
+    """One 1.5 nA segment from 2 to 40 us: fine, coarse from the first trip after 12 us, fine again from the first
+    trip after 22 us, RST_N low from 30 to 30.5 us and a power-on cycle whose RESETBAR rises at 31 us."""
+    t0, t1 = 2e-6, 40e-6
+    rst_fall, rst_rise, restart = 30e-6, 30.5e-6, 31e-6
+    trips, range_edges = [], []
+    coarse, acc, t, q = False, 0.0, t0, qf
+    while True:
+        t_next = t + (q - acc) / amps
+        if t < rst_fall <= t_next:
+            t, acc = restart, 0.0
+            continue
+        if t_next > t1:
+            break
+        trips.append(t_next)
+        t, acc = t_next, 0.0
+        want = 12e-6 <= t < 22e-6
+        if want != coarse:
+            coarse = want
+            range_edges.append(t + 150e-9)
+            q = qc if coarse else qf
+    n = int(round(42e-6 / dt))
+    time = [k * dt for k in range(n + 1)]
+    cols = {"time": time, "i(vsense)": [], "v(pulse)": [], "v(trip)": [], "v(range_q)": [], "v(rst_n)": [],
+            "v(resetbar)": []}
+    for tk in time:
+        cols["i(vsense)"].append(amps if t0 <= tk < t1 else 0.0)
+        cols["v(pulse)"].append(VDD if any(tr + lat <= tk < tr + lat + 100e-9 for tr in trips) else 0.0)
+        cols["v(trip)"].append(VDD if any(tr <= tk < tr + 40e-9 for tr in trips) else 0.0)
+        applied = sum(1 for e in range_edges if e <= tk) % 2 == 1
+        cols["v(range_q)"].append(VDD if applied != swap_range else 0.0)
+        cols["v(rst_n)"].append(0.0 if rst_fall <= tk < rst_rise else VDD)
+        low = any(tr + 20e-9 <= tk < tr + 400e-9 for tr in trips)
+        low = low or (not lock_up and restart - 400e-9 <= tk < restart) or (lock_up and tk >= restart - 400e-9)
+        cols["v(resetbar)"].append(0.0 if low else VDD)
+    return cols
+
+
+def test_range_change_known_quanta_and_counts():
+    out = dict_lines(m.range_change(synth_range_change(), VDD))
+    assert out["fine_fc"][0] == pytest.approx(1.32, rel=0.02)
+    assert out["coarse_fc"][0] == pytest.approx(5.28, rel=0.02)
+    assert len(out["count"]) == 4
+    assert max(out["count_error"]) < 1.0
+
+
+def test_range_change_swapped_range_reads_swapped_quanta():
+    out = dict_lines(m.range_change(synth_range_change(swap_range=True), VDD))
+    assert out["fine_fc"][0] == pytest.approx(5.28, rel=0.02)
+    assert out["coarse_fc"][0] == pytest.approx(1.32, rel=0.02)
+
+
+def test_range_change_lock_up_fails():
+    with pytest.raises(m.MeasureError, match="locked up"):
+        m.range_change(synth_range_change(lock_up=True), VDD)
+
+
+def test_range_change_missing_column_fails():
+    cols = synth_range_change()
+    del cols["v(range_q)"]
+    with pytest.raises(m.MeasureError):
+        m.range_change(cols, VDD)
+
+
+def test_seq_transistor_counts_both_orders():
+    cols, trips = synth_channel([(1.5e-9, 6e-6)], 1.32e-15)
+    late = {tr + 250e-9 for tr in trips[1:]}
+    cols["v(pulse_cells)"] = [VDD if any(p <= tk < p + 100e-9 for p in late) else 0.0 for tk in cols["time"]]
+    out = dict_lines(m.seq_transistor(cols, VDD))
+    assert out["count_cosim"] == [len(trips)]
+    assert out["count_cells"] == [len(trips) - 1]
+    assert out["count_difference"] == [1]
+    cols["v(pulse)"], cols["v(pulse_cells)"] = cols["v(pulse_cells)"], cols["v(pulse)"]
+    out = dict_lines(m.seq_transistor(cols, VDD))
+    assert out["count_difference"] == [1]
+
+
+def test_seq_transistor_needs_the_time_after_the_segment():
+    cols, _ = synth_channel([(1.5e-9, 6e-6)], 1.32e-15, t_end=8e-6)
+    cols["v(pulse_cells)"] = cols["v(pulse)"]
+    with pytest.raises(m.MeasureError, match="2 us"):
+        m.seq_transistor(cols, VDD)
