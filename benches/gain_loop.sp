@@ -17,7 +17,7 @@ Jestr A2 (jestr_gain): loop gain by double injection, integration and reset mode
 * VIN: 1.0 V through 1 kohm (stands in for the preamp output's source impedance).
 * VCM: bench divider of vdd/2 made of two kit res_high_po of about 1 Mohm each (W=0.35 L=1103).
 * VTH for the Schmitt load: ideal 0.411*vdd through 50 kohm (bench stand-in for the bias string).
-* IBIAS of each block: a 0.5 uA bench current source from vdd.
+* IBIAS of each block: a bench current source from vdd, 0.5 uA for A2 and 0.25 uA for the Schmitt trigger.
 * Printed: gout_v (operating point; checked |GOUT - VCM| <= 30 mV in both modes and the pseudo-resistor
 * >= 10 Gohm, else no loop figure is printed), rpseudo_gohm, loop_gain_db (integration loop gain, the peak of |T| between the pseudo-resistor corner and the OTA pole),
 * a2_gain_db (OTA DC gain: the reset-mode loop gain at 1 Hz, where the feedback factor is 1), pm_deg and ugf_mhz
@@ -47,7 +47,7 @@ xrpa gouta vgpa gsuma 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1
 xtna gouta 0 gsuma 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpa gouta vdd gsuma vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsa gouta vtha vdd tripa ibsa vdd 0 jestr_schmitt
-ibsa vdd ibsa 0.5u
+ibsa vdd ibsa 0.25u
 ctra tripa 0 5f
 
 * ---------------- integration mode, copy b (current injection) ----------------
@@ -71,7 +71,7 @@ xrpb goutb vgpb gsumb 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1
 xtnb goutb 0 gsumb 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpb goutb vdd gsumb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsb goutb vthb vdd tripb ibsb vdd 0 jestr_schmitt
-ibsb vdd ibsb 0.5u
+ibsb vdd ibsb 0.25u
 ctrb tripb 0 5f
 
 * ---------------- reset mode, copy c (voltage injection) ----------------
@@ -90,7 +90,7 @@ vinjc gxc goac dc 0 ac 1
 xtnc gxc vdd gsumc 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpc gxc 0 gsumc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsc gxc vthc vdd tripc ibsc vdd 0 jestr_schmitt
-ibsc vdd ibsc 0.5u
+ibsc vdd ibsc 0.25u
 ctrc tripc 0 5f
 
 * ---------------- reset mode, copy d (current injection) ----------------
@@ -110,7 +110,7 @@ iinjd 0 goad dc 0 ac 1
 xtnd gxd vdd gsumd 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpd gxd 0 gsumd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsd gxd vthd vdd tripd ibsd vdd 0 jestr_schmitt
-ibsd vdd ibsd 0.5u
+ibsd vdd ibsd 0.25u
 ctrd tripd 0 5f
 
 .control

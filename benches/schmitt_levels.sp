@@ -2,11 +2,11 @@ Jestr Schmitt trigger (jestr_schmitt): threshold error, hysteresis and trip dela
 * Signoff supplies .param vdd, .temp, the kit models and the cells' netlists.
 *
 * VIN: a PWL triangle around VTH with 1 ns corners, through 1 kohm (stands in for A2's output).
-* VTH: ideal 0.411*vdd through 50 kohm with 10 pF (bench stand-in for the MIM-decoupled bias string); every
-*      level below is taken against the VTH node itself at the moment it is used.
+* VTH: ideal 0.43*vdd (the channel's loaded level) through 50 kohm with 10 pF (bench stand-in for the MIM-decoupled
+*      bias string); every level below is taken against the VTH node itself at the moment it is used.
 * INTEG: PWL 0/vdd with 1 ns edges through 1 kohm (stands in for the d_cosim bridge output). High until 9 us,
 *        low from 9 us to 20 us, high again from 20 us.
-* IBIAS: 0.5 uA bench current source from vdd. TRIP: 5 fF (a d_cosim adc_bridge input is a digital load).
+* IBIAS: 0.25 uA bench current source from vdd. TRIP: 5 fF (a d_cosim adc_bridge input is a digital load).
 * Segments (slope s = 0.123 V/us = 0.16 V per 1.3 us, the A2 output slope at 1 nA on the fine range):
 *  1. INTEG high, VIN falls from VCM at s through VTH: tdelay_ns = TRIP rising through vdd/2 minus VIN crossing VTH.
 *  2. INTEG high, VIN falls at s/8 through VTH: vth_err_mv = VIN at the TRIP rise minus VTH (no hysteresis).
@@ -14,10 +14,10 @@ Jestr Schmitt trigger (jestr_schmitt): threshold error, hysteresis and trip dela
 *  4. INTEG high, VIN falls at s through VTH (the 4 nA coarse slope, equal to the 1 nA fine one):
 *     vth_err_s1_mv = VIN at the TRIP rise minus VTH (includes s x delay).
 *  5. INTEG high, VIN falls at s/4 through VTH (the 0.25 nA fine slope): vth_err_s4_mv, and tdelay_s4_ns.
-* Also printed: idd_ua (static supply current with VIN at VCM, INTEG high, including the 0.5 uA IBIAS branch),
+* Also printed: idd_ua (static supply current with VIN at VCM, INTEG high, including the 0.25 uA IBIAS branch),
 * ivth_na (current the block draws from VTH in that state), trip_low_mv and release_mv (segment 3 levels against VTH).
 * Each figure is printed only if its measure succeeded and lies in a plausible window; otherwise nothing is printed.
-.param vth0 = {0.411*vdd}
+.param vth0 = {0.43*vdd}
 .param v0 = {0.5*vdd}
 .param s = 0.1231e6
 
@@ -27,7 +27,7 @@ vvth vths 0 {vth0}
 rvth vths vth 50k
 cvth vth 0 10p
 vvthm vth vthp 0
-ib vdd ib 0.5u
+ib vdd ib 0.25u
 vin vins 0 pwl(0 {v0} 1u {v0} {1u+(v0-vth0+0.04)/s} {vth0-0.04} 3.2u {vth0-0.04} 3.201u {vth0+0.03}
 + 4.7u {vth0+0.03} {4.7u+0.04/(s/8)} {vth0-0.01} 7.6u {vth0-0.01} 7.601u {v0}
 + 10u {v0} 10.001u {vth0+0.01} 10.5u {vth0+0.01} {10.5u+0.08/(s/4)} {vth0-0.07} 13.4u {vth0-0.07}
@@ -87,7 +87,7 @@ meas tran vin6 find v(vin) when v(trip)=half rise=5
 meas tran vth6 find v(vth) when v(trip)=half rise=5
 meas tran tc6 when v(vin)=v(vth) fall=1 from=23u
 if idd > 0
-  let idd_ua = 1e6*idd + 0.5
+  let idd_ua = 1e6*idd + 0.25
   echo "idd_ua = $&idd_ua"
 end
 if ivth > -1

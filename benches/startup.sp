@@ -4,7 +4,7 @@
 * IB_PRE's current is read through a 0 V source. VCM and VTH see a kit nfet gate each (the gain
 * stage's and Schmitt's inputs). Figures: settle_us (from the supply at 90% until the current stays
 * within 5% of its final value, 0 if it already does; printed only if the final value is >= 0.1 uA),
-* iref_ua, vcm_v, vth_v, idd_ua (whole block with its three 0.5 uA outputs), idd_own_ua (without them).
+* iref_ua, vcm_v, vth_v, idd_ua (whole block with its three outputs), idd_own_ua (without them).
 .param ramp=1u
 .param t0=1u
 .param tsim={t0 + ramp + 60u}

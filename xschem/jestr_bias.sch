@@ -12,7 +12,7 @@ C {opin.sym} -400 -520 0 0 {name=p5 lab=VTH}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=VSS}
 T {jestr_bias: weak-inversion beta-multiplier reference (PTAT/res_high_po), capacitive start-up with no} -400 -760 0 0 0.2 0.2 {}
-T {static current, three 0.5 uA PMOS outputs, VCM = VDD/2 and VTH = 0.4486 VDD unloaded (less its load) from separate res_high_po strings.} -400 -740 0 0 0.2 0.2 {}
+T {static current, PMOS outputs of 0.5 uA (IB_PRE, IB_GAIN) and 0.25 uA (IB_SCH), VCM = VDD/2 and VTH = 0.4486 VDD unloaded (less its load) from separate res_high_po strings.} -400 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=NB}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=VDD}
@@ -74,12 +74,12 @@ C {lab_pin.sym} 920 -180 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 880 -150 0 0 {name=l41 lab=PG}
 C {lab_pin.sym} 920 -150 0 1 {name=l42 lab=VDD}
 T {MO2: W=4 L=4 nf=4: 4 fingers of the core unit: 4 x 0.125 = 0.5 uA out} 960 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MO3 W=4 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MO3 W=2 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l43 lab=IB_SCH}
 C {lab_pin.sym} 920 -30 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l45 lab=PG}
 C {lab_pin.sym} 920 0 0 1 {name=l46 lab=VDD}
-T {MO3: W=4 L=4 nf=4: 4 fingers of the core unit: 4 x 0.125 = 0.5 uA out} 960 -20 0 0 0.2 0.2 {}
+T {MO3: W=2 L=4 nf=2: 2 fingers of the core unit: 0.25 uA out, the comparator's mirror reference} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CSU model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 900 230 0 0 {name=l48 lab=SU}
