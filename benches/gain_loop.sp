@@ -1,33 +1,13 @@
-Jestr A2 (jestr_gain): loop gain by double injection, integration and reset modes, real load
-* Signoff supplies .param vdd, .temp, the kit models and the cells' netlists.
-*
-* Four independent copies of the same set-up (each with its own bench sources, so that the large AC swings of
-* one copy cannot reach another through a shared net), one .op and one .ac:
-*  integration (copies a, b): loop broken between GOUT and GFB (GFB feeds Cf2); copy a gets the series voltage
-*    injection, copy b the shunt current injection (Middlebrook's double injection, T = (Tv*Ti-1)/(Tv+Ti+2)).
-*    RST2 is open: its stand-in is a kit transmission gate (nfet 1/0.15 + pfet 2/0.15) from GSUM to GOUT with its
-*    gates off, and a second one (nfet 2/0.15 + pfet 2/0.15) from GMID (Cf2's plate, the phase-advance resistor's far end)
-*    to GOUT (a jestr_switches RST2 is not used in this bench). The DC path is held by a bench pseudo-resistor:
-*    a kit nfet_01v8 (W=0.42 L=1) from GOUT to GSUM whose gate sits at the VGS of a replica nfet carrying 1 pA,
-*    so its channel conductance is about 1 pA / UT (>= 10 Gohm; printed from the device's gds).
-*  reset (copies c, d): the same stand-in gates on (unity feedback through RST2; Cf2 and the phase-advance resistor shorted
-*    by the GMID gate); the loop is broken at the OTA's output pin, before every feedback path (RST2, Cf2, RZ).
-* Load of GOUT in both modes: a jestr_schmitt instance (its VIN gate) with INTEG high and 5 fF on its TRIP, the
-* RST2 stand-in gate, and GFB (Cf2) through the loop break.
-* VIN: 1.0 V through 1 kohm (stands in for the preamp output's source impedance).
-* VCM: bench divider of vdd/2 made of two kit res_high_po of about 1 Mohm each (W=0.35 L=1103).
-* VTH for the Schmitt load: ideal 0.411*vdd through 50 kohm (bench stand-in for the bias string).
-* IBIAS of each block: a bench current source from vdd, 0.5 uA for A2 and 0.25 uA for the Schmitt trigger.
-* Printed: gout_v (operating point; checked |GOUT - VCM| <= 30 mV in both modes and the pseudo-resistor
-* >= 10 Gohm, else no loop figure is printed), rpseudo_gohm, loop_gain_db (integration loop gain, the peak of |T| between the pseudo-resistor corner and the OTA pole),
-* a2_gain_db (OTA DC gain: the reset-mode loop gain at 1 Hz, where the feedback factor is 1), pm_deg and ugf_mhz
-* (integration), pm_reset_deg and ugf_reset_mhz (reset), idd_ua (A2 supply current including its IBIAS branch).
-* gmin is lowered so that the numerical junction conductance (1 pS default) does not swamp the 1 pA pseudo-resistor.
+* jestr gain_loop, A2 loop gain by double injection in integration and reset modes
+* Each copy has its own sources, so that one copy's 1 A injection cannot reach another through a shared net.
+* In integration the DC path is a kit nfet from GOUT to GSUM biased by a 1 pA replica (10 Gohm or more); the
+* loop figures are printed only with GOUT within 30 mV of VCM and that pseudo-resistor at 10 Gohm or more.
+* the default gmin (1 pS per junction) would swamp the 1 pA pseudo-resistor
 .option gmin=1e-15
 
 vdd vdd 0 {vdd}
 
-* ---------------- integration mode, copy a (voltage injection) ----------------
+* integration mode, copy a (voltage injection)
 vvina vinsa 0 1.0
 rvina vinsa vina 1k
 xrvaa vdd vcma 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
@@ -50,7 +30,7 @@ xsa gouta vtha vdd tripa ibsa vdd 0 jestr_schmitt
 ibsa vdd ibsa 0.25u
 ctra tripa 0 5f
 
-* ---------------- integration mode, copy b (current injection) ----------------
+* integration mode, copy b (current injection)
 vvinb vinsb 0 1.0
 rvinb vinsb vinb 1k
 xrvab vdd vcmb 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
@@ -74,7 +54,7 @@ xsb goutb vthb vdd tripb ibsb vdd 0 jestr_schmitt
 ibsb vdd ibsb 0.25u
 ctrb tripb 0 5f
 
-* ---------------- reset mode, copy c (voltage injection) ----------------
+* reset mode, copy c (voltage injection)
 vvinc vinsc 0 1.0
 rvinc vinsc vinc 1k
 xrvac vdd vcmc 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
@@ -93,7 +73,7 @@ xsc gxc vthc vdd tripc ibsc vdd 0 jestr_schmitt
 ibsc vdd ibsc 0.25u
 ctrc tripc 0 5f
 
-* ---------------- reset mode, copy d (current injection) ----------------
+* reset mode, copy d (current injection)
 vvind vinsd 0 1.0
 rvind vinsd vind 1k
 xrvad vdd vcmd 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1

@@ -1,10 +1,4 @@
-* Jestr bench startup: jestr_bias start-up from a supply ramp, reference current settling
-* The supply rises from 0 to {vdd} over {ramp} (PWL, 1 us after the start) through 10 ohm.
-* Each output is loaded by a kit nfet_01v8 diode W=1 L=2 (the receiving blocks' IBIAS diodes);
-* IB_PRE's current is read through a 0 V source. VCM and VTH see a kit nfet gate each (the gain
-* stage's and Schmitt's inputs). Figures: settle_us (from the supply at 90% until the current stays
-* within 5% of its final value, 0 if it already does; printed only if the final value is >= 0.1 uA),
-* iref_ua, vcm_v, vth_v, idd_ua (whole block with its three outputs), idd_own_ua (without them).
+* jestr startup, reference start-up from a supply ramp
 .param ramp=1u
 .param t0=1u
 .param tsim={t0 + ramp + 60u}

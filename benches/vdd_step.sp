@@ -1,12 +1,10 @@
-* Jestr vdd_step (R11): no input, fine range; VDD steps up by 10 mV with a 1 us edge at 15 us during integration.
-* Figures (python3 -m jestr.measure vdd_step): step_quanta (the signal VCM - GOUT moved by the step, in quanta,
-* with the leakage drift taken out), false_counts (resets from 11 us to the end).
+* jestr vdd_step, a 10 mV supply step with a 1 us edge during integration, no input
 .include $ROOT/spice/jestr_front.spice
 .include $ROOT/spice/jestr_seq_cosim.spice
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN (design-notes 5)
+* ngspice's default gmin (1e-12 S on every junction) would add pA of false leakage at AIN
 .option gmin=1e-15
 vdd vdd 0 pwl(0 {vdd} 15u {vdd} 16u {vdd+0.01})
 vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)

@@ -175,7 +175,7 @@ C {sky130_fd_pr/res_high_po.sym} 2800 -300 0 0 {name=RT1 W=0.35 L=109.65 model=r
 C {lab_pin.sym} 2800 -330 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 2800 -270 0 0 {name=l110 lab=TH1}
 C {lab_pin.sym} 2780 -300 0 0 {name=l111 lab=VSS}
-T {RT1: W=0.35 L=109.65: VTH string top unit; 5 top/5 bottom, lengths set 0.4486 VDD unloaded, ~1 Mohm, Thevenin ~245 kohm; the Schmitt's R2 draws ~0.1 uA from VTH, so VCM - VTH is about 121 mV at tt in the channel: the quantum centred on the measured typical fine and coarse quanta} 2820 -310 0 0 0.2 0.2 {}
+T {RT1: W=0.35 L=109.65: VTH string top unit (RT1..RT5), 0.4486 VDD unloaded; the lengths centre the measured fine and coarse quanta} 2820 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 -220 0 0 {name=RT2 W=0.35 L=109.65 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -250 0 0 {name=l112 lab=TH1}
 C {lab_pin.sym} 2800 -190 0 0 {name=l113 lab=TH2}

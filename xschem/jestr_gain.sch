@@ -15,8 +15,8 @@ C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p8 lab=VSS}
 T {jestr_gain: second integrator A2. Telescopic OTA, NMOS pair (- GSUM, + VCM), output GOUT.} -200 -1200 0 0 0.25 0.25 {}
 T {Static current at tt: 0.5 uA IBIAS + 4.0 uA tail + 0.25 uA VBP branch = 4.75 uA (budget 3.0 uA + 2.0 uA granted for the ramp linearity).} -200 -1170 0 0 0.25 0.25 {}
-T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GMID (1 unit), phase-advance network RZ || CZ from GMID to GFB; GFB is tied to GOUT at the level above, and RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
-T {CW*: estimated wire loads (ideal, lvs_ignore=open).} -200 -1110 0 0 0.25 0.25 {}
+T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GMID (1 unit), RZ || CZ from GMID to GFB. RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
+T {CW*: estimated wire loads (ideal, lvs_ignore=open)} -200 -1110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M0 W=2 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 180 -700 0 0 {name=l2 lab=IBIAS}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 920 -730 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 880 -700 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 920 -670 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 920 -700 0 1 {name=l8 lab=VSS}
-T {MT: tail, 8x M0: 4.0 uA = pair 3.75 uA + VBN branch 0.25 uA; doubled from 2.0 uA so that A2's virtual-ground error and its settling after each reset halve: the fine 1 nA ramp step's quantum came 17 pct above the 0.5 nA one at tt (fine_ramp)} 970 -760 0 0 0.15 0.15 {}
+T {MT: tail, 8x M0, 4.0 uA: halves the virtual-ground error and its settling after each reset for the top ramp steps} 970 -760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=MSK W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 1 {name=l9 lab=VBP}
 C {lab_pin.sym} 1580 -700 0 0 {name=l10 lab=IBIAS}
@@ -113,68 +113,53 @@ C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZ W=0.35 L=2300 model=res_
 C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
 C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=GFB}
 C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
-T {RZ: W=0.35 L=2300 (about 2.3 Mohm, about 40 fF to substrate at each end at tt): phase advance in series with Cf2. On a ramp GOUT leads GMID by RZ x (Cf2 + substrate C at GMID), about 0.25 us, which puts back the charge that arrives between the end of a quantum and ISO opening (design-notes 23). L chosen from the channel ramps: 4600 with the 2 uA tail; 2300 with the 4 uA tail (A2 lags less, so less phase advance is needed, and the shorter RZ builds its phase advance sooner after each reset). More phase advance lowers the coarse top step, less raises the fine one: 2600 gave fine +0.4..+1.9 and coarse -4.4..-6.0 pct at the top steps, 2300 gives fine +0.7..+2.1 and coarse -1.8..-3.8 pct (fine_ramp, coarse_ramp). Minimum W keeps the substrate C per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
+T {RZ: W=0.35 L=2300, about 2.3 Mohm: RZ x Cf2 cancels the loop latency; minimum W keeps the substrate capacitance per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
 C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
-T {CZ: one unit W=5 L=5 across RZ: carries no current on a steady ramp (leaves the phase advance unchanged) but returns the loop phase above 1/(RZ CZ): integration margin 66..71 deg over the corners (gain_loop)} 3770 -100 0 0 0.15 0.15 {}
+T {CZ: one unit across RZ: no current on a steady ramp, restores the loop phase above 1/(RZ CZ)} 3770 -100 0 0 0.15 0.15 {}
 C {capa.sym} 3700 180 0 0 {name=CW15 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3700 150 0 0 {name=l94 lab=GMID}
 C {lab_pin.sym} 3700 210 0 0 {name=l95 lab=VSS}
-T {CW15: estimated wire load on GMID, lvs_ignore=open} 3770 120 0 0 0.15 0.15 {}
 C {capa.sym} 900 -40 0 0 {name=CW1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 900 -70 0 0 {name=l61 lab=GSUM}
 C {lab_pin.sym} 900 -10 0 0 {name=l62 lab=VSS}
-T {CW1: estimated wire load on GSUM, lvs_ignore=open} 970 -100 0 0 0.15 0.15 {}
 C {capa.sym} 1600 -40 0 0 {name=CW2 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1600 -70 0 0 {name=l63 lab=GOUT}
 C {lab_pin.sym} 1600 -10 0 0 {name=l64 lab=VSS}
-T {CW2: estimated wire load on GOUT, lvs_ignore=open} 1670 -100 0 0 0.15 0.15 {}
 C {capa.sym} 2300 -40 0 0 {name=CW3 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2300 -70 0 0 {name=l65 lab=VIN}
 C {lab_pin.sym} 2300 -10 0 0 {name=l66 lab=VSS}
-T {CW3: estimated wire load on VIN, lvs_ignore=open} 2370 -100 0 0 0.15 0.15 {}
 C {capa.sym} 3000 -40 0 0 {name=CW4 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3000 -70 0 0 {name=l67 lab=GFB}
 C {lab_pin.sym} 3000 -10 0 0 {name=l68 lab=VSS}
-T {CW4: estimated wire load on GFB, lvs_ignore=open} 3070 -100 0 0 0.15 0.15 {}
 C {capa.sym} 200 180 0 0 {name=CW5 value=5f lvs_ignore=open}
 C {lab_pin.sym} 200 150 0 0 {name=l69 lab=VCM}
 C {lab_pin.sym} 200 210 0 0 {name=l70 lab=VSS}
-T {CW5: estimated wire load on VCM, lvs_ignore=open} 270 120 0 0 0.15 0.15 {}
 C {capa.sym} 900 180 0 0 {name=CW6 value=5f lvs_ignore=open}
 C {lab_pin.sym} 900 150 0 0 {name=l71 lab=IBIAS}
 C {lab_pin.sym} 900 210 0 0 {name=l72 lab=VSS}
-T {CW6: estimated wire load on IBIAS, lvs_ignore=open} 970 120 0 0 0.15 0.15 {}
 C {capa.sym} 1600 180 0 0 {name=CW7 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1600 150 0 0 {name=l73 lab=TAIL}
 C {lab_pin.sym} 1600 210 0 0 {name=l74 lab=VSS}
-T {CW7: estimated wire load on TAIL, lvs_ignore=open} 1670 120 0 0 0.15 0.15 {}
 C {capa.sym} 2300 180 0 0 {name=CW8 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2300 150 0 0 {name=l75 lab=XL}
 C {lab_pin.sym} 2300 210 0 0 {name=l76 lab=VSS}
-T {CW8: estimated wire load on XL, lvs_ignore=open} 2370 120 0 0 0.15 0.15 {}
 C {capa.sym} 3000 180 0 0 {name=CW9 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3000 150 0 0 {name=l77 lab=XR}
 C {lab_pin.sym} 3000 210 0 0 {name=l78 lab=VSS}
-T {CW9: estimated wire load on XR, lvs_ignore=open} 3070 120 0 0 0.15 0.15 {}
 C {capa.sym} 200 400 0 0 {name=CW10 value=2f lvs_ignore=open}
 C {lab_pin.sym} 200 370 0 0 {name=l79 lab=OL}
 C {lab_pin.sym} 200 430 0 0 {name=l80 lab=VSS}
-T {CW10: estimated wire load on OL, lvs_ignore=open} 270 340 0 0 0.15 0.15 {}
 C {capa.sym} 900 400 0 0 {name=CW11 value=2f lvs_ignore=open}
 C {lab_pin.sym} 900 370 0 0 {name=l81 lab=PL}
 C {lab_pin.sym} 900 430 0 0 {name=l82 lab=VSS}
-T {CW11: estimated wire load on PL, lvs_ignore=open} 970 340 0 0 0.15 0.15 {}
 C {capa.sym} 1600 400 0 0 {name=CW12 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1600 370 0 0 {name=l83 lab=PR}
 C {lab_pin.sym} 1600 430 0 0 {name=l84 lab=VSS}
-T {CW12: estimated wire load on PR, lvs_ignore=open} 1670 340 0 0 0.15 0.15 {}
 C {capa.sym} 2300 400 0 0 {name=CW13 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2300 370 0 0 {name=l85 lab=VBN}
 C {lab_pin.sym} 2300 430 0 0 {name=l86 lab=VSS}
-T {CW13: estimated wire load on VBN, lvs_ignore=open} 2370 340 0 0 0.15 0.15 {}
 C {capa.sym} 3000 400 0 0 {name=CW14 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3000 370 0 0 {name=l87 lab=VBP}
 C {lab_pin.sym} 3000 430 0 0 {name=l88 lab=VSS}
-T {CW14: estimated wire load on VBP, lvs_ignore=open} 3070 340 0 0 0.15 0.15 {}
