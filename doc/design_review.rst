@@ -1,30 +1,148 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Two cases were found by reading the plan and the specification. Each held for the plan; each is kept here with
-the change it led to and the run or test that shows it. The first review's findings (R1 to R14) and their runs are
-in ``docs/review.md``.
+Each case below was found by a review of the plan or of the built channel. The table gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Figures are from schematic netlists
+unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``make test`` runs it; "sim" is
+``signoff sim signoff/jestr.toml BENCH --corner C``.
 
-Case 1: a dark rate that passes leakage of the wrong sign
----------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
 
-The dark bench measures a signed drift, and the dark-rate row has only a maximum. Computed from the signed drift,
-a leakage against the counting direction gives a negative rate and passes any maximum, although a channel that
-leaks 20 pA the wrong way builds a deficit of about 15 fine quanta per millisecond of quiet and may then miss a
-whole short track.
-
-Change: ``jestr.measure`` computes ``rate_khz`` from the magnitude of the drift and keeps the sign in ``leak_pa``
-(positive in the counting direction). ``tests/test_measure.py::test_dark_sign_both_ways_rate_positive`` feeds
-drifts of both signs and requires the same positive rate and opposite leakages. The counting direction itself is
-an own row of ``signoff/jestr.toml`` (``dark_leak_direction``: ``dark.leak_pa`` at least 0 at tt and fast_hot).
-
-Case 2: dropping RESETBAR removes TRIP before the clock can see it
-------------------------------------------------------------------
-
-TRIP sets the latch, RESETBAR falls, RST2 closes and pulls GOUT back toward VCM, so TRIP can fall within tens of
-nanoseconds, between two edges of the 100 ns clock. A sequencer that starts RESET from a synchronised TRIP then
-never starts it, and the channel waits with ISO open or resumes with A1 unreset and no PULSE.
-
-Change: ``rtl/jestr_seq.sv`` synchronises the latch's output, not TRIP, to start RESET and PULSE; the synchronised
-TRIP only permits clearing the latch after RESET. ``tests/test_seq.py`` drives a TRIP pulse that falls between
-clock edges and requires RESET for exactly two cycles and one PULSE.
+   * - id
+     - case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - With an NMOS then PMOS follower, A1's middle node sits near 0 V at tt and below ground at slow_cold.
+     - critical
+     - PMOS follower then NMOS follower, the NMOS body on its source.
+     - preamp_loop vds_min_mv, own row preamp_headroom (at least 150 mV), CI at three corners.
+   * - R2
+     - One device type cannot switch AIN over 0.78 to 1.2 V at every corner.
+     - critical
+     - Transmission gates with half-size dummies of both types.
+     - switch_ron, own rows iso_ron, rst1_ron, rst2_ron, CI.
+   * - R3
+     - The hysteresis current steps the VCM string, and A2 multiplies the step 26 times at GOUT.
+     - major
+     - VCM has its own decoupled string; the hysteresis current goes only into VTH.
+     - quantum vcm_step_mv, own row vcm_quiet (at most 1 mV), CI.
+   * - R4
+     - Leakage on AIN flows against the signal, so a quiet pixel drifts to a rail.
+     - major
+     - A long off nfet_01v8 drain on AIN sets the counting direction; a watchdog cycle after 2^16 clocks.
+     - dark leak_pa, own row dark_leak_direction; tests/test_seq.py watchdog cases.
+   * - R5
+     - The quantum at slow_cold exceeds +15% once every positive term is counted.
+     - major
+     - Gains of at least 66 dB, 10 um Cf1 units, the threshold centred on the measured quanta.
+     - quantum, rows quantum_fine and quantum_coarse, CI.
+   * - R6
+     - A ratiometric quantum misses at the crossings of passives against supply.
+     - major
+     - None in the design: the quantum follows VDD by intent, and trim is the product's answer. The crossings are
+       run and recorded.
+     - ``make crossings``, doc/crossings.md.
+   * - R7
+     - A quantum that moves with current costs counts in a window.
+     - major
+     - A2's phase advance (RZ x Cf2) returns the latency charge; the comparator delay is bounded.
+     - fine_ramp and coarse_ramp rtd_error_pct; own row trip_delay, CI.
+   * - R8
+     - With RST1 and RST2 open the loop and noise benches have no operating point.
+     - major
+     - Bench pseudo-resistors of 10 Gohm or more, operating point printed and checked.
+     - preamp_loop, gain_loop, noise, CI.
+   * - R9
+     - RST2 released one gate delay after RST1 absorbs none of A1's pedestal.
+     - major
+     - RST2 stays closed one clock cycle after RESET falls; ISO closes only after RST2 has opened.
+     - reset_step pedestal_pct, own row pedestal, CI.
+   * - R10
+     - A RANGE change mid-integration strands charge, and deselected units float.
+     - major
+     - T-switches tie free plates to AIN; RANGE_Q changes only while RESET is high.
+     - tests/test_seq.py range cases; range_change bench, own row range_change, CI.
+   * - R11
+     - A detector returned to VSS turns supply noise into charge.
+     - major
+     - The detector's 0.5 pF returns to VDD in every bench.
+     - vdd_step, own rows supply_step and supply_step_false, CI (see L6).
+   * - R12
+     - A1's reset mode is not checked and may ring through the reset.
+     - minor
+     - The reset-mode margin is printed.
+     - preamp_loop and gain_loop pm_reset_deg, CI.
+   * - R13
+     - An unlatched TRIP can chatter RESETBAR.
+     - major
+     - TRIP sets an asynchronous latch that clears only at the end of the cycle.
+     - tests/test_seq.py glitch_trip_one_cycle, short_trip_one_cycle, held_trip_waits, each with a mutant.
+   * - R14
+     - d_cosim bridges at their default levels misread TRIP at 1.7 and 1.9 V.
+     - major
+     - Bridge levels at VDD, thresholds at VDD / 2, delays set.
+     - Channel benches at slow_cold and fast_hot, CI.
+   * - S1
+     - A dark rate computed from a signed drift passes any leakage of the wrong sign.
+     - major
+     - rate_khz from the drift's magnitude, the sign in leak_pa.
+     - tests/test_measure.py test_dark_sign_both_ways_rate_positive; own row dark_leak_direction.
+   * - S2
+     - RST2 pulls GOUT back as soon as RESETBAR falls, so TRIP can end between two clock edges.
+     - critical
+     - The latch's output, not TRIP, is synchronised to start RESET.
+     - tests/test_seq.py short TRIP case.
+   * - L1
+     - CI fails with an empty HOME: parallel xschem runs race to create ~/.xschem.
+     - critical
+     - Each netlisting and layout run gets its own HOME under build/.
+     - .ci/run on a fresh clone with an empty HOME.
+   * - L2
+     - The mismatch rows read 0.19 because a 0.7 VDD edge finder skipped runt TRIP pulses.
+     - critical
+     - Every TRIP above VDD / 2 counts (re-armed below VDD / 4).
+     - tests/cases/trip_runt.txt with its test; quantum_fine_mismatch and quantum_coarse_mismatch, CI.
+   * - L3
+     - TRIP ends itself before full swing (1.26 V peak at slow_cold), and a kit-cell flop can miss it.
+     - critical
+     - RST2 closes on RESET, not on RESETBAR, so TRIP stays high until the logic resets.
+     - quantum trip_peak_vdd, own row trip_peak (at least 0.9); seq_transistor, own row seq_transistor, CI.
+   * - L4
+     - After RST_N the first quantum is counted on the fine range whatever RANGE says.
+     - major
+     - The RANGE synchroniser is not reset, so the power-on cycle applies RANGE.
+     - tests/test_seq.py range_through_rst_n with its mutant; range_change, CI.
+   * - L5
+     - Crossings inside the specification's ranges move the fine quantum from -14% to +22%.
+     - major
+     - None beyond R6: recorded.
+     - ``make crossings``, doc/crossings.md.
+   * - L6
+     - A 10 mV supply step gives a false count: AOUT follows VDD, VCM only half of it.
+     - major
+     - Open. A capacitor from GSUM to VSS would halve A2's speed; no fixed voltage holds over temperature.
+     - vdd_step, own rows supply_step and supply_step_false, listed in signoff/pending.
+   * - L7
+     - RST2 has 81 kohm at slow_cold, its PMOS off.
+     - minor
+     - A wider standard-Vt NMOS carries RST2 at slow_cold.
+     - switch_ron, own row rst2_ron; jestr_switches configuration on the extracted block.
+   * - L8
+     - pedestal_pct measured charge in flight, not RST2's step.
+     - minor
+     - GOUT's step at RST2's opening with no input, in its own bench.
+     - reset_step pedestal_pct, own row pedestal.
+   * - L9
+     - The review table is split over two folders and partly in prose.
+     - minor
+     - One doc/ folder and this table.
+     - This file.
+   * - L10
+     - Comments cite the plan and its findings, files open with summaries and ruled lines.
+     - minor
+     - Comments and documents rewritten to labels and reasons.
+     - Not checked by a tool.

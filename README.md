@@ -67,9 +67,9 @@ their reasons in `signoff/pending`; the verdict is therefore SIGNOFF OPEN, not P
 The own row dark_every_corner (dark.rate_khz at every corner) was added after this run: 0.030 kHz at slow_cold
 (`signoff sim signoff/jestr.toml dark --corner slow_cold`), 0.095 at tt and 1.116 at fast_hot as above.
 
-![40 fC three ways at tt](docs/three_ways_tt.png)
+![40 fC three ways at tt](doc/three_ways_tt.png)
 
-`docs/three_ways_tt.png` is made by `make demo` (jestr/plot.py from the three_ways bench's waveform, schematic
+`doc/three_ways_tt.png` is made by `make demo` (jestr/plot.py from the three_ways bench's waveform, schematic
 netlists, tt).
 
 Own figures of the same run (printed by the benches, judged only where a row above names them):
@@ -96,11 +96,11 @@ Own figures of the same run (printed by the benches, judged only where a row abo
 On a fresh machine of this project's kind (ngspice 45, xschem, Verilator, Yosys, Icarus and the SKY130 kit in
 `$PDK_ROOT`, as `.ci/run` checks and installs), from the project's root:
 
-    make demo    # the channel counting the three 40 fC cases at typical: prints the counts, writes docs/three_ways_tt.png
+    make demo    # the channel counting the three 40 fC cases at typical: prints the counts, writes doc/three_ways_tt.png
     make test    # the unit tests, then `signoff run` on every configuration in signoff/, then the open items
 
 `make sim-BENCH` runs one bench at typical (for example `make sim-quantum`); `make crossings` runs each block's
-shortest bench at the crossings of the specification's ranges (outside CI, recorded in docs/crossings.md).
+shortest bench at the crossings of the specification's ranges (outside CI, recorded in doc/crossings.md).
 
 ## Sign-off
 
@@ -122,5 +122,5 @@ and the project's own rows.
 | tests/ | pytest tests of the measurement and the sequencer; tests/cases/ holds the project's own test inputs |
 | signoff/ | the sign-off configuration, the locked limits' copy and the open items |
 | crossings/ | the configuration of the crossings (not judged, not run in CI) |
-| docs/ | design notes (each design failure, its cause and fix), the review table, plots |
+| doc/ | the design, design notes (each design failure, its cause and fix), the review table, the crossings record, plots |
 | doc/ | the second review's cases |

@@ -161,3 +161,39 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
 32. **Plain ngspice on a signoff deck stopped with BSIM4 "Vsat not positive".** Cause: the kit needs
     `set ngbehavior=hsa` (and signoff's start-up file skips the model check). Fix: the same .spiceinit lines in a
     private run folder, found through SPICE_USERINIT_DIR.
+
+## Quantum mismatch
+33. **Quantum mismatch sigma/mean 0.19 on both ranges** (quantum bench, 30 samples at tt). Cause: the TRIP edge finder
+    wanted 0.7 VDD, and TRIP was a runt (peak 1.2 to 1.5 V, 4 to 9 ns), so trips were skipped and intervals doubled.
+    Fix: every excursion of TRIP above VDD/2 counts (re-armed below VDD/4): sigma/mean 0.069 on both ranges.
+34. **0.069 is still over the 5% row.** Fine and coarse samples moved together, so the spread lay in the threshold
+    path. Fix: the comparator's pair made longer and wider (W/L 8/1, 8 um2, from 6/0.5) with long diode loads:
+    fine 0.040 and coarse 0.035 (`signoff sim signoff/jestr.toml quantum --corner tt --samples 30`, schematic).
+    In that run each sample's GOUT just before RST2 opens (against VCM) and GOUT at the TRIP rise (against VTH) give
+    each block's share of the threshold's spread (122.7 mV mean):
+
+    | source | sigma | share of the threshold |
+    |---|---|---|
+    | comparator offset (GOUT at TRIP less VTH) | 3.9 mV | 3.2% |
+    | A2 offset with RST2's injection (GOUT's reset level less VCM) | 2.0 mV | 1.6% |
+    | VCM and VTH strings | 0.74 mV | 0.6% |
+    | threshold in all | 4.5 mV | 3.7% |
+
+    The rest of the fine spread (about 1.5%) is in Cf1, Cc/Cf2 and the latency charge.
+
+## Channel start
+35. **A d_cosim channel released from RST_N 1.5 us after the supply never counted.** In the seq_transistor bench the
+    d_cosim sequencer held RESETBAR low after its power-on cycle (RST_N at 1.5 us), or counted nothing at all with
+    the current starting later, while the kit-cell sequencer beside it counted. The RTL in Icarus with the same
+    clock and RST_N timing runs the cycle correctly, so the cause lies in the d_cosim view or the analog start; it
+    was not found. With RST_N released at 2 us or later both views count. Every bench holds RST_N for at least
+    2 us, and the datasheet states it.
+
+## Supply step
+36. **A 10 mV supply step still gives a false count** (vdd_step at tt: AIN and AOUT follow the step by 9.7 to
+    10 mV, VCM by 5.0 mV, VTH by 4.7 mV, and the trip comes 1.25 us after the step starts). dGOUT = 26 dVCM - 25 dAOUT
+    = -120 mV against a 122 mV threshold. Two fixes were weighed and not built. A capacitor of Cc (1 - a) / a from
+    GSUM to VSS, with VCM = a VDD, cancels the step at every corner (a MIM ratio), but at a = 0.5 it is as large as
+    Cc and halves A2's feedback factor, and with it the loop speed that the ramp rows rely on. VCM and VTH taken
+    from VDD less a fixed voltage follow the step, but no fixed voltage on this kit's devices holds within the
+    quantum's 15% window over temperature (I x R of the reference moves by 30 to 70%). Open.

@@ -1,0 +1,72 @@
+# Jestr channel design
+
+Jestr is one pixel channel of a self-resetting charge-counting front end. The pixel's charge is integrated by a
+preamp (A1) and a second integrating stage (A2); when A2's output crosses a threshold, a comparator trips, a
+sequencer resets both integrators and emits one PULSE. One PULSE therefore stands for one quantum of charge,
+1.32 fC on the fine range and 5.28 fC on the coarse range.
+
+## Signal chain
+
+```
+ detector              jestr_switches             jestr_preamp (A1)       jestr_gain (A2)         jestr_schmitt
+ I(t) || 0.5 pF --PIX--[ISO + dummies]--AIN--[-A1]--AOUT--||Cc--GSUM--[-A2]--GOUT--> [pair > inverter]--TRIP--+
+ (returned to VDD)          |              |  Cf1 x1 / x4 (RANGE_Q)   |    Cf2        |    ^ VTH   ^ INTEG       |
+                            |              +--[RST1 + dummies]--------+ +-[RST2 + dum.]-+    |       |             |
+                            |                                                   jestr_bias (IBIAS x3, VCM, VTH)   |
+   RESETBAR: ISO and INTEG    <---  jestr_seq (SystemVerilog: CLK 10 MHz, RST_N, RANGE in; RANGE_Q, PULSE out) <--+
+   RESET:    RST1, and RST2 through its latch
+```
+
+The detector draws current out of PIX. AIN falls, AOUT rises (A1 inverts) and GOUT falls from VCM (A2 inverts),
+until GOUT crosses VTH. The quantum is
+
+    Q = Cf1 x (Cf2 / Cc) x (VCM - VTH) + I x t_lat
+
+where t_lat is the time from the end of a quantum to ISO's opening, less what A2's phase advance (RZ x Cf2)
+returns. VCM is VDD / 2 and VTH about 0.43 VDD in the channel, so VCM - VTH is about 0.07 VDD (122 mV at 1.8 V)
+and the quantum follows VDD. Cc / Cf2 is 25 and the fine Cf1 unit is a 10 um MIM square; the three coarse units
+are 10.5 um squares.
+
+## Blocks
+
+| block | ports | function | current at tt |
+|---|---|---|---|
+| jestr_preamp | AIN AOUT CFB RANGE_Q IBIAS VDD VSS | A1: weak-inversion PMOS common source with a guarded input device, PMOS then NMOS source follower (NMOS body on its source), compensation RZ and CX; Cf1 bank from AIN to CFB, extra coarse units on T-switches | 5.0 uA |
+| jestr_gain | VIN GSUM GOUT GFB GMID VCM IBIAS VDD VSS | A2: telescopic NMOS-input OTA, Cc from VIN to GSUM, Cf2 from GSUM to GMID, phase advance RZ with CZ from GMID to GFB | 4.75 uA |
+| jestr_schmitt | VIN VTH INTEG TRIP IBIAS VDD VSS | NMOS pair with diode and cross-coupled loads, mirror output stage, output inverter; hysteresis resistor R1 shorted while INTEG is high | 2.3 uA |
+| jestr_switches | PIX AIN AOUT GSUM GOUT GMID RESET RESETBAR VDD VSS | ISO, RST1 and RST2 as transmission gates between half-size dummies, their gate drivers, RST2's latch and ISO's interlock, and a counting-direction leak on AIN | none |
+| jestr_bias | IB_PRE IB_GAIN IB_SCH VCM VTH VDD VSS | weak-inversion beta-multiplier reference with capacitive start-up, VCM and VTH strings of res_high_po, MIM-decoupled | 2.5 uA |
+| jestr_seq | CLK RST_N TRIP RANGE RESET RESETBAR PULSE RANGE_Q | reset sequencer (rtl/jestr_seq.sv), in d_cosim for the channel benches and as its kit-cell netlist for the power and seq_transistor benches | 3.9 uA |
+
+CFB and GFB are the feedback plates of Cf1 and Cf2, tied to AOUT and GOUT in the front; they exist so that the loop
+benches can break each loop. spice/jestr_front.spice joins the five analog blocks and spice/jestr_channel.spice
+adds the sequencer.
+
+## The cycle
+
+1. Integration: RESETBAR is high and RESET low. ISO is closed, RST1 and RST2 are open, and INTEG shorts the
+   hysteresis resistor, so the comparator's threshold is exactly VTH at any current.
+2. Trip: GOUT falls through VTH and TRIP rises. TRIP sets an asynchronous latch in the sequencer, which drops
+   RESETBAR at once. ISO opens, and charge that keeps arriving waits on the pixel's 0.5 pF. RST2 stays open, so
+   GOUT stays past VTH and TRIP stays high at full swing until the logic has taken it.
+3. Reset: the latch, synchronised to CLK, raises RESET for exactly two cycles (200 ns) and PULSE for one. RESET
+   closes RST1 (A1 to its operating point) and sets RST2's latch (A2 to VCM). GOUT returns above VTH and TRIP
+   falls. RANGE is applied to RANGE_Q inside this window.
+4. Hold: RESET falls and RST1 opens. RST2 stays closed for one more cycle, so A2 takes up A1's pedestal.
+5. Restore: RESETBAR rises once the synchronised TRIP reads low. RST2's latch opens RST2 first, and ISO closes only
+   after RST2's gate is low, so the parked charge flows onto Cf1 and is counted in the next quantum.
+
+While RST_N is low, RESET and RESETBAR are both high: ISO, RST1 and RST2 are closed and the pixel is held at A1's
+operating point. RST_N must stay low for at least 2 us after the supply is up. When it rises, the sequencer runs
+one cycle without a PULSE. A watchdog runs the same cycle after 2^16 clock cycles without a trip.
+
+## Levels
+
+| node | slow_cold (ss, 1.7 V, -40 C) | tt | fast_hot (ff, 1.9 V, 60 C) |
+|---|---|---|---|
+| AIN, AOUT at reset | about 0.8 V | 0.95 V | about 1.2 V |
+| VCM | 0.85 V | 0.90 V | 0.95 V |
+| VTH (loaded) | 0.73 V | 0.78 V | 0.82 V |
+
+Figures are from schematic runs (tt: vdd_step, `signoff sim signoff/jestr.toml vdd_step --corner tt`; the other
+corners from the levels that the bias strings set).
