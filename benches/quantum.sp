@@ -7,11 +7,12 @@
 * ngspice's default gmin adds pA of false leakage at AIN
 .option gmin=1e-15
 vdd vdd 0 {vdd}
-* power-on reset until 3 us, and again from 27 us to 29 us
-vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 27u 0 27.001u {vdd} 29u {vdd} 29.001u 0)
+* power-on reset until 5 us, since A1 takes up to 3.7 us to settle from the start (ff, 1.9 V, -40 C, passives high);
+* again from 27 us to 29 us
+vrstb rstb 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 27u 0 27.001u {vdd} 29u {vdd} 29.001u 0)
 * fine until 26 us, then coarse
 vrngb rngb 0 pwl(0 {vdd} 26u {vdd} 26.001u 0)
-idet pixi vdd pwl(0 0 5u 0 5.001u 0.5n 25u 0.5n 25.001u 0 31u 0 31.001u 2n 51u 2n 51.001u 0)
+idet pixi vdd pwl(0 0 6u 0 6.001u 0.5n 25u 0.5n 25.001u 0 31u 0 31.001u 2n 51u 2n 51.001u 0)
 .tran 2n 52u 0 10n
 .control
 set num_threads=1

@@ -197,3 +197,11 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     Cc and halves A2's feedback factor, and with it the loop speed that the ramp rows rely on. VCM and VTH taken
     from VDD less a fixed voltage follow the step, but no fixed voltage on this kit's devices holds within the
     quantum's 15% window over temperature (I x R of the reference moves by 30 to 70%). Open.
+37. **At ff, 1.9 V, -40 C with the passives high the fine segment of the quantum bench held no reset** (`make crossings`).
+    The operating point failed and ngspice fell back to a transient one, with A1's gain node X at 1.86 V and AIN at
+    1.34 V. X slews down on the input stage's small current through the compensation, so AIN was still moving when
+    the power-on cycle ended at 3.5 us: the pixel, parked at 1.04 V when ISO opened, met AIN at 0.95 V when ISO
+    closed and put about 48 fC of the wrong sign onto Cf1. A supply ramp of 1 us in place of the operating point gave
+    the same. The channel would recover at the watchdog's cycle, 6.5 ms later. Fix: the quantum bench holds RST_N
+    low until 5 us, and the datasheet asks for RST_N low at least 5 us after the supply is up. The other channel
+    benches keep 3 us, which is enough at the three locked corners.
