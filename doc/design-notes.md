@@ -186,8 +186,8 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     d_cosim sequencer held RESETBAR low after its power-on cycle (RST_N at 1.5 us), or counted nothing at all with
     the current starting later, while the kit-cell sequencer beside it counted. The RTL in Icarus with the same
     clock and RST_N timing runs the cycle correctly, so the cause lies in the d_cosim view or the analog start; it
-    was not found. With RST_N released at 2 us or later both views count. Every bench holds RST_N for at least
-    2 us, and the datasheet states it.
+    was not found. With RST_N released at 2 us both views count at tt and slow_cold, so seq_transistor
+    releases it there (see also 37).
 
 ## Supply step
 36. **A 10 mV supply step still gives a false count** (vdd_step at tt: AIN and AOUT follow the step by 9.7 to
