@@ -6,6 +6,9 @@
 .option gmin=1e-15
 
 vdd vdd 0 {vdd}
+* RANGE_Q, fine (coarse = 0) or coarse (coarse = 1)
+.param coarse=0
+vrq rq 0 {coarse*vdd}
 
 * integration mode, copy a (voltage injection)
 vvina vinsa 0 1.0
@@ -16,7 +19,7 @@ vvtha vthsa 0 {0.411*vdd}
 rvtha vthsa vtha 50k
 vdda vdd vdda 0
 iba vdd iba 0.5u
-xga vina gsuma gouta gfba gmida vcma iba vdda 0 jestr_gain
+xga vina gsuma gouta gfba gmida vcma rq iba vdda 0 jestr_gain
 xtnma gouta 0 gmida 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpma gouta vdd gmida vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vinja gfba gouta dc 0 ac 1
@@ -39,7 +42,7 @@ vvthb vthsb 0 {0.411*vdd}
 rvthb vthsb vthb 50k
 vddb vdd vddb 0
 ibb vdd ibb 0.5u
-xgb vinb gsumb goutb gfbb gmidb vcmb ibb vddb 0 jestr_gain
+xgb vinb gsumb goutb gfbb gmidb vcmb rq ibb vddb 0 jestr_gain
 xtnmb goutb 0 gmidb 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmb goutb vdd gmidb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vinjb gfbb goutb dc 0 ac 0
@@ -63,7 +66,7 @@ vvthc vthsc 0 {0.411*vdd}
 rvthc vthsc vthc 50k
 vddc vdd vddc 0
 ibc vdd ibc 0.5u
-xgc vinc gsumc goac gxc gmidc vcmc ibc vddc 0 jestr_gain
+xgc vinc gsumc goac gxc gmidc vcmc rq ibc vddc 0 jestr_gain
 xtnmc gxc vdd gmidc 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmc gxc 0 gmidc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vinjc gxc goac dc 0 ac 1
@@ -82,7 +85,7 @@ vvthd vthsd 0 {0.411*vdd}
 rvthd vthsd vthd 50k
 vddd vdd vddd 0
 ibd vdd ibd 0.5u
-xgd vind gsumd goad gxd gmidd vcmd ibd vddd 0 jestr_gain
+xgd vind gsumd goad gxd gmidd vcmd rq ibd vddd 0 jestr_gain
 xtnmd gxd vdd gmidd 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmd gxd 0 gmidd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vinjd gxd goad dc 0 ac 0

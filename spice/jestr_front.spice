@@ -7,7 +7,7 @@ xsw PIX ain aout gsum gout gmid RESET RESETBAR VDD VSS jestr_switches
 * A1: the feedback plate CFB joins AOUT here (the loop bench breaks the loop between them)
 xpre ain aout aout RANGE_Q ib_pre VDD VSS jestr_preamp
 * A2: Cc from AOUT into GSUM, Cf2 from GSUM to GMID, the phase-advance network from GMID to GFB = GOUT
-xgain aout gsum gout gout gmid vcm ib_gain VDD VSS jestr_gain
+xgain aout gsum gout gout gmid vcm RANGE_Q ib_gain VDD VSS jestr_gain
 * comparator: the hysteresis resistor is shorted while RESETBAR (INTEG) is high
 xsch gout vth RESETBAR TRIP ib_sch VDD VSS jestr_schmitt
 .ends jestr_front

@@ -10,6 +10,7 @@ C {opin.sym} -400 -1160 0 0 {name=p3 lab=GOUT}
 C {iopin.sym} -400 -1140 0 0 {name=p4 lab=GFB}
 C {iopin.sym} -400 -1130 0 0 {name=p9 lab=GMID}
 C {ipin.sym} -400 -1120 0 0 {name=p5 lab=VCM}
+C {ipin.sym} -400 -1110 0 0 {name=p10 lab=RANGE_Q}
 C {iopin.sym} -400 -1100 0 0 {name=p6 lab=IBIAS}
 C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p8 lab=VSS}
@@ -109,11 +110,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 0 0 {name=CF2 model=cap_mim_m3_1 W=5 L
 C {lab_pin.sym} 200 -70 0 0 {name=l59 lab=GSUM}
 C {lab_pin.sym} 200 -10 0 0 {name=l60 lab=GMID}
 T {CF2: Cf2: one unit W=5 L=5, bottom plate on GMID (through RZ to GFB = GOUT)} 270 -100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZ W=0.35 L=2300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZB W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
-C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=GFB}
+C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=RZM}
 C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
-T {RZ: W=0.35 L=2300, about 2.3 Mohm: RZ x Cf2 cancels the loop latency; minimum W keeps the substrate capacitance per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
+T {RZB: W=0.35 L=1900, about 1.9 Mohm: with RZA, RZ x Cf2 cancels the loop latency; minimum W keeps the substrate capacitance per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
 C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
@@ -163,3 +164,32 @@ C {lab_pin.sym} 2300 430 0 0 {name=l86 lab=VSS}
 C {capa.sym} 3000 400 0 0 {name=CW14 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3000 370 0 0 {name=l87 lab=VBP}
 C {lab_pin.sym} 3000 430 0 0 {name=l88 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 -260 0 0 {name=RZA W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 -290 0 0 {name=lz1 lab=RZM}
+C {lab_pin.sym} 4400 -230 0 0 {name=lz2 lab=GFB}
+C {lab_pin.sym} 4380 -260 0 0 {name=lz3 lab=VSS}
+T {RZA: W=0.35 L=400: the fine range's share of RZ, shorted on coarse, where A1's larger feedback factor leaves less latency to cancel} 4470 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -40 0 0 {name=MSN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 -70 0 1 {name=lz6 lab=RZM}
+C {lab_pin.sym} 4380 -40 0 0 {name=lz7 lab=RANGE_Q}
+C {lab_pin.sym} 4420 -10 0 1 {name=lz8 lab=GFB}
+C {lab_pin.sym} 4420 -40 0 1 {name=lz9 lab=VSS}
+T {MSN: W=1: RZA short, NMOS; a few kohm against RZA at GOUT's level} 4470 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -40 0 0 {name=MSP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 -70 0 1 {name=lz12 lab=RZM}
+C {lab_pin.sym} 5080 -40 0 0 {name=lz13 lab=RQB}
+C {lab_pin.sym} 5120 -10 0 1 {name=lz14 lab=GFB}
+C {lab_pin.sym} 5120 -40 0 1 {name=lz15 lab=VDD}
+T {MSP: W=2: RZA short, PMOS; 2x NMOS for mobility} 5170 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 180 0 0 {name=MIP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 150 0 1 {name=lz18 lab=RQB}
+C {lab_pin.sym} 4380 180 0 0 {name=lz19 lab=RANGE_Q}
+C {lab_pin.sym} 4420 210 0 1 {name=lz20 lab=VDD}
+C {lab_pin.sym} 4420 180 0 1 {name=lz21 lab=VDD}
+T {MIP: RANGE_Q inverter; RANGE_Q moves only in reset, so its edges need no speed} 4470 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 180 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 150 0 1 {name=lz24 lab=RQB}
+C {lab_pin.sym} 5080 180 0 0 {name=lz25 lab=RANGE_Q}
+C {lab_pin.sym} 5120 210 0 1 {name=lz26 lab=VSS}
+C {lab_pin.sym} 5120 180 0 1 {name=lz27 lab=VSS}
+T {MIN: RANGE_Q inverter, minimum} 5170 120 0 0 0.15 0.15 {}

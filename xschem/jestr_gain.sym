@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=in}
 L 4 -100 0 -80 0 {}
 T {VIN} -75 -6 0 0 0.2 0.2 {}
@@ -29,14 +29,17 @@ T {GMID} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=VCM dir=in}
 L 4 -100 100 -80 100 {}
 T {VCM} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=IBIAS dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=RANGE_Q dir=in}
 L 4 -100 120 -80 120 {}
-T {IBIAS} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=VDD dir=inout}
+T {RANGE_Q} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=IBIAS dir=inout}
 L 4 -100 140 -80 140 {}
-T {VDD} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=VSS dir=inout}
+T {IBIAS} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=VDD dir=inout}
 L 4 -100 160 -80 160 {}
-T {VSS} -75 154 0 0 0.2 0.2 {}
+T {VDD} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=VSS dir=inout}
+L 4 -100 180 -80 180 {}
+T {VSS} -75 174 0 0 0.2 0.2 {}
 T {@symname} -70 185 0 0 0.2 0.2 {}
 T {@name} -70 -40 0 0 0.2 0.2 {}

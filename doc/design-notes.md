@@ -205,3 +205,12 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     the same. The channel would recover at the watchdog's cycle, 6.5 ms later. Fix: the quantum bench holds RST_N
     low until 5 us, and the datasheet asks for RST_N low at least 5 us after the supply is up. The other channel
     benches keep 3 us, which is enough at the three locked corners.
+
+## Phase advance per range
+38. **The coarse ramp's 4 nA step read 14 counts against 12.68 at tt** (count_error 1.32, its quantum 3.98% under the
+    2 nA one), once the faster comparator had cut the latency that the phase advance cancels. Cause: one RZ serves
+    both ranges (30), and the coarse range, with A1's larger feedback factor, has less latency to cancel. Fix: RZ in
+    two parts, RZB (1.9 Mohm) and RZA (0.4 Mohm), with RZA shorted by a transmission gate on RANGE_Q, so the coarse
+    range gets 1.9 Mohm and the fine range 2.3 Mohm. At tt (schematic, `signoff sim signoff/jestr.toml coarse_ramp
+    fine_ramp --corner tt`): coarse count_error at most 0.77 (rtd -1.52 to +1.42%), fine at most 0.92. A2's margin
+    is 66.6 to 67.4 deg on both ranges at the three corners (gain_loop with coarse = 0 and 1).
