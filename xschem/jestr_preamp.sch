@@ -17,36 +17,36 @@ C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 220 230 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
 T {MB1: W=1 L=8 nf=1: IBIAS diode (0.5 uA), bottom half of a self-cascode composite: W/L 1/8, strong inversion; NBM sits at its Vdsat (0.2..0.24 V)} 260 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MB2 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MB2 W=40 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 170 0 1 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 700 200 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 740 230 0 1 {name=l7 lab=NBM}
 C {lab_pin.sym} 740 200 0 1 {name=l8 lab=VSS}
-T {MB2: W=40 L=1 nf=1: IBIAS composite, top half: W/L 320x the bottom, weak inversion; the same gate drives every sink bottom and cascode (no extra bias branch)} 780 140 0 0 0.15 0.15 {}
+T {MB2: W=40 L=1 nf=4: IBIAS composite, top half: W/L 320x the bottom, weak inversion; the same gate drives every sink bottom and cascode (no extra bias branch)} 780 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=M2B W=2.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 1 {name=l9 lab=XN}
 C {lab_pin.sym} 1220 200 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 1260 230 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1260 200 0 1 {name=l12 lab=VSS}
 T {M2B: W=2.5 L=8 nf=1: input-stage sink, bottom: 2.5x MB1 (1.46 uA tt, the composite runs about 15% over ratio)} 1300 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 200 0 0 {name=M2C W=100 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 200 0 0 {name=M2C W=100 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 170 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 1740 200 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 1780 230 0 1 {name=l15 lab=XN}
 C {lab_pin.sym} 1780 200 0 1 {name=l16 lab=VSS}
-T {M2C: W=100 L=1 nf=1: input-stage sink cascode: 2.5x MB2, L=1 for output resistance (loop gain >= 66 dB at slow_cold); X needs NBM + 0.05 V only} 1820 140 0 0 0.15 0.15 {}
+T {M2C: W=100 L=1 nf=8: input-stage sink cascode: 2.5x MB2, L=1 for output resistance (loop gain >= 66 dB at slow_cold); X needs NBM + 0.05 V only} 1820 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 200 0 0 {name=M3B W=2.8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 170 0 1 {name=l17 lab=ON}
 C {lab_pin.sym} 2260 200 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 2300 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 2300 200 0 1 {name=l20 lab=VSS}
 T {M3B: W=2.8 L=8 nf=1: output follower sink, bottom: 2.8x MB1 (1.66 uA tt): gm of M3F sets the AOUT pole against Cc = 1.3 pF} 2340 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=M3C W=112 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=M3C W=112 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 1 {name=l21 lab=AOUT}
 C {lab_pin.sym} 2780 200 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} 2820 230 0 1 {name=l23 lab=ON}
 C {lab_pin.sym} 2820 200 0 1 {name=l24 lab=VSS}
-T {M3C: W=112 L=1 nf=1: output follower sink cascode: 2.8x MB2} 2860 140 0 0 0.15 0.15 {}
+T {M3C: W=112 L=1 nf=8: output follower sink cascode: 2.8x MB2} 2860 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M4B W=0.42 L=11.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l25 lab=PN}
 C {lab_pin.sym} 180 460 0 0 {name=l26 lab=IBIAS}
@@ -83,12 +83,12 @@ C {lab_pin.sym} 2780 460 0 0 {name=l46 lab=VP1}
 C {lab_pin.sym} 2820 430 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 2820 460 0 1 {name=l48 lab=VDD}
 T {MPD1: W=8 L=4 nf=1: PMOS diode in weak inversion, L=4 against DIBL: MPS mirrors it and stays saturated with 0.3 V across it} 2860 400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=MPS W=28 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=MPS W=28 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 750 0 1 {name=l49 lab=Y}
 C {lab_pin.sym} 180 720 0 0 {name=l50 lab=VP1}
 C {lab_pin.sym} 220 690 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 220 720 0 1 {name=l52 lab=VDD}
-T {MPS: W=28 L=4 nf=1: PMOS follower current source, 3.5x MPD1 (0.64 uA tt), weak inversion: Vdsat 0.05..0.07 V against VDD-Y = 0.3..0.43 V} 260 660 0 0 0.15 0.15 {}
+T {MPS: W=28 L=4 nf=2: PMOS follower current source, 3.5x MPD1 (0.64 uA tt), weak inversion: Vdsat 0.05..0.07 V against VDD-Y = 0.3..0.43 V} 260 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 720 0 0 {name=M1 W=60 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 750 0 1 {name=l53 lab=XP}
 C {lab_pin.sym} 700 720 0 0 {name=l54 lab=AIN}
@@ -378,82 +378,6 @@ C {lab_pin.sym} 1220 2800 0 0 {name=l239 lab=RQB}
 C {lab_pin.sym} 1260 2770 0 1 {name=l240 lab=AIN}
 C {lab_pin.sym} 1260 2800 0 1 {name=l241 lab=VDD}
 T {MDPDES3B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 1300 2740 0 0 0.15 0.15 {}
-C {capa.sym} 1760 2800 0 0 {name=CW_AIN value=10f lvs_ignore=open}
-C {lab_pin.sym} 1760 2770 0 0 {name=l242 lab=AIN}
-C {lab_pin.sym} 1760 2830 0 0 {name=l243 lab=VSS}
-T {CW_AIN: 10f: estimated wire load on AIN (not a device; lvs_ignore=open)} 1820 2740 0 0 0.15 0.15 {}
-C {capa.sym} 2280 2800 0 0 {name=CW_AOUT value=10f lvs_ignore=open}
-C {lab_pin.sym} 2280 2770 0 0 {name=l244 lab=AOUT}
-C {lab_pin.sym} 2280 2830 0 0 {name=l245 lab=VSS}
-T {CW_AOUT: 10f: estimated wire load on AOUT (not a device; lvs_ignore=open)} 2340 2740 0 0 0.15 0.15 {}
-C {capa.sym} 2800 2800 0 0 {name=CW_CFB value=5f lvs_ignore=open}
-C {lab_pin.sym} 2800 2770 0 0 {name=l246 lab=CFB}
-C {lab_pin.sym} 2800 2830 0 0 {name=l247 lab=VSS}
-T {CW_CFB: 5f: estimated wire load on CFB (not a device; lvs_ignore=open)} 2860 2740 0 0 0.15 0.15 {}
-C {capa.sym} 200 3060 0 0 {name=CW_X value=3f lvs_ignore=open}
-C {lab_pin.sym} 200 3030 0 0 {name=l248 lab=X}
-C {lab_pin.sym} 200 3090 0 0 {name=l249 lab=VSS}
-T {CW_X: 3f: estimated wire load on X (not a device; lvs_ignore=open)} 260 3000 0 0 0.15 0.15 {}
-C {capa.sym} 720 3060 0 0 {name=CW_XP value=2f lvs_ignore=open}
-C {lab_pin.sym} 720 3030 0 0 {name=l250 lab=XP}
-C {lab_pin.sym} 720 3090 0 0 {name=l251 lab=VSS}
-T {CW_XP: 2f: estimated wire load on XP (not a device; lvs_ignore=open)} 780 3000 0 0 0.15 0.15 {}
-C {capa.sym} 1240 3060 0 0 {name=CW_XN value=2f lvs_ignore=open}
-C {lab_pin.sym} 1240 3030 0 0 {name=l252 lab=XN}
-C {lab_pin.sym} 1240 3090 0 0 {name=l253 lab=VSS}
-T {CW_XN: 2f: estimated wire load on XN (not a device; lvs_ignore=open)} 1300 3000 0 0 0.15 0.15 {}
-C {capa.sym} 1760 3060 0 0 {name=CW_Y value=3f lvs_ignore=open}
-C {lab_pin.sym} 1760 3030 0 0 {name=l254 lab=Y}
-C {lab_pin.sym} 1760 3090 0 0 {name=l255 lab=VSS}
-T {CW_Y: 3f: estimated wire load on Y (not a device; lvs_ignore=open)} 1820 3000 0 0 0.15 0.15 {}
-C {capa.sym} 2280 3060 0 0 {name=CW_VPC value=2f lvs_ignore=open}
-C {lab_pin.sym} 2280 3030 0 0 {name=l256 lab=VPC}
-C {lab_pin.sym} 2280 3090 0 0 {name=l257 lab=VSS}
-T {CW_VPC: 2f: estimated wire load on VPC (not a device; lvs_ignore=open)} 2340 3000 0 0 0.15 0.15 {}
-C {capa.sym} 2800 3060 0 0 {name=CW_IBIAS value=2f lvs_ignore=open}
-C {lab_pin.sym} 2800 3030 0 0 {name=l258 lab=IBIAS}
-C {lab_pin.sym} 2800 3090 0 0 {name=l259 lab=VSS}
-T {CW_IBIAS: 2f: estimated wire load on IBIAS (not a device; lvs_ignore=open)} 2860 3000 0 0 0.15 0.15 {}
-C {capa.sym} 200 3320 0 0 {name=CW_NBM value=2f lvs_ignore=open}
-C {lab_pin.sym} 200 3290 0 0 {name=l260 lab=NBM}
-C {lab_pin.sym} 200 3350 0 0 {name=l261 lab=VSS}
-T {CW_NBM: 2f: estimated wire load on NBM (not a device; lvs_ignore=open)} 260 3260 0 0 0.15 0.15 {}
-C {capa.sym} 720 3320 0 0 {name=CW_ON value=2f lvs_ignore=open}
-C {lab_pin.sym} 720 3290 0 0 {name=l262 lab=ON}
-C {lab_pin.sym} 720 3350 0 0 {name=l263 lab=VSS}
-T {CW_ON: 2f: estimated wire load on ON (not a device; lvs_ignore=open)} 780 3260 0 0 0.15 0.15 {}
-C {capa.sym} 1240 3320 0 0 {name=CW_PN value=2f lvs_ignore=open}
-C {lab_pin.sym} 1240 3290 0 0 {name=l264 lab=PN}
-C {lab_pin.sym} 1240 3350 0 0 {name=l265 lab=VSS}
-T {CW_PN: 2f: estimated wire load on PN (not a device; lvs_ignore=open)} 1300 3260 0 0 0.15 0.15 {}
-C {capa.sym} 1760 3320 0 0 {name=CW_PM value=2f lvs_ignore=open}
-C {lab_pin.sym} 1760 3290 0 0 {name=l266 lab=PM}
-C {lab_pin.sym} 1760 3350 0 0 {name=l267 lab=VSS}
-T {CW_PM: 2f: estimated wire load on PM (not a device; lvs_ignore=open)} 1820 3260 0 0 0.15 0.15 {}
-C {capa.sym} 2280 3320 0 0 {name=CW_VP1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 2280 3290 0 0 {name=l268 lab=VP1}
-C {lab_pin.sym} 2280 3350 0 0 {name=l269 lab=VSS}
-T {CW_VP1: 2f: estimated wire load on VP1 (not a device; lvs_ignore=open)} 2340 3260 0 0 0.15 0.15 {}
-C {capa.sym} 2800 3320 0 0 {name=CW_F1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 2800 3290 0 0 {name=l270 lab=F1}
-C {lab_pin.sym} 2800 3350 0 0 {name=l271 lab=VSS}
-T {CW_F1: 2f: estimated wire load on F1 (not a device; lvs_ignore=open)} 2860 3260 0 0 0.15 0.15 {}
-C {capa.sym} 200 3580 0 0 {name=CW_F2 value=2f lvs_ignore=open}
-C {lab_pin.sym} 200 3550 0 0 {name=l272 lab=F2}
-C {lab_pin.sym} 200 3610 0 0 {name=l273 lab=VSS}
-T {CW_F2: 2f: estimated wire load on F2 (not a device; lvs_ignore=open)} 260 3520 0 0 0.15 0.15 {}
-C {capa.sym} 720 3580 0 0 {name=CW_F3 value=2f lvs_ignore=open}
-C {lab_pin.sym} 720 3550 0 0 {name=l274 lab=F3}
-C {lab_pin.sym} 720 3610 0 0 {name=l275 lab=VSS}
-T {CW_F3: 2f: estimated wire load on F3 (not a device; lvs_ignore=open)} 780 3520 0 0 0.15 0.15 {}
-C {capa.sym} 1240 3580 0 0 {name=CW_RQ value=2f lvs_ignore=open}
-C {lab_pin.sym} 1240 3550 0 0 {name=l276 lab=RQ}
-C {lab_pin.sym} 1240 3610 0 0 {name=l277 lab=VSS}
-T {CW_RQ: 2f: estimated wire load on RQ (not a device; lvs_ignore=open)} 1300 3520 0 0 0.15 0.15 {}
-C {capa.sym} 1760 3580 0 0 {name=CW_RQB value=2f lvs_ignore=open}
-C {lab_pin.sym} 1760 3550 0 0 {name=l278 lab=RQB}
-C {lab_pin.sym} 1760 3610 0 0 {name=l279 lab=VSS}
-T {CW_RQB: 2f: estimated wire load on RQB (not a device; lvs_ignore=open)} 1820 3520 0 0 0.15 0.15 {}
 T {jestr_preamp (A1): weak-inversion PMOS common source M1 with PMOS cascode MC1, high-impedance node X loaded by a self-cascode NMOS sink,} -300 -700 0 0 0.25 0.25 {}
 T {compensated at X (CX + RZ), then PMOS follower M2F (X to Y) and NMOS follower M3F (Y to AOUT). Cf1 = CF0 always, CF1..CF3 on T-switches for coarse (R10).} -300 -675 0 0 0.25 0.25 {}
 T {Loop figures: benches/preamp_loop.sp (double injection, real switches and Cc load).} -300 -650 0 0 0.25 0.25 {}

@@ -1,0 +1,420 @@
+set cellname jestr_preamp
+cellname rename (UNNAMED) $cellname
+
+set pins {}
+set verticals {}
+
+proc f {v} { return [format %.3fum $v] }
+
+proc r {layer x1 y1 x2 y2} {
+    box values [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+
+proc ring {layer x1 y1 x2 y2 w} {
+    r $layer $x1 $y1 $x2 [expr {$y1 + $w}]
+    r $layer $x1 [expr {$y2 - $w}] $x2 $y2
+    r $layer $x1 $y1 [expr {$x1 + $w}] $y2
+    r $layer [expr {$x2 - $w}] $y1 $x2 $y2
+}
+
+# m1 pad up to m2 (or m3), centred on (x, y)
+proc stack {x y {top m3}} {
+    r m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    if {$top eq "m2"} return
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# a terminal that a vertical m3 line carries to its net's track in the channel below or above
+proc pin {net dir x y} {
+    global pins
+    lappend pins [list $net $dir $x $y]
+}
+
+# tap strip with contact, li and m1, returns the m1 stripe's x centre
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
+    r $d $x1 $y1 $x2 $y2
+    r $c [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+
+# Multi-finger MOS with vertical gates: sources on the even contacts (bar above), drains on the odd ones
+# (bar below), gates joined by a poly bar with its contact at the left, body tap at the right.
+# (x, y) is the lower left corner of the diffusion. Returns the right edge of the tap.
+proc mos {type x y w l nf d g s b {well 1}} {
+    set wf [expr {double($w) / $nf}]
+    set c 0.17
+    set p [expr {$c + 0.2 + $l}]
+    if {$type eq "n"} { set diff ndiff; set dc ndc; set tk p } else { set diff pdiff; set dc pdc; set tk n }
+    set xr [expr {$x + 0.12 + $nf * $p + $c}]
+    r $diff $x $y $xr [expr {$y + $wf}]
+
+    # gates and poly bar
+    set yb1 [expr {$y - 0.62}]
+    set yb2 [expr {$y - 0.30}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$x + 0.06 + $i * $p + $c + 0.1}]
+        r poly $gx $yb2 [expr {$gx + $l}] [expr {$y + $wf + 0.13}]
+    }
+    r poly [expr {$x - 0.9}] $yb1 [expr {$gx + $l}] $yb2
+    r pc [expr {$x - 0.8}] [expr {$y - 0.545}] [expr {$x - 0.63}] [expr {$y - 0.375}]
+    r li [expr {$x - 0.88}] [expr {$y - 0.545}] [expr {$x - 0.55}] [expr {$y - 0.375}]
+    r mcon [expr {$x - 0.8}] [expr {$y - 0.545}] [expr {$x - 0.63}] [expr {$y - 0.375}]
+    stack [expr {$x - 0.715}] [expr {$y - 0.46}]
+    pin $g down [expr {$x - 0.715}] [expr {$y - 0.46}]
+
+    # source and drain contacts, stripes and bars
+    set ys [expr {$y + $wf + 0.7}]
+    set yd [expr {$y - 1.1}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$x + 0.06 + $i * $p}]
+        set xm [expr {$cx + 0.085}]
+        r $dc $cx [expr {$y + 0.06}] [expr {$cx + $c}] [expr {$y + $wf - 0.06}]
+        r li $cx [expr {$y - 0.02}] [expr {$cx + $c}] [expr {$y + $wf + 0.02}]
+        r mcon $cx [expr {$y + 0.06}] [expr {$cx + $c}] [expr {$y + $wf - 0.06}]
+        if {$i % 2 == 0} {
+            r m1 [expr {$cx - 0.03}] $y [expr {$cx + $c + 0.03}] $ys
+            if {$i == 0} { set xs0 $xm; pin $s up $xm $ys; stack $xm $ys } else { stack $xm $ys m2 }
+            set xs1 $xm
+        } else {
+            r m1 [expr {$cx - 0.03}] $yd [expr {$cx + $c + 0.03}] [expr {$y + $wf}]
+            if {$i == 1} { set xd0 $xm; pin $d down $xm $yd; stack $xm $yd } else { stack $xm $yd m2 }
+            set xd1 $xm
+        }
+    }
+    r m2 [expr {$xs0 - 0.2}] [expr {$ys - 0.2}] [expr {$xs1 + 0.2}] [expr {$ys + 0.2}]
+    r m2 [expr {$xd0 - 0.2}] [expr {$yd - 0.2}] [expr {$xd1 + 0.2}] [expr {$yd + 0.2}]
+
+    # body tap
+    set xt [expr {$xr + 0.45}]
+    set th [expr {$wf > 0.6 ? $wf : 0.6}]
+    tap $tk $xt $y [expr {$xt + 0.47}] [expr {$y + $th}]
+    r li [expr {$xt + 0.15}] [expr {$y + 0.07}] [expr {$xt + 0.32}] [expr {$y + $th - 0.07}]
+    r mcon [expr {$xt + 0.15}] [expr {$y + 0.15}] [expr {$xt + 0.32}] [expr {$y + $th - 0.15}]
+    r m1 [expr {$xt + 0.12}] [expr {$yd - 0.6}] [expr {$xt + 0.35}] [expr {$y + $th - 0.09}]
+    set xb [expr {$xt + 0.235}]
+    stack $xb [expr {$yd - 0.5}]
+    pin $b down $xb [expr {$yd - 0.5}]
+    if {$type eq "p" && $well} {
+        r nwell [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$xt + 0.77}] [expr {$y + $th + 0.3}]
+    }
+    return [expr {$xt + 0.47}]
+}
+
+# MIM unit: capm w x l at (x, y), m3 bottom plate 0.2 around, m4 top plate over the contact
+proc mim {x y w l} {
+    r mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    r mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+    r m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $l + 0.2}]
+}
+
+proc via3at {x y} {
+    r m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    r m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc via2at {x y} {
+    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# transistor row, left to right; all diffusions start at y = 0
+set x 0.0
+set gap 2.6
+proc place {args} {
+    global x gap
+    set right [mos [lindex $args 0] $x 0 {*}[lrange $args 1 end]]
+    set x [expr {$right + $gap}]
+}
+
+# bias mirrors and sinks
+place n 1 8 1 NBM IBIAS VSS VSS
+place n 40 1 4 IBIAS IBIAS NBM VSS
+place n 2.5 8 1 XN IBIAS VSS VSS
+place n 100 1 8 X IBIAS XN VSS
+place n 2.8 8 1 ON IBIAS VSS VSS
+place n 112 1 8 AOUT IBIAS ON VSS
+place n 0.42 11.2 1 PN IBIAS VSS VSS
+place n 12 1 1 VPC IBIAS PN VSS
+place n 0.5 10 1 PM IBIAS VSS VSS
+place n 16 1 1 VP1 IBIAS PM VSS
+
+# pmos diodes, follower source, cascode
+place p 0.42 12 1 VPC VPC VDD VDD
+place p 8 4 1 VP1 VP1 VDD VDD
+place p 28 4 2 Y VP1 VDD VDD
+place p 40 1 4 X VPC XP VDD
+
+# input device in a guard ring: n-tap ring in its well, p-tap ring outside
+set x [expr {$x + 1.0}]
+set xm1 $x
+set right [mos p $xm1 0 60 0.5 6 XP AIN VDD VDD 0]
+set gx1 [expr {$xm1 - 1.5}]
+set gy1 -1.25
+set gx2 [expr {$right + 0.5}]
+set gy2 10.95
+ring nsd $gx1 $gy1 $gx2 $gy2 0.47
+ring nsc [expr {$gx1 + 0.15}] [expr {$gy1 + 0.15}] [expr {$gx2 - 0.15}] [expr {$gy2 - 0.15}] 0.17
+ring li [expr {$gx1 + 0.07}] [expr {$gy1 + 0.07}] [expr {$gx2 - 0.07}] [expr {$gy2 - 0.07}] 0.33
+r nsd [expr {$right - 0.47}] 0 $gx2 10.0
+r nwell [expr {$gx1 - 0.25}] [expr {$gy1 - 0.25}] [expr {$gx2 + 0.25}] [expr {$gy2 + 0.25}]
+set px1 [expr {$gx1 - 1.2}]
+set py1 [expr {$gy1 - 1.2}]
+set px2 [expr {$gx2 + 1.2}]
+set py2 [expr {$gy2 + 1.2}]
+ring psd $px1 $py1 $px2 $py2 0.47
+ring psc [expr {$px1 + 0.15}] [expr {$py1 + 0.15}] [expr {$px2 - 0.15}] [expr {$py2 - 0.15}] 0.17
+ring li [expr {$px1 + 0.07}] [expr {$py1 + 0.07}] [expr {$px2 - 0.07}] [expr {$py2 - 0.07}] 0.33
+r mcon [expr {$px1 + 0.15}] [expr {$py1 + 0.15}] [expr {$px1 + 0.32}] [expr {$py1 + 1.2}]
+r m1 [expr {$px1 + 0.12}] [expr {$py1 + 0.09}] [expr {$px1 + 0.35}] [expr {$py1 + 1.26}]
+r m1 [expr {$px1 + 0.035}] [expr {$py1 + 0.09}] [expr {$px1 + 0.435}] [expr {$py1 + 0.49}]
+stack [expr {$px1 + 0.235}] [expr {$py1 + 0.29}]
+pin VSS down [expr {$px1 + 0.235}] [expr {$py1 + 0.29}]
+set x [expr {$px2 + $gap}]
+
+# pmos follower in its own well (body at Y)
+place p 80 0.5 8 VSS X Y Y
+
+# range inverters
+place n 0.42 0.15 1 RQB RANGE_Q VSS VSS
+place p 0.84 0.15 1 RQB RANGE_Q VDD VDD
+place n 0.42 0.15 1 RQ RQB VSS VSS
+place p 0.84 0.15 1 RQ RQB VDD VDD
+
+# T-switches, one group per coarse unit
+set xsw $x
+foreach k {1 2 3} {
+    place n 1 0.5 1 F$k RQ CFB VSS
+    place p 1 0.5 1 F$k RQB CFB VDD
+    place n 0.5 0.5 1 F$k RQB F$k VSS
+    place p 0.5 0.5 1 F$k RQ F$k VDD
+    place n 0.5 0.5 1 CFB RQB CFB VSS
+    place p 0.5 0.5 1 CFB RQ CFB VDD
+    place n 1 0.5 1 F$k RQB AIN VSS
+    place p 1 0.5 1 F$k RQ AIN VDD
+    place n 0.5 0.5 1 F$k RQ F$k VSS
+    place p 0.5 0.5 1 F$k RQB F$k VDD
+    place n 0.5 0.5 1 AIN RQ AIN VSS
+    place p 0.5 0.5 1 AIN RQB AIN VDD
+}
+
+# nmos follower in an isolated p-well (body at AOUT): deep n-well under a VDD n-well ring
+set x [expr {$x + 4.0}]
+set x3 [expr {$x + 3.2}]
+set right [mos n $x3 0 40 0.5 4 VDD Y AOUT AOUT]
+set hx1 [expr {$x3 - 1.3}]
+set hy1 -1.0
+set hx2 [expr {$right + 1.0}]
+set hy2 11.0
+set dx1 [expr {$hx1 - 1.1}]
+set dy1 [expr {$hy1 - 1.1}]
+set dx2 [expr {$hx2 + 1.1}]
+set dy2 [expr {$hy2 + 1.1}]
+r dnwell $dx1 $dy1 $dx2 $dy2
+ring nwell [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}] 1.6
+tap n [expr {$hx1 - 1.1}] 0 [expr {$hx1 - 0.6}] 10.0
+r li [expr {$hx1 - 0.95}] 0.07 [expr {$hx1 - 0.75}] 9.93
+r mcon [expr {$hx1 - 0.95}] 0.15 [expr {$hx1 - 0.78}] 9.85
+r m1 [expr {$hx1 - 0.98}] -1.3 [expr {$hx1 - 0.75}] 9.91
+stack [expr {$hx1 - 0.865}] -1.3
+pin VDD down [expr {$hx1 - 0.865}] -1.3
+set rowright [expr {$dx2 + 0.5}]
+
+
+# passives above the row: RZ, CX, then the Cf1 array over the T-switches
+set ytop 0.0
+foreach p $pins {
+    if {[lindex $p 1] eq "up" && [lindex $p 3] > $ytop} { set ytop [lindex $p 3] }
+}
+set ytop [expr {$ytop + 1.5}]
+set nets {}
+foreach p $pins { lappend nets [lindex $p 0] }
+set toptracks [lsort -unique $nets]
+set ypass [expr {$ytop + 0.8 * [llength $toptracks] + 3.0}]
+
+# RZ from the kit's generator, in its own cell centred on its origin
+set xr 4.0
+set yr [expr {$ypass + 27.0}]
+load jestr_preamp_rz
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 0.35 l 48 guard 1}]
+load $cellname
+getcell jestr_preamp_rz child 0 0 parent [f $xr] [f $yr]
+r m1 [expr {$xr - 0.2}] [expr {$yr - 25.6}] [expr {$xr + 0.2}] [expr {$yr - 24.4}]
+stack $xr [expr {$yr - 25.0}]
+pin X top $xr [expr {$yr - 25.0}]
+r m1 [expr {$xr - 0.2}] [expr {$yr + 24.4}] [expr {$xr + 0.2}] [expr {$yr + 25.6}]
+stack $xr [expr {$yr + 25.0}]
+r m3 [expr {$xr - 0.2}] [expr {$yr + 24.8}] [expr {$xr + 2.2}] [expr {$yr + 25.2}]
+pin XZ top [expr {$xr + 2.0}] [expr {$yr + 25.0}]
+r mcon [expr {$xr + 0.655}] [expr {$yr - 19.835}] [expr {$xr + 0.825}] [expr {$yr - 19.665}]
+stack [expr {$xr + 0.74}] [expr {$yr - 19.75}]
+pin VSS top [expr {$xr + 0.74}] [expr {$yr - 19.75}]
+
+set xc 9.0
+set yc [expr {$ypass + 2.5}]
+mim $xc $yc 30 30
+pin VSS top [expr {$xc + 5.0}] [expr {$yc - 0.2}]
+r m4 [expr {$xc + 19.75}] [expr {$yc - 2.25}] [expr {$xc + 20.25}] [expr {$yc + 1.0}]
+via3at [expr {$xc + 20.0}] [expr {$yc - 2.0}]
+pin XZ top [expr {$xc + 20.0}] [expr {$yc - 2.0}]
+
+# Cf1 array, 5 x 5 on one pitch: CF0 in the centre, the coarse units around it with their centroid on CF0's,
+# dummies (both plates at VSS) on every other place. A 6.5 um lane under each row holds its tracks.
+set xa [expr {$xsw + 12.0}]
+set clear 0
+while {!$clear} {
+    set clear 1
+    foreach p $pins {
+        set px [lindex $p 2]
+        if {$px > $xa - 6.8 && $px < $xa - 1.2} { set clear 0 }
+    }
+    if {!$clear} { set xa [expr {$xa + 0.5}] }
+}
+set ya $ypass
+set pitchx 12.4
+set pitchy 17.5
+set lanenets {VSS CFB F1 F2 F3}
+set units {{2 2} {CF0 CFB} {2 3} {CF1 F1} {1 1} {CF2 F2} {3 2} {CF3 F3}}
+for {set row 0} {$row < 5} {incr row} {
+    set yl [expr {$ya + $row * $pitchy}]
+    for {set k 0} {$k < 5} {incr k} {
+        set yt [expr {$yl + 1.5 + 0.8 * $k}]
+        set xl [expr {$xa - 2.0 - 0.8 * $k}]
+        r m2 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xa + 5 * $pitchx}] [expr {$yt + 0.2}]
+        via2at $xl $yt
+    }
+    r m4 [expr {$xa - 6.25}] [expr {$yl + 0.7}] [expr {$xa + 5 * $pitchx}] [expr {$yl + 1.3}]
+    for {set col 0} {$col < 5} {incr col} {
+        set xu [expr {$xa + $col * $pitchx}]
+        set yu [expr {$yl + 6.5}]
+        set key [list $col $row]
+        if {[dict exists $units $key]} {
+            set net [lindex [dict get $units $key] 1]
+            set size [expr {$net eq "CFB" ? 10.0 : 10.5}]
+            set off [expr {(10.5 - $size) / 2}]
+            mim [expr {$xu + $off}] [expr {$yu + $off}] $size $size
+            set k [lsearch $lanenets $net]
+            set yt [expr {$yl + 1.5 + 0.8 * $k}]
+            r m3 [expr {$xu + 2.8}] [expr {$yt - 0.2}] [expr {$xu + 3.2}] [expr {$yu + $off}]
+            via2at [expr {$xu + 3.0}] $yt
+            r m4 [expr {$xu + 7.25}] [expr {$yl + 1.0}] [expr {$xu + 7.75}] [expr {$yu + $off + 0.5}]
+        } else {
+            mim $xu $yu 10.5 10.5
+            set yt [expr {$yl + 1.5}]
+            r m3 [expr {$xu + 2.75}] [expr {$yt - 0.2}] [expr {$xu + 3.25}] $yu
+            via2at [expr {$xu + 3.0}] $yt
+            r m4 [expr {$xu + 2.75}] [expr {$yu - 1.25}] [expr {$xu + 3.25}] [expr {$yu + 0.5}]
+            via3at [expr {$xu + 3.0}] [expr {$yu - 1.0}]
+        }
+    }
+}
+set ylast [expr {$ya + 4 * $pitchy + 1.5}]
+for {set k 0} {$k < 5} {incr k} {
+    set xl [expr {$xa - 2.0 - 0.8 * $k}]
+    r m3 [expr {$xl - 0.2}] [expr {$ya + 1.5}] [expr {$xl + 0.2}] [expr {$ylast + 0.8 * $k}]
+    pin [lindex $lanenets $k] top $xl [expr {$ya + 1.5 + 0.8 * $k}]
+}
+r m4 [expr {$xa - 6.25}] [expr {$ya + 0.7}] [expr {$xa - 5.75}] [expr {$ya + 4 * $pitchy + 1.3}]
+via3at [expr {$xa - 6.0}] [expr {$ya + 1.0}]
+pin AIN top [expr {$xa - 6.0}] [expr {$ya + 1.0}]
+
+# channels: one m2 track per net above the row (toward the passives) and one below, m3 drops to them,
+# and an m3 link at the left for a net that has tracks in both
+set up {}
+set down {}
+foreach p $pins {
+    lassign $p net dir
+    if {$dir eq "down"} { lappend down $net } else { lappend up $net }
+}
+set up [lsort -unique $up]
+set down [lsort -unique $down]
+set ybot 0.0
+foreach p $pins {
+    if {[lindex $p 1] eq "down" && [lindex $p 3] < $ybot} { set ybot [lindex $p 3] }
+}
+set ybot [expr {$ybot - 1.5}]
+set xlink -4.0
+set xmin {}
+set xmax {}
+foreach net [lsort -unique [concat $up $down]] {
+    if {[lsearch $up $net] >= 0 && [lsearch $down $net] >= 0} {
+        set yt [expr {$ytop + 0.8 * [lsearch $up $net]}]
+        set yb [expr {$ybot - 0.8 * [lsearch $down $net]}]
+        r m3 [expr {$xlink - 0.2}] $yb [expr {$xlink + 0.2}] $yt
+        via2at $xlink $yt
+        via2at $xlink $yb
+        dict set xmin $net $xlink
+        dict set xmax $net $xlink
+        set xlink [expr {$xlink - 0.8}]
+    }
+}
+foreach p $pins {
+    lassign $p net dir px py
+    if {$dir eq "down"} {
+        set yt [expr {$ybot - 0.8 * [lsearch $down $net]}]
+        set ch b
+    } else {
+        set yt [expr {$ytop + 0.8 * [lsearch $up $net]}]
+        set ch t
+    }
+    r m3 [expr {$px - 0.2}] [expr {min($py, $yt) - 0.2}] [expr {$px + 0.2}] [expr {max($py, $yt) + 0.2}]
+    via2at $px $yt
+    lappend verticals [list $px [expr {min($py, $yt)}] [expr {max($py, $yt)}] $net]
+    set key "$ch$net"
+    if {![dict exists $xmin $key]} {
+        dict set xmin $key $px
+        dict set xmax $key $px
+        if {[dict exists $xmin $net]} {
+            dict set xmin $key [dict get $xmin $net]
+        }
+    }
+    if {$px < [dict get $xmin $key]} { dict set xmin $key $px }
+    if {$px > [dict get $xmax $key]} { dict set xmax $key $px }
+}
+foreach net $up {
+    set yt [expr {$ytop + 0.8 * [lsearch $up $net]}]
+    r m2 [expr {[dict get $xmin t$net] - 0.2}] [expr {$yt - 0.2}] [expr {[dict get $xmax t$net] + 0.2}] [expr {$yt + 0.2}]
+}
+foreach net $down {
+    set yb [expr {$ybot - 0.8 * [lsearch $down $net]}]
+    r m2 [expr {[dict get $xmin b$net] - 0.2}] [expr {$yb - 0.2}] [expr {[dict get $xmax b$net] + 0.2}] [expr {$yb + 0.2}]
+}
+
+# two drops of different nets closer than the m3 pitch would short
+foreach a $verticals {
+    foreach b $verticals {
+        lassign $a xa1 ya1 ya2 na
+        lassign $b xb1 yb1 yb2 nb
+        if {$na ne $nb && abs($xa1 - $xb1) < 0.7 && $ya1 < $yb2 + 0.8 && $yb1 < $ya2 + 0.8} {
+            puts "CLASH $a $b"
+        }
+    }
+}
+
+# ports on the tracks
+set order {AIN AOUT CFB RANGE_Q IBIAS VDD VSS}
+set i 0
+foreach net $order {
+    if {[lsearch $up $net] >= 0} {
+        set yt [expr {$ytop + 0.8 * [lsearch $up $net]}]
+        set xp [dict get $xmin t$net]
+    } else {
+        set yt [expr {$ybot - 0.8 * [lsearch $down $net]}]
+        set xp [dict get $xmin b$net]
+    }
+    box values [f [expr {$xp - 0.1}]] [f [expr {$yt - 0.1}]] [f [expr {$xp + 0.1}]] [f [expr {$yt + 0.1}]]
+    label $net c metal2
+    port make [incr i]
+}
+
+select top cell
+save $cellname
+gds write $cellname
+quit -noprompt
