@@ -2,6 +2,7 @@
 * The loop of benches/preamp_loop.sp with its load (jestr_switches with its gate drivers, the detector's 0.5 pF,
 * the 25 x 5x5 MIM Cc into VCM, a 20 Gohm pseudo-resistor from CFB to AIN for the operating point).
 * It reads only the ports, because the extracted netlist renumbers the devices inside the block.
+.include $ROOT/build/netlist/jestr_switches.spice
 .param coarse=0
 .option gmin=1e-15
 vsup vdd 0 dc {vdd}
