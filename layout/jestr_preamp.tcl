@@ -236,7 +236,7 @@ set ytop [expr {$ytop + 1.5}]
 set nets {}
 foreach p $pins { lappend nets [lindex $p 0] }
 set toptracks [lsort -unique $nets]
-set ypass [expr {$ytop + 0.8 * [llength $toptracks] + 3.0}]
+set ypass [expr {$ytop + 0.8 * ([llength $toptracks] + 8) + 3.0}]
 
 # RZ from the kit's generator, in its own cell centred on its origin
 set xr 4.0
@@ -273,35 +273,45 @@ while {!$clear} {
     set clear 1
     foreach p $pins {
         set px [lindex $p 2]
-        if {$px > $xa - 6.8 && $px < $xa - 1.2} { set clear 0 }
+        if {$px > $xa - 10.8 && $px < $xa - 1.2} { set clear 0 }
     }
     if {!$clear} { set xa [expr {$xa + 0.5}] }
 }
 set ya $ypass
 set pitchx 12.4
 set pitchy 17.5
-set lanenets {VSS CFB F1 F2 F3}
+set risernets {VSS CFB F1 F2 F3}
 set units {{2 2} {CF0 CFB} {2 3} {CF1 F1} {1 1} {CF2 F2} {3 2} {CF3 F3}}
+set riserkey {}
 for {set row 0} {$row < 5} {incr row} {
     set yl [expr {$ya + $row * $pitchy}]
-    for {set k 0} {$k < 5} {incr k} {
+    set yu [expr {$yl + 6.5}]
+
+    # lane: VSS, then each net of this row between VSS shields
+    set lane {VSS}
+    foreach {key unit} $units {
+        if {[lindex $key 1] == $row} { lappend lane [lindex $unit 1] VSS }
+    }
+    set k 0
+    foreach net $lane {
         set yt [expr {$yl + 1.5 + 0.8 * $k}]
-        set xl [expr {$xa - 2.0 - 0.8 * $k}]
+        set xl [expr {$xa - 2.0 - 1.6 * [lsearch $risernets $net]}]
         r m2 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xa + 5 * $pitchx}] [expr {$yt + 0.2}]
         via2at $xl $yt
+        dict set riserkey $net $yt
+        incr k
     }
-    r m4 [expr {$xa - 6.25}] [expr {$yl + 0.7}] [expr {$xa + 5 * $pitchx}] [expr {$yl + 1.3}]
+    r m4 [expr {$xa - 10.25}] [expr {$yl + 0.7}] [expr {$xa + 5 * $pitchx}] [expr {$yl + 1.3}]
+
     for {set col 0} {$col < 5} {incr col} {
         set xu [expr {$xa + $col * $pitchx}]
-        set yu [expr {$yl + 6.5}]
         set key [list $col $row]
         if {[dict exists $units $key]} {
             set net [lindex [dict get $units $key] 1]
             set size [expr {$net eq "CFB" ? 10.0 : 10.5}]
             set off [expr {(10.5 - $size) / 2}]
             mim [expr {$xu + $off}] [expr {$yu + $off}] $size $size
-            set k [lsearch $lanenets $net]
-            set yt [expr {$yl + 1.5 + 0.8 * $k}]
+            set yt [expr {$yl + 1.5 + 0.8 * [lsearch $lane $net]}]
             r m3 [expr {$xu + 2.8}] [expr {$yt - 0.2}] [expr {$xu + 3.2}] [expr {$yu + $off}]
             via2at [expr {$xu + 3.0}] $yt
             r m4 [expr {$xu + 7.25}] [expr {$yl + 1.0}] [expr {$xu + 7.75}] [expr {$yu + $off + 0.5}]
@@ -315,15 +325,16 @@ for {set row 0} {$row < 5} {incr row} {
         }
     }
 }
-set ylast [expr {$ya + 4 * $pitchy + 1.5}]
-for {set k 0} {$k < 5} {incr k} {
-    set xl [expr {$xa - 2.0 - 0.8 * $k}]
-    r m3 [expr {$xl - 0.2}] [expr {$ya + 1.5}] [expr {$xl + 0.2}] [expr {$ylast + 0.8 * $k}]
-    pin [lindex $lanenets $k] top $xl [expr {$ya + 1.5 + 0.8 * $k}]
+
+# risers at the array's left edge, down to the channel
+foreach net $risernets {
+    set xl [expr {$xa - 2.0 - 1.6 * [lsearch $risernets $net]}]
+    r m3 [expr {$xl - 0.2}] [expr {$ya + 1.3}] [expr {$xl + 0.2}] [expr {[dict get $riserkey $net] + 0.2}]
+    pin $net top $xl [expr {$ya + 1.5}]
 }
-r m4 [expr {$xa - 6.25}] [expr {$ya + 0.7}] [expr {$xa - 5.75}] [expr {$ya + 4 * $pitchy + 1.3}]
-via3at [expr {$xa - 6.0}] [expr {$ya + 1.0}]
-pin AIN top [expr {$xa - 6.0}] [expr {$ya + 1.0}]
+r m4 [expr {$xa - 10.25}] [expr {$ya + 0.7}] [expr {$xa - 9.75}] [expr {$ya + 4 * $pitchy + 1.3}]
+via3at [expr {$xa - 10.0}] [expr {$ya + 1.0}]
+pin AIN top [expr {$xa - 10.0}] [expr {$ya + 1.0}]
 
 # channels: one m2 track per net above the row (toward the passives) and one below, m3 drops to them,
 # and an m3 link at the left for a net that has tracks in both
@@ -333,8 +344,26 @@ foreach p $pins {
     lassign $p net dir
     if {$dir eq "down"} { lappend down $net } else { lappend up $net }
 }
-set up [lsort -unique $up]
-set down [lsort -unique $down]
+
+# AIN, CFB, AOUT and each coarse unit's plate F1..F3 get a VSS shield track on each side, because their
+# coupling adds straight to Cf1; VSS is the farthest track, so its link crosses every shield.
+proc order {nets} {
+    set out {}
+    foreach net {S AIN S CFB S F1 S F2 S F3 S AOUT S} {
+        if {$net eq "S"} {
+            if {[lindex $out end] ne "S"} { lappend out S }
+        } elseif {[lsearch $nets $net] >= 0} {
+            lappend out $net
+        }
+    }
+    foreach net [lsort -unique $nets] {
+        if {[lsearch {AIN CFB F1 F2 F3 AOUT VSS} $net] < 0} { lappend out $net }
+    }
+    lappend out VSS
+    return $out
+}
+set up [order $up]
+set down [order $down]
 set ybot 0.0
 foreach p $pins {
     if {[lindex $p 1] eq "down" && [lindex $p 3] < $ybot} { set ybot [lindex $p 3] }
@@ -344,7 +373,7 @@ set xlink -4.0
 set xmin {}
 set xmax {}
 foreach net [lsort -unique [concat $up $down]] {
-    if {[lsearch $up $net] >= 0 && [lsearch $down $net] >= 0} {
+    if {$net ne "S" && [lsearch $up $net] >= 0 && [lsearch $down $net] >= 0} {
         set yt [expr {$ytop + 0.8 * [lsearch $up $net]}]
         set yb [expr {$ybot - 0.8 * [lsearch $down $net]}]
         r m3 [expr {$xlink - 0.2}] $yb [expr {$xlink + 0.2}] $yt
@@ -378,13 +407,30 @@ foreach p $pins {
     if {$px < [dict get $xmin $key]} { dict set xmin $key $px }
     if {$px > [dict get $xmax $key]} { dict set xmax $key $px }
 }
+set xend 0.0
+foreach p $pins { if {[lindex $p 2] > $xend} { set xend [lindex $p 2] } }
+set xs [dict get $xmin VSS]
+set k 0
 foreach net $up {
-    set yt [expr {$ytop + 0.8 * [lsearch $up $net]}]
-    r m2 [expr {[dict get $xmin t$net] - 0.2}] [expr {$yt - 0.2}] [expr {[dict get $xmax t$net] + 0.2}] [expr {$yt + 0.2}]
+    set yt [expr {$ytop + 0.8 * $k}]
+    if {$net eq "S"} {
+        r m2 [expr {$xs - 0.2}] [expr {$yt - 0.2}] [expr {$xend + 0.2}] [expr {$yt + 0.2}]
+        via2at $xs $yt
+    } else {
+        r m2 [expr {[dict get $xmin t$net] - 0.2}] [expr {$yt - 0.2}] [expr {[dict get $xmax t$net] + 0.2}] [expr {$yt + 0.2}]
+    }
+    incr k
 }
+set k 0
 foreach net $down {
-    set yb [expr {$ybot - 0.8 * [lsearch $down $net]}]
-    r m2 [expr {[dict get $xmin b$net] - 0.2}] [expr {$yb - 0.2}] [expr {[dict get $xmax b$net] + 0.2}] [expr {$yb + 0.2}]
+    set yb [expr {$ybot - 0.8 * $k}]
+    if {$net eq "S"} {
+        r m2 [expr {$xs - 0.2}] [expr {$yb - 0.2}] [expr {$xend + 0.2}] [expr {$yb + 0.2}]
+        via2at $xs $yb
+    } else {
+        r m2 [expr {[dict get $xmin b$net] - 0.2}] [expr {$yb - 0.2}] [expr {[dict get $xmax b$net] + 0.2}] [expr {$yb + 0.2}]
+    }
+    incr k
 }
 
 # two drops of different nets closer than the m3 pitch would short
