@@ -133,6 +133,14 @@ proc place {args} {
     set x [expr {$right + $gap}]
 }
 
+# a free column in the row where one net's m3 link joins its two tracks
+set slots {}
+proc slot {net} {
+    global x slots
+    dict set slots $net [expr {$x + 0.5}]
+    set x [expr {$x + 2.0}]
+}
+
 # bias mirrors and sinks
 place n 1 8 1 NBM IBIAS VSS VSS
 place n 40 1 4 IBIAS IBIAS NBM VSS
@@ -177,6 +185,7 @@ r m1 [expr {$px1 + 0.035}] [expr {$py1 + 0.09}] [expr {$px1 + 0.435}] [expr {$py
 stack [expr {$px1 + 0.235}] [expr {$py1 + 0.29}]
 pin VSS down [expr {$px1 + 0.235}] [expr {$py1 + 0.29}]
 set x [expr {$px2 + $gap}]
+slot AIN
 
 # pmos follower in its own well (body at Y)
 place p 80 0.5 8 VSS X Y Y
@@ -187,8 +196,12 @@ place p 0.84 0.15 1 RQB RANGE_Q VDD VDD
 place n 0.42 0.15 1 RQ RQB VSS VSS
 place p 0.84 0.15 1 RQ RQB VDD VDD
 
-# T-switches, one group per coarse unit
+slot RQB
+slot RQ
+
+# T-switches, one group per coarse unit, under the Cf1 array; the array's risers drop in the free columns before them
 set xsw $x
+set x [expr {$x + 11.0}]
 foreach k {1 2 3} {
     place n 1 0.5 1 F$k RQ CFB VSS
     place p 1 0.5 1 F$k RQB CFB VDD
@@ -196,6 +209,7 @@ foreach k {1 2 3} {
     place p 0.5 0.5 1 F$k RQ F$k VDD
     place n 0.5 0.5 1 CFB RQB CFB VSS
     place p 0.5 0.5 1 CFB RQ CFB VDD
+    slot F$k
     place n 1 0.5 1 F$k RQB AIN VSS
     place p 1 0.5 1 F$k RQ AIN VDD
     place n 0.5 0.5 1 F$k RQ F$k VSS
@@ -267,16 +281,7 @@ pin XZ top [expr {$xc + 20.0}] [expr {$yc - 2.0}]
 
 # Cf1 array, 5 x 5 on one pitch: CF0 in the centre, the coarse units around it with their centroid on CF0's,
 # dummies (both plates at VSS) on every other place. A 6.5 um lane under each row holds its tracks.
-set xa [expr {$xsw + 12.0}]
-set clear 0
-while {!$clear} {
-    set clear 1
-    foreach p $pins {
-        set px [lindex $p 2]
-        if {$px > $xa - 10.8 && $px < $xa - 1.2} { set clear 0 }
-    }
-    if {!$clear} { set xa [expr {$xa + 0.5}] }
-}
+set xa [expr {$xsw + 10.9}]
 set ya $ypass
 set pitchx 12.4
 set pitchy 17.5
@@ -376,12 +381,18 @@ foreach net [lsort -unique [concat $up $down]] {
     if {$net ne "S" && [lsearch $up $net] >= 0 && [lsearch $down $net] >= 0} {
         set yt [expr {$ytop + 0.8 * [lsearch $up $net]}]
         set yb [expr {$ybot - 0.8 * [lsearch $down $net]}]
-        r m3 [expr {$xlink - 0.2}] $yb [expr {$xlink + 0.2}] $yt
-        via2at $xlink $yt
-        via2at $xlink $yb
-        dict set xmin $net $xlink
-        dict set xmax $net $xlink
-        set xlink [expr {$xlink - 0.8}]
+        if {[dict exists $slots $net]} {
+            set xl [dict get $slots $net]
+        } else {
+            set xl $xlink
+            set xlink [expr {$xlink - 0.8}]
+        }
+        r m3 [expr {$xl - 0.2}] $yb [expr {$xl + 0.2}] $yt
+        via2at $xl $yt
+        via2at $xl $yb
+        lappend verticals [list $xl $yb $yt $net]
+        dict set xmin $net $xl
+        dict set xmax $net $xl
     }
 }
 foreach p $pins {

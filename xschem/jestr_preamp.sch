@@ -22,7 +22,7 @@ C {lab_pin.sym} 740 170 0 1 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 700 200 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 740 230 0 1 {name=l7 lab=NBM}
 C {lab_pin.sym} 740 200 0 1 {name=l8 lab=VSS}
-T {MB2: W=40 L=1 nf=4: IBIAS composite, top half: W/L 320x the bottom, weak inversion; the same gate drives every sink bottom and cascode (no extra bias branch)} 780 140 0 0 0.15 0.15 {}
+T {MB2: W=40 L=1 nf=4: IBIAS composite, top half: W/L 320x the bottom, weak inversion, four 10 um fingers to match the row height; the same gate drives every sink bottom and cascode (no extra bias branch)} 780 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=M2B W=2.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 1 {name=l9 lab=XN}
 C {lab_pin.sym} 1220 200 0 0 {name=l10 lab=IBIAS}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 1780 170 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 1740 200 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 1780 230 0 1 {name=l15 lab=XN}
 C {lab_pin.sym} 1780 200 0 1 {name=l16 lab=VSS}
-T {M2C: W=100 L=1 nf=8: input-stage sink cascode: 2.5x MB2, L=1 for output resistance (loop gain >= 66 dB at slow_cold); X needs NBM + 0.05 V only} 1820 140 0 0 0.15 0.15 {}
+T {M2C: W=100 L=1 nf=8: input-stage sink cascode: 2.5x MB2 in 12.5 um fingers, L=1 for output resistance (loop gain >= 66 dB at slow_cold); X needs NBM + 0.05 V only} 1820 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 200 0 0 {name=M3B W=2.8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 170 0 1 {name=l17 lab=ON}
 C {lab_pin.sym} 2260 200 0 0 {name=l18 lab=IBIAS}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 2820 170 0 1 {name=l21 lab=AOUT}
 C {lab_pin.sym} 2780 200 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} 2820 230 0 1 {name=l23 lab=ON}
 C {lab_pin.sym} 2820 200 0 1 {name=l24 lab=VSS}
-T {M3C: W=112 L=1 nf=8: output follower sink cascode: 2.8x MB2} 2860 140 0 0 0.15 0.15 {}
+T {M3C: W=112 L=1 nf=8: output follower sink cascode: 2.8x MB2 in 14 um fingers} 2860 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M4B W=0.42 L=11.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l25 lab=PN}
 C {lab_pin.sym} 180 460 0 0 {name=l26 lab=IBIAS}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 220 750 0 1 {name=l49 lab=Y}
 C {lab_pin.sym} 180 720 0 0 {name=l50 lab=VP1}
 C {lab_pin.sym} 220 690 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 220 720 0 1 {name=l52 lab=VDD}
-T {MPS: W=28 L=4 nf=2: PMOS follower current source, 3.5x MPD1 (0.64 uA tt), weak inversion: Vdsat 0.05..0.07 V against VDD-Y = 0.3..0.43 V} 260 660 0 0 0.15 0.15 {}
+T {MPS: W=28 L=4 nf=2: PMOS follower current source, 3.5x MPD1 (0.64 uA tt) in two 14 um fingers, weak inversion: Vdsat 0.05..0.07 V against VDD-Y = 0.3..0.43 V} 260 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 720 0 0 {name=M1 W=60 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 750 0 1 {name=l53 lab=XP}
 C {lab_pin.sym} 700 720 0 0 {name=l54 lab=AIN}
@@ -153,7 +153,7 @@ T {MRI4: W=0.84 L=0.15 nf=1: second inverter} 2860 920 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=CF1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1210 0 0 {name=l92 lab=AIN}
 C {lab_pin.sym} 200 1270 0 0 {name=l93 lab=F1}
-T {CF1: W=10.5 L=10.5: Cf1 coarse unit 1: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here (design-notes 28)} 260 1180 0 0 0.15 0.15 {}
+T {CF1: W=10.5 L=10.5: Cf1 coarse unit 1: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 260 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1240 0 0 {name=MNSEL1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1210 0 1 {name=l94 lab=F1}
 C {lab_pin.sym} 700 1240 0 0 {name=l95 lab=RQ}
@@ -165,31 +165,31 @@ C {lab_pin.sym} 1260 1270 0 1 {name=l98 lab=F1}
 C {lab_pin.sym} 1220 1240 0 0 {name=l99 lab=RQB}
 C {lab_pin.sym} 1260 1210 0 1 {name=l100 lab=CFB}
 C {lab_pin.sym} 1260 1240 0 1 {name=l101 lab=VDD}
-T {MPSEL1: W=1 L=0.5 nf=1: TG main PMOS, same W (R2: either type alone fails a corner)} 1300 1180 0 0 0.15 0.15 {}
+T {MPSEL1: W=1 L=0.5 nf=1: TG main PMOS, same W (either type alone fails a corner)} 1300 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1240 0 0 {name=MDNSEL1A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1210 0 1 {name=l102 lab=F1}
 C {lab_pin.sym} 1740 1240 0 0 {name=l103 lab=RQB}
 C {lab_pin.sym} 1780 1270 0 1 {name=l104 lab=F1}
 C {lab_pin.sym} 1780 1240 0 1 {name=l105 lab=VSS}
-T {MDNSEL1A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 1820 1180 0 0 0.15 0.15 {}
+T {MDNSEL1A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 1820 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 1240 0 0 {name=MDPSEL1A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 1270 0 1 {name=l106 lab=F1}
 C {lab_pin.sym} 2260 1240 0 0 {name=l107 lab=RQ}
 C {lab_pin.sym} 2300 1210 0 1 {name=l108 lab=F1}
 C {lab_pin.sym} 2300 1240 0 1 {name=l109 lab=VDD}
-T {MDPSEL1A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 2340 1180 0 0 0.15 0.15 {}
+T {MDPSEL1A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 2340 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1240 0 0 {name=MDNSEL1B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1210 0 1 {name=l110 lab=CFB}
 C {lab_pin.sym} 2780 1240 0 0 {name=l111 lab=RQB}
 C {lab_pin.sym} 2820 1270 0 1 {name=l112 lab=CFB}
 C {lab_pin.sym} 2820 1240 0 1 {name=l113 lab=VSS}
-T {MDNSEL1B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 2860 1180 0 0 0.15 0.15 {}
+T {MDNSEL1B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 2860 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MDPSEL1B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1530 0 1 {name=l114 lab=CFB}
 C {lab_pin.sym} 180 1500 0 0 {name=l115 lab=RQ}
 C {lab_pin.sym} 220 1470 0 1 {name=l116 lab=CFB}
 C {lab_pin.sym} 220 1500 0 1 {name=l117 lab=VDD}
-T {MDPSEL1B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 260 1440 0 0 0.15 0.15 {}
+T {MDPSEL1B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 260 1440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1500 0 0 {name=MNDES1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1470 0 1 {name=l118 lab=F1}
 C {lab_pin.sym} 700 1500 0 0 {name=l119 lab=RQB}
@@ -201,35 +201,35 @@ C {lab_pin.sym} 1260 1530 0 1 {name=l122 lab=F1}
 C {lab_pin.sym} 1220 1500 0 0 {name=l123 lab=RQ}
 C {lab_pin.sym} 1260 1470 0 1 {name=l124 lab=AIN}
 C {lab_pin.sym} 1260 1500 0 1 {name=l125 lab=VDD}
-T {MPDES1: W=1 L=0.5 nf=1: TG main PMOS, same W (R2: either type alone fails a corner)} 1300 1440 0 0 0.15 0.15 {}
+T {MPDES1: W=1 L=0.5 nf=1: TG main PMOS, same W (either type alone fails a corner)} 1300 1440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1500 0 0 {name=MDNDES1A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1470 0 1 {name=l126 lab=F1}
 C {lab_pin.sym} 1740 1500 0 0 {name=l127 lab=RQ}
 C {lab_pin.sym} 1780 1530 0 1 {name=l128 lab=F1}
 C {lab_pin.sym} 1780 1500 0 1 {name=l129 lab=VSS}
-T {MDNDES1A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 1820 1440 0 0 0.15 0.15 {}
+T {MDNDES1A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 1820 1440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 1500 0 0 {name=MDPDES1A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 1530 0 1 {name=l130 lab=F1}
 C {lab_pin.sym} 2260 1500 0 0 {name=l131 lab=RQB}
 C {lab_pin.sym} 2300 1470 0 1 {name=l132 lab=F1}
 C {lab_pin.sym} 2300 1500 0 1 {name=l133 lab=VDD}
-T {MDPDES1A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 2340 1440 0 0 0.15 0.15 {}
+T {MDPDES1A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 2340 1440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1500 0 0 {name=MDNDES1B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1470 0 1 {name=l134 lab=AIN}
 C {lab_pin.sym} 2780 1500 0 0 {name=l135 lab=RQ}
 C {lab_pin.sym} 2820 1530 0 1 {name=l136 lab=AIN}
 C {lab_pin.sym} 2820 1500 0 1 {name=l137 lab=VSS}
-T {MDNDES1B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 2860 1440 0 0 0.15 0.15 {}
+T {MDNDES1B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 2860 1440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1760 0 0 {name=MDPDES1B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1790 0 1 {name=l138 lab=AIN}
 C {lab_pin.sym} 180 1760 0 0 {name=l139 lab=RQB}
 C {lab_pin.sym} 220 1730 0 1 {name=l140 lab=AIN}
 C {lab_pin.sym} 220 1760 0 1 {name=l141 lab=VDD}
-T {MDPDES1B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 260 1700 0 0 0.15 0.15 {}
+T {MDPDES1B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 260 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1760 0 0 {name=CF2 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 1730 0 0 {name=l142 lab=AIN}
 C {lab_pin.sym} 720 1790 0 0 {name=l143 lab=F2}
-T {CF2: W=10.5 L=10.5: Cf1 coarse unit 2: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here (design-notes 28)} 780 1700 0 0 0.15 0.15 {}
+T {CF2: W=10.5 L=10.5: Cf1 coarse unit 2: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 780 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=MNSEL2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1730 0 1 {name=l144 lab=F2}
 C {lab_pin.sym} 1220 1760 0 0 {name=l145 lab=RQ}
@@ -241,31 +241,31 @@ C {lab_pin.sym} 1780 1790 0 1 {name=l148 lab=F2}
 C {lab_pin.sym} 1740 1760 0 0 {name=l149 lab=RQB}
 C {lab_pin.sym} 1780 1730 0 1 {name=l150 lab=CFB}
 C {lab_pin.sym} 1780 1760 0 1 {name=l151 lab=VDD}
-T {MPSEL2: W=1 L=0.5 nf=1: TG main PMOS, same W (R2: either type alone fails a corner)} 1820 1700 0 0 0.15 0.15 {}
+T {MPSEL2: W=1 L=0.5 nf=1: TG main PMOS, same W (either type alone fails a corner)} 1820 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 1760 0 0 {name=MDNSEL2A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 1730 0 1 {name=l152 lab=F2}
 C {lab_pin.sym} 2260 1760 0 0 {name=l153 lab=RQB}
 C {lab_pin.sym} 2300 1790 0 1 {name=l154 lab=F2}
 C {lab_pin.sym} 2300 1760 0 1 {name=l155 lab=VSS}
-T {MDNSEL2A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 2340 1700 0 0 0.15 0.15 {}
+T {MDNSEL2A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 2340 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1760 0 0 {name=MDPSEL2A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1790 0 1 {name=l156 lab=F2}
 C {lab_pin.sym} 2780 1760 0 0 {name=l157 lab=RQ}
 C {lab_pin.sym} 2820 1730 0 1 {name=l158 lab=F2}
 C {lab_pin.sym} 2820 1760 0 1 {name=l159 lab=VDD}
-T {MDPSEL2A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 2860 1700 0 0 0.15 0.15 {}
+T {MDPSEL2A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 2860 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2020 0 0 {name=MDNSEL2B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1990 0 1 {name=l160 lab=CFB}
 C {lab_pin.sym} 180 2020 0 0 {name=l161 lab=RQB}
 C {lab_pin.sym} 220 2050 0 1 {name=l162 lab=CFB}
 C {lab_pin.sym} 220 2020 0 1 {name=l163 lab=VSS}
-T {MDNSEL2B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 260 1960 0 0 0.15 0.15 {}
+T {MDNSEL2B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 260 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2020 0 0 {name=MDPSEL2B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2050 0 1 {name=l164 lab=CFB}
 C {lab_pin.sym} 700 2020 0 0 {name=l165 lab=RQ}
 C {lab_pin.sym} 740 1990 0 1 {name=l166 lab=CFB}
 C {lab_pin.sym} 740 2020 0 1 {name=l167 lab=VDD}
-T {MDPSEL2B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 780 1960 0 0 0.15 0.15 {}
+T {MDPSEL2B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 780 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 2020 0 0 {name=MNDES2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1990 0 1 {name=l168 lab=F2}
 C {lab_pin.sym} 1220 2020 0 0 {name=l169 lab=RQB}
@@ -277,35 +277,35 @@ C {lab_pin.sym} 1780 2050 0 1 {name=l172 lab=F2}
 C {lab_pin.sym} 1740 2020 0 0 {name=l173 lab=RQ}
 C {lab_pin.sym} 1780 1990 0 1 {name=l174 lab=AIN}
 C {lab_pin.sym} 1780 2020 0 1 {name=l175 lab=VDD}
-T {MPDES2: W=1 L=0.5 nf=1: TG main PMOS, same W (R2: either type alone fails a corner)} 1820 1960 0 0 0.15 0.15 {}
+T {MPDES2: W=1 L=0.5 nf=1: TG main PMOS, same W (either type alone fails a corner)} 1820 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 2020 0 0 {name=MDNDES2A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 1990 0 1 {name=l176 lab=F2}
 C {lab_pin.sym} 2260 2020 0 0 {name=l177 lab=RQ}
 C {lab_pin.sym} 2300 2050 0 1 {name=l178 lab=F2}
 C {lab_pin.sym} 2300 2020 0 1 {name=l179 lab=VSS}
-T {MDNDES2A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 2340 1960 0 0 0.15 0.15 {}
+T {MDNDES2A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 2340 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 2020 0 0 {name=MDPDES2A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 2050 0 1 {name=l180 lab=F2}
 C {lab_pin.sym} 2780 2020 0 0 {name=l181 lab=RQB}
 C {lab_pin.sym} 2820 1990 0 1 {name=l182 lab=F2}
 C {lab_pin.sym} 2820 2020 0 1 {name=l183 lab=VDD}
-T {MDPDES2A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 2860 1960 0 0 0.15 0.15 {}
+T {MDPDES2A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 2860 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2280 0 0 {name=MDNDES2B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2250 0 1 {name=l184 lab=AIN}
 C {lab_pin.sym} 180 2280 0 0 {name=l185 lab=RQ}
 C {lab_pin.sym} 220 2310 0 1 {name=l186 lab=AIN}
 C {lab_pin.sym} 220 2280 0 1 {name=l187 lab=VSS}
-T {MDNDES2B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 260 2220 0 0 0.15 0.15 {}
+T {MDNDES2B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 260 2220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2280 0 0 {name=MDPDES2B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2310 0 1 {name=l188 lab=AIN}
 C {lab_pin.sym} 700 2280 0 0 {name=l189 lab=RQB}
 C {lab_pin.sym} 740 2250 0 1 {name=l190 lab=AIN}
 C {lab_pin.sym} 740 2280 0 1 {name=l191 lab=VDD}
-T {MDPDES2B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 780 2220 0 0 0.15 0.15 {}
+T {MDPDES2B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 780 2220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2280 0 0 {name=CF3 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 2250 0 0 {name=l192 lab=AIN}
 C {lab_pin.sym} 1240 2310 0 0 {name=l193 lab=F3}
-T {CF3: W=10.5 L=10.5: Cf1 coarse unit 3: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here (design-notes 28)} 1300 2220 0 0 0.15 0.15 {}
+T {CF3: W=10.5 L=10.5: Cf1 coarse unit 3: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 1300 2220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 2280 0 0 {name=MNSEL3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 2250 0 1 {name=l194 lab=F3}
 C {lab_pin.sym} 1740 2280 0 0 {name=l195 lab=RQ}
@@ -317,31 +317,31 @@ C {lab_pin.sym} 2300 2310 0 1 {name=l198 lab=F3}
 C {lab_pin.sym} 2260 2280 0 0 {name=l199 lab=RQB}
 C {lab_pin.sym} 2300 2250 0 1 {name=l200 lab=CFB}
 C {lab_pin.sym} 2300 2280 0 1 {name=l201 lab=VDD}
-T {MPSEL3: W=1 L=0.5 nf=1: TG main PMOS, same W (R2: either type alone fails a corner)} 2340 2220 0 0 0.15 0.15 {}
+T {MPSEL3: W=1 L=0.5 nf=1: TG main PMOS, same W (either type alone fails a corner)} 2340 2220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 2280 0 0 {name=MDNSEL3A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 2250 0 1 {name=l202 lab=F3}
 C {lab_pin.sym} 2780 2280 0 0 {name=l203 lab=RQB}
 C {lab_pin.sym} 2820 2310 0 1 {name=l204 lab=F3}
 C {lab_pin.sym} 2820 2280 0 1 {name=l205 lab=VSS}
-T {MDNSEL3A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 2860 2220 0 0 0.15 0.15 {}
+T {MDNSEL3A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 2860 2220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2540 0 0 {name=MDPSEL3A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2570 0 1 {name=l206 lab=F3}
 C {lab_pin.sym} 180 2540 0 0 {name=l207 lab=RQ}
 C {lab_pin.sym} 220 2510 0 1 {name=l208 lab=F3}
 C {lab_pin.sym} 220 2540 0 1 {name=l209 lab=VDD}
-T {MDPSEL3A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 260 2480 0 0 0.15 0.15 {}
+T {MDPSEL3A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 260 2480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2540 0 0 {name=MDNSEL3B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2510 0 1 {name=l210 lab=CFB}
 C {lab_pin.sym} 700 2540 0 0 {name=l211 lab=RQB}
 C {lab_pin.sym} 740 2570 0 1 {name=l212 lab=CFB}
 C {lab_pin.sym} 740 2540 0 1 {name=l213 lab=VSS}
-T {MDNSEL3B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 780 2480 0 0 0.15 0.15 {}
+T {MDNSEL3B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 780 2480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 2540 0 0 {name=MDPSEL3B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2570 0 1 {name=l214 lab=CFB}
 C {lab_pin.sym} 1220 2540 0 0 {name=l215 lab=RQ}
 C {lab_pin.sym} 1260 2510 0 1 {name=l216 lab=CFB}
 C {lab_pin.sym} 1260 2540 0 1 {name=l217 lab=VDD}
-T {MDPSEL3B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 1300 2480 0 0 0.15 0.15 {}
+T {MDPSEL3B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 1300 2480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 2540 0 0 {name=MNDES3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 2510 0 1 {name=l218 lab=F3}
 C {lab_pin.sym} 1740 2540 0 0 {name=l219 lab=RQB}
@@ -353,35 +353,36 @@ C {lab_pin.sym} 2300 2570 0 1 {name=l222 lab=F3}
 C {lab_pin.sym} 2260 2540 0 0 {name=l223 lab=RQ}
 C {lab_pin.sym} 2300 2510 0 1 {name=l224 lab=AIN}
 C {lab_pin.sym} 2300 2540 0 1 {name=l225 lab=VDD}
-T {MPDES3: W=1 L=0.5 nf=1: TG main PMOS, same W (R2: either type alone fails a corner)} 2340 2480 0 0 0.15 0.15 {}
+T {MPDES3: W=1 L=0.5 nf=1: TG main PMOS, same W (either type alone fails a corner)} 2340 2480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 2540 0 0 {name=MDNDES3A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 2510 0 1 {name=l226 lab=F3}
 C {lab_pin.sym} 2780 2540 0 0 {name=l227 lab=RQ}
 C {lab_pin.sym} 2820 2570 0 1 {name=l228 lab=F3}
 C {lab_pin.sym} 2820 2540 0 1 {name=l229 lab=VSS}
-T {MDNDES3A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 2860 2480 0 0 0.15 0.15 {}
+T {MDNDES3A: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 2860 2480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2800 0 0 {name=MDPDES3A W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2830 0 1 {name=l230 lab=F3}
 C {lab_pin.sym} 180 2800 0 0 {name=l231 lab=RQB}
 C {lab_pin.sym} 220 2770 0 1 {name=l232 lab=F3}
 C {lab_pin.sym} 220 2800 0 1 {name=l233 lab=VDD}
-T {MDPDES3A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 260 2740 0 0 0.15 0.15 {}
+T {MDPDES3A: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 260 2740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2800 0 0 {name=MDNDES3B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2770 0 1 {name=l234 lab=AIN}
 C {lab_pin.sym} 700 2800 0 0 {name=l235 lab=RQ}
 C {lab_pin.sym} 740 2830 0 1 {name=l236 lab=AIN}
 C {lab_pin.sym} 740 2800 0 1 {name=l237 lab=VSS}
-T {MDNDES3B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase (R2)} 780 2740 0 0 0.15 0.15 {}
+T {MDNDES3B: W=0.5 L=0.5 nf=1: half-size NMOS dummy, opposite phase} 780 2740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 2800 0 0 {name=MDPDES3B W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2830 0 1 {name=l238 lab=AIN}
 C {lab_pin.sym} 1220 2800 0 0 {name=l239 lab=RQB}
 C {lab_pin.sym} 1260 2770 0 1 {name=l240 lab=AIN}
 C {lab_pin.sym} 1260 2800 0 1 {name=l241 lab=VDD}
-T {MDPDES3B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase (R2)} 1300 2740 0 0 0.15 0.15 {}
+T {MDPDES3B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 1300 2740 0 0 0.15 0.15 {}
 T {jestr_preamp (A1): weak-inversion PMOS common source M1 with PMOS cascode MC1, high-impedance node X loaded by a self-cascode NMOS sink,} -300 -700 0 0 0.25 0.25 {}
-T {compensated at X (CX + RZ), then PMOS follower M2F (X to Y) and NMOS follower M3F (Y to AOUT). Cf1 = CF0 always, CF1..CF3 on T-switches for coarse (R10).} -300 -675 0 0 0.25 0.25 {}
+T {compensated at X (CX + RZ), then PMOS follower M2F (X to Y) and NMOS follower M3F (Y to AOUT). Cf1 = CF0 always, CF1..CF3 on T-switches for coarse.} -300 -675 0 0 0.25 0.25 {}
+T {Layout: the Cf1 units sit in a 5 x 5 array of one pitch with CF0 in the centre; the other 21 places hold 10.5 x 10.5 um dummy units with both plates at VSS (drawn only).} -300 -625 0 0 0.25 0.25 {}
 T {Loop figures: benches/preamp_loop.sp (double injection, real switches and Cc load).} -300 -650 0 0 0.25 0.25 {}
-T {DC-level table (R1), from benches/preamp_loop.sp, integration mode, fine range, pseudo-resistor 20 Gohm:} -300 -600 0 0 0.25 0.25 {}
+T {DC-level table, from benches/preamp_loop.sp, integration mode, fine range, pseudo-resistor 20 Gohm:} -300 -600 0 0 0.25 0.25 {}
 T {node / margin        slow_cold (ss 1.7 V -40 C)   tt (1.8 V 27 C)   fast_hot (ff 1.9 V 60 C)} -300 -575 0 0 0.25 0.25 {}
 T {AIN                  0.677                        0.950             1.143} -300 -550 0 0 0.25 0.25 {}
 T {AOUT                 0.677                        0.952             1.159} -300 -525 0 0 0.25 0.25 {}
@@ -392,5 +393,4 @@ T {XP (M1 VSD = VDD-XP) 0.171                        0.251             0.282} -3
 T {XN / NBM             0.191 / 0.200                0.224 / 0.229     0.238 / 0.240} -300 -400 0 0 0.25 0.25 {}
 T {VPC / VP1 / IBIAS    0.392 / 0.542 / 0.784        0.537 / 0.768 / 0.737   0.676 / 0.934 / 0.702} -300 -375 0 0 0.25 0.25 {}
 T {smallest VDS across a current source (vds_min_mv)   304 / 349 / 292 mV  (>= 150 mV)} -300 -350 0 0 0.25 0.25 {}
-T {smallest VDS - Vdsat of output devices (headroom_mv) 79 / 202 / 220 mV} -300 -325 0 0 0.25 0.25 {}
 T {supply current incl. the 0.5 uA IBIAS branch: 4.76 / 4.62 / 4.55 uA} -300 -300 0 0 0.25 0.25 {}
