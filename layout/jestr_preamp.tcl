@@ -77,7 +77,13 @@ proc mos {type x y w l nf d g s b {well 1}} {
         r mcon $cx [expr {$y + 0.06}] [expr {$cx + $c}] [expr {$y + $wf - 0.06}]
         if {$i % 2 == 0} {
             r m1 [expr {$cx - 0.03}] $y [expr {$cx + $c + 0.03}] $ys
-            if {$i == 0} { set xs0 $xm; pin $s up $xm $ys; stack $xm $ys } else { stack $xm $ys m2 }
+            if {$i == 0} {
+                set xs0 $xm
+                stack $xm $ys
+                if {$s ne $d} { pin $s up $xm $ys }
+            } else {
+                stack $xm $ys m2
+            }
             set xs1 $xm
         } else {
             r m1 [expr {$cx - 0.03}] $yd [expr {$cx + $c + 0.03}] [expr {$y + $wf}]
@@ -87,6 +93,12 @@ proc mos {type x y w l nf d g s b {well 1}} {
     }
     r m2 [expr {$xs0 - 0.2}] [expr {$ys - 0.2}] [expr {$xs1 + 0.2}] [expr {$ys + 0.2}]
     r m2 [expr {$xd0 - 0.2}] [expr {$yd - 0.2}] [expr {$xd1 + 0.2}] [expr {$yd + 0.2}]
+
+    # shorted dummy: source joined to drain over the device, so only the drain goes to a track
+    if {$s eq $d} {
+        r m3 [expr {$xs0 - 0.2}] [expr {$yd - 0.2}] [expr {$xs0 + 0.2}] [expr {$ys + 0.2}]
+        r m3 [expr {$xs0 - 0.2}] [expr {$yd - 0.2}] [expr {$xd0 + 0.2}] [expr {$yd + 0.2}]
+    }
 
     # body tap
     set xt [expr {$xr + 0.45}]
@@ -298,15 +310,26 @@ for {set row 0} {$row < 5} {incr row} {
         if {[lindex $key 1] == $row} { lappend lane [lindex $unit 1] VSS }
     }
     set k 0
+    set xain {}
     foreach net $lane {
         set yt [expr {$yl + 1.5 + 0.8 * $k}]
         set xl [expr {$xa - 2.0 - 1.6 * [lsearch $risernets $net]}]
-        r m2 [expr {$xl - 0.2}] [expr {$yt - 0.2}] [expr {$xa + 5 * $pitchx}] [expr {$yt + 0.2}]
+        set xe [expr {$xa + 5 * $pitchx}]
+        foreach {key unit} $units {
+            if {[lindex $key 1] == $row && [lindex $unit 1] eq $net} {
+                set xe [expr {$xa + [lindex $key 0] * $pitchx + 3.2}]
+                lappend xain [expr {$xa + [lindex $key 0] * $pitchx + 7.75}]
+            }
+        }
+        r m2 [expr {$xl - 0.2}] [expr {$yt - 0.2}] $xe [expr {$yt + 0.2}]
         via2at $xl $yt
         dict set riserkey $net $yt
         incr k
     }
-    r m4 [expr {$xa - 10.25}] [expr {$yl + 0.7}] [expr {$xa + 5 * $pitchx}] [expr {$yl + 1.3}]
+    if {[llength $xain]} {
+        r m4 [expr {$xa - 10.25}] [expr {$yl + 0.7}] [tcl::mathfunc::max {*}$xain] [expr {$yl + 1.3}]
+        set yain [expr {$yl + 1.3}]
+    }
 
     for {set col 0} {$col < 5} {incr col} {
         set xu [expr {$xa + $col * $pitchx}]
@@ -335,9 +358,9 @@ for {set row 0} {$row < 5} {incr row} {
 foreach net $risernets {
     set xl [expr {$xa - 2.0 - 1.6 * [lsearch $risernets $net]}]
     r m3 [expr {$xl - 0.2}] [expr {$ya + 1.3}] [expr {$xl + 0.2}] [expr {[dict get $riserkey $net] + 0.2}]
-    pin $net top $xl [expr {$ya + 1.5}]
+    pin $net [expr {[string match F* $net] ? "through" : "top"}] $xl [expr {$ya + 1.5}]
 }
-r m4 [expr {$xa - 10.25}] [expr {$ya + 0.7}] [expr {$xa - 9.75}] [expr {$ya + 4 * $pitchy + 1.3}]
+r m4 [expr {$xa - 10.25}] [expr {$ya + 0.7}] [expr {$xa - 9.75}] $yain
 via3at [expr {$xa - 10.0}] [expr {$ya + 1.0}]
 pin AIN top [expr {$xa - 10.0}] [expr {$ya + 1.0}]
 
@@ -347,7 +370,7 @@ set up {}
 set down {}
 foreach p $pins {
     lassign $p net dir
-    if {$dir eq "down"} { lappend down $net } else { lappend up $net }
+    if {$dir eq "down" || $dir eq "through"} { lappend down $net } else { lappend up $net }
 }
 
 # AIN, CFB, AOUT and each coarse unit's plate F1..F3 get a VSS shield track on each side, because their
@@ -397,7 +420,7 @@ foreach net [lsort -unique [concat $up $down]] {
 }
 foreach p $pins {
     lassign $p net dir px py
-    if {$dir eq "down"} {
+    if {$dir eq "down" || $dir eq "through"} {
         set yt [expr {$ybot - 0.8 * [lsearch $down $net]}]
         set ch b
     } else {
