@@ -43,8 +43,9 @@ proc tap {kind x1 y1 x2 y2} {
 
 # Multi-finger MOS with vertical gates: sources on the even contacts (bar above), drains on the odd ones
 # (bar below), gates joined by a poly bar with its contact at the left, body tap at the right.
+# With sdown a single-finger device takes its source to the lower channel too.
 # (x, y) is the lower left corner of the diffusion. Returns the right edge of the tap.
-proc mos {type x y w l nf d g s b {well 1}} {
+proc mos {type x y w l nf d g s b {well 1} {sdown 0}} {
     set wf [expr {double($w) / $nf}]
     set c 0.17
     set p [expr {$c + 0.2 + $l}]
@@ -80,7 +81,7 @@ proc mos {type x y w l nf d g s b {well 1}} {
             if {$i == 0} {
                 set xs0 $xm
                 stack $xm $ys
-                if {$s ne $d} { pin $s up $xm $ys }
+                if {$s ne $d} { pin $s [expr {$sdown ? "down" : "up"}] $xm $ys }
             } else {
                 stack $xm $ys m2
             }
@@ -153,22 +154,52 @@ proc slot {net} {
     set x [expr {$x + 2.0}]
 }
 
-# bias mirrors and sinks
+# bias mirrors and the pmos diodes they feed
 place n 1 8 1 NBM IBIAS VSS VSS
 place n 40 1 4 IBIAS IBIAS NBM VSS
-place n 2.5 8 1 XN IBIAS VSS VSS
-place n 100 1 8 X IBIAS XN VSS
-place n 2.8 8 1 ON IBIAS VSS VSS
-place n 112 1 8 AOUT IBIAS ON VSS
 place n 0.42 11.2 1 PN IBIAS VSS VSS
 place n 12 1 1 VPC IBIAS PN VSS
+place p 0.42 12 1 VPC VPC VDD VDD
 place n 0.5 10 1 PM IBIAS VSS VSS
 place n 16 1 1 VP1 IBIAS PM VSS
-
-# pmos diodes, follower source, cascode
-place p 0.42 12 1 VPC VPC VDD VDD
 place p 8 4 1 VP1 VP1 VDD VDD
+
+# follower source, then the pmos follower in its own well (body at Y)
 place p 28 4 2 Y VP1 VDD VDD
+place p 80 0.5 8 VSS X Y Y
+slot Y
+
+# nmos follower in an isolated p-well (body at AOUT): deep n-well under a VDD n-well ring
+set x [expr {$x + 2.0}]
+set x3 [expr {$x + 3.2}]
+set right [mos n $x3 0 40 0.5 4 VDD Y AOUT AOUT]
+set hx1 [expr {$x3 - 1.3}]
+set hy1 -1.0
+set hx2 [expr {$right + 1.0}]
+set hy2 11.0
+set dx1 [expr {$hx1 - 1.1}]
+set dy1 [expr {$hy1 - 1.1}]
+set dx2 [expr {$hx2 + 1.1}]
+set dy2 [expr {$hy2 + 1.1}]
+r dnwell $dx1 $dy1 $dx2 $dy2
+ring nwell [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}] 1.6
+tap n [expr {$hx1 - 1.1}] 0 [expr {$hx1 - 0.6}] 10.0
+r li [expr {$hx1 - 0.95}] 0.07 [expr {$hx1 - 0.75}] 9.93
+r mcon [expr {$hx1 - 0.95}] 0.15 [expr {$hx1 - 0.78}] 9.85
+r m1 [expr {$hx1 - 0.98}] -1.3 [expr {$hx1 - 0.75}] 9.91
+stack [expr {$hx1 - 0.865}] -1.3
+pin VDD down [expr {$hx1 - 0.865}] -1.3
+set x [expr {$dx2 + 0.5 + $gap}]
+slot AOUT
+
+# output sink, input sink, input cascode
+place n 112 1 8 AOUT IBIAS ON VSS
+place n 2.8 8 1 ON IBIAS VSS VSS
+place n 2.5 8 1 XN IBIAS VSS VSS
+set xrz $x
+place n 100 1 8 X IBIAS XN VSS
+slot X
+slot XP
 place p 40 1 4 X VPC XP VDD
 
 # input device in a guard ring: n-tap ring in its well, p-tap ring outside
@@ -197,10 +228,6 @@ r m1 [expr {$px1 + 0.035}] [expr {$py1 + 0.09}] [expr {$px1 + 0.435}] [expr {$py
 stack [expr {$px1 + 0.235}] [expr {$py1 + 0.29}]
 pin VSS down [expr {$px1 + 0.235}] [expr {$py1 + 0.29}]
 set x [expr {$px2 + $gap}]
-slot AIN
-
-# pmos follower in its own well (body at Y)
-place p 80 0.5 8 VSS X Y Y
 
 # range inverters
 place n 0.42 0.15 1 RQB RANGE_Q VSS VSS
@@ -208,49 +235,26 @@ place p 0.84 0.15 1 RQB RANGE_Q VDD VDD
 place n 0.42 0.15 1 RQ RQB VSS VSS
 place p 0.84 0.15 1 RQ RQB VDD VDD
 
-slot RQB
-slot RQ
 
-# T-switches, one group per coarse unit, under the Cf1 array; the array's risers drop in the free columns before them
+# T-switches, one group per coarse unit, under the Cf1 array; every pin goes to the lower channel, and the
+# array's risers drop through the free columns before them
 set xsw $x
 set x [expr {$x + 11.0}]
 foreach k {1 2 3} {
-    place n 1 0.5 1 F$k RQ CFB VSS
-    place p 1 0.5 1 F$k RQB CFB VDD
+    place n 1 0.5 1 F$k RQ CFB VSS 1 1
+    place p 1 0.5 1 F$k RQB CFB VDD 1 1
     place n 0.5 0.5 1 F$k RQB F$k VSS
     place p 0.5 0.5 1 F$k RQ F$k VDD
     place n 0.5 0.5 1 CFB RQB CFB VSS
     place p 0.5 0.5 1 CFB RQ CFB VDD
-    slot F$k
-    place n 1 0.5 1 F$k RQB AIN VSS
-    place p 1 0.5 1 F$k RQ AIN VDD
+    place n 1 0.5 1 F$k RQB AIN VSS 1 1
+    place p 1 0.5 1 F$k RQ AIN VDD 1 1
     place n 0.5 0.5 1 F$k RQ F$k VSS
     place p 0.5 0.5 1 F$k RQB F$k VDD
     place n 0.5 0.5 1 AIN RQ AIN VSS
     place p 0.5 0.5 1 AIN RQB AIN VDD
 }
 
-# nmos follower in an isolated p-well (body at AOUT): deep n-well under a VDD n-well ring
-set x [expr {$x + 4.0}]
-set x3 [expr {$x + 3.2}]
-set right [mos n $x3 0 40 0.5 4 VDD Y AOUT AOUT]
-set hx1 [expr {$x3 - 1.3}]
-set hy1 -1.0
-set hx2 [expr {$right + 1.0}]
-set hy2 11.0
-set dx1 [expr {$hx1 - 1.1}]
-set dy1 [expr {$hy1 - 1.1}]
-set dx2 [expr {$hx2 + 1.1}]
-set dy2 [expr {$hy2 + 1.1}]
-r dnwell $dx1 $dy1 $dx2 $dy2
-ring nwell [expr {$dx1 - 0.5}] [expr {$dy1 - 0.5}] [expr {$dx2 + 0.5}] [expr {$dy2 + 0.5}] 1.6
-tap n [expr {$hx1 - 1.1}] 0 [expr {$hx1 - 0.6}] 10.0
-r li [expr {$hx1 - 0.95}] 0.07 [expr {$hx1 - 0.75}] 9.93
-r mcon [expr {$hx1 - 0.95}] 0.15 [expr {$hx1 - 0.78}] 9.85
-r m1 [expr {$hx1 - 0.98}] -1.3 [expr {$hx1 - 0.75}] 9.91
-stack [expr {$hx1 - 0.865}] -1.3
-pin VDD down [expr {$hx1 - 0.865}] -1.3
-set rowright [expr {$dx2 + 0.5}]
 
 
 # passives above the row: RZ, CX, then the Cf1 array over the T-switches
@@ -265,7 +269,7 @@ set toptracks [lsort -unique $nets]
 set ypass [expr {$ytop + 0.8 * ([llength $toptracks] + 8) + 3.0}]
 
 # RZ from the kit's generator, in its own cell centred on its origin
-set xr 4.0
+set xr [expr {$xrz + 1.0}]
 set yr [expr {$ypass + 27.0}]
 load jestr_preamp_rz
 box values 0 0 0 0
@@ -283,7 +287,7 @@ r mcon [expr {$xr + 0.655}] [expr {$yr - 19.835}] [expr {$xr + 0.825}] [expr {$y
 stack [expr {$xr + 0.74}] [expr {$yr - 19.75}]
 pin VSS top [expr {$xr + 0.74}] [expr {$yr - 19.75}]
 
-set xc 9.0
+set xc [expr {$xr + 5.0}]
 set yc [expr {$ypass + 2.5}]
 mim $xc $yc 30 30
 pin VSS top [expr {$xc + 5.0}] [expr {$yc - 0.2}]
@@ -358,11 +362,11 @@ for {set row 0} {$row < 5} {incr row} {
 foreach net $risernets {
     set xl [expr {$xa - 2.0 - 1.6 * [lsearch $risernets $net]}]
     r m3 [expr {$xl - 0.2}] [expr {$ya + 1.3}] [expr {$xl + 0.2}] [expr {[dict get $riserkey $net] + 0.2}]
-    pin $net [expr {[string match F* $net] ? "through" : "top"}] $xl [expr {$ya + 1.5}]
+    pin $net [expr {$net eq "VSS" ? "top" : "through"}] $xl [expr {$ya + 1.5}]
 }
 r m4 [expr {$xa - 10.25}] [expr {$ya + 0.7}] [expr {$xa - 9.75}] $yain
 via3at [expr {$xa - 10.0}] [expr {$ya + 1.0}]
-pin AIN top [expr {$xa - 10.0}] [expr {$ya + 1.0}]
+pin AIN through [expr {$xa - 10.0}] [expr {$ya + 1.0}]
 
 # channels: one m2 track per net above the row (toward the passives) and one below, m3 drops to them,
 # and an m3 link at the left for a net that has tracks in both
@@ -436,6 +440,7 @@ foreach p $pins {
         dict set xmax $key $px
         if {[dict exists $xmin $net]} {
             dict set xmin $key [dict get $xmin $net]
+            dict set xmax $key [dict get $xmax $net]
         }
     }
     if {$px < [dict get $xmin $key]} { dict set xmin $key $px }
