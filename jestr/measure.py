@@ -1,23 +1,4 @@
-"""Jestr measurements: counts per window, quantum from reset intervals, signed dark rate, interval error.
-
-Each channel bench writes its waveforms with ngspice's `wrdata` (single time scale, vector names in the first
-line) into its run folder; `python3 -m jestr.measure BENCH` reads them there ($SIGNOFF_DIR, or --dir) and prints
-one `name = number` line per figure. Anything missing or garbled ends the run with a message and exit status 2:
-a figure is never guessed.
-
-Conventions
-- The detector draws current out of PIX; the benches record that current, positive, through a 0 V sense source.
-- A PULSE is one reset of the channel: a rising edge through 70% of VDD after having been below 30%.
-- The quantum is the charge per reset: the current times the mean interval between resets in a constant-current
-  segment, from the second reset of the segment on (the first interval's phase is unknown). The resets are timed
-  by TRIP's rising edges, which are asynchronous; PULSE lies on the clock's 100 ns grid.
-- Counts are the pulses in a step's window, shifted by the channel's latency (trip to PULSE, measured in the same
-  run as the median delay from each TRIP rise to the next PULSE rise), so that a pulse is counted with the charge
-  that caused it.
-- Dark drift: GOUT falls by VCM - VTH per quantum, so the drift of (VCM - GOUT) over a window, in units of
-  VCM - VTH, is the rate of quanta; the leakage referred to AIN is that rate times the nominal fine quantum,
-  positive in the counting direction.
-"""
+"""Jestr measurements: counts per window, quantum from reset intervals, signed dark rate, interval error."""
 
 from __future__ import annotations
 
@@ -32,9 +13,6 @@ COARSE_Q_FC = 5.28  # nominal coarse quantum, fC (specification)
 
 class MeasureError(Exception):
     """A waveform file is missing, garbled or does not hold what the measurement needs."""
-
-
-# ---------------------------------------------------------------- reading
 
 
 def read_wrdata(path: str) -> dict[str, list[float]]:
@@ -75,9 +53,6 @@ def column(data: dict[str, list[float]], *names: str) -> list[float]:
     raise MeasureError(f"waveform has none of {', '.join(names)}; it has {', '.join(sorted(data))}")
 
 
-# ---------------------------------------------------------------- primitives
-
-
 def rising_edges(t: list[float], v: list[float], low: float, high: float) -> list[float]:
     """Times at which v rises through `high` after having been below `low` (linear interpolation)."""
     if not low < high:
@@ -97,6 +72,42 @@ def rising_edges(t: list[float], v: list[float], low: float, high: float) -> lis
 def falling_edges(t: list[float], v: list[float], low: float, high: float) -> list[float]:
     """Times at which v falls through `low` after having been above `high`."""
     return rising_edges(t, [-x for x in v], -high, -low)
+
+
+@dataclass
+class Excursion:
+    start: float  # s, rising through the level
+    end: float | None  # s, falling through it again; None if the run ends first
+    peak: float  # V
+
+
+def excursions(t: list[float], v: list[float], level: float, rearm: float) -> list[Excursion]:
+    """Each stretch of v above `level`, entered after v was below `rearm`, with its peak. A runt that never
+    reaches a logic high still counts once it passes `level`."""
+    if not rearm < level:
+        raise MeasureError("excursions: the re-arm level must lie below the level")
+    found: list[Excursion] = []
+    armed = bool(v) and v[0] < rearm
+    current: Excursion | None = None
+    for k in range(1, len(v)):
+        if current is None:
+            if v[k] < rearm:
+                armed = True
+            if armed and v[k - 1] < level <= v[k]:
+                frac = (level - v[k - 1]) / (v[k] - v[k - 1])
+                current = Excursion(t[k - 1] + frac * (t[k] - t[k - 1]), None, v[k])
+                armed = False
+        else:
+            current.peak = max(current.peak, v[k])
+            if v[k] < level <= v[k - 1]:
+                frac = (v[k - 1] - level) / (v[k - 1] - v[k])
+                current.end = t[k - 1] + frac * (t[k] - t[k - 1])
+                found.append(current)
+                current = None
+                armed = v[k] < rearm
+    if current is not None:
+        found.append(current)
+    return found
 
 
 @dataclass
@@ -202,9 +213,6 @@ def mean_over(t: list[float], v: list[float], t0: float, t1: float) -> float:
     return sum(pts) / len(pts)
 
 
-# ---------------------------------------------------------------- benches
-
-
 def _vdd() -> float:
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -216,13 +224,22 @@ def _edges(data, name, vdd):
     return rising_edges(data["time"], column(data, f"v({name})", name), 0.3 * vdd, 0.7 * vdd)
 
 
+def _trip_pulses(data, vdd):
+    return excursions(data["time"], column(data, "v(trip)", "trip"), 0.5 * vdd, 0.25 * vdd)
+
+
+def _trips(data, vdd):
+    # every trip counts, runts too: one that the logic misses still stopped the integration
+    return [x.start for x in _trip_pulses(data, vdd)]
+
+
 def ramp(data: dict[str, list[float]], vdd: float, steps: int, extra: int = 0) -> list[str]:
     """A ramp bench: one quantum segment, then `steps` counted steps, then `extra` further steps whose count
     errors are printed under count_error_<n>na."""
     t = data["time"]
     i = column(data, "i(vsense)", "vsense#branch")
     pulses = _edges(data, "pulse", vdd)
-    trips = _edges(data, "trip", vdd)
+    trips = _trips(data, vdd)
     segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
     if len(segs) != 1 + steps + extra:
         raise MeasureError(f"found {len(segs)} constant-current segments, expected {1 + steps + extra}")
@@ -251,7 +268,8 @@ def quantum_bench(data: dict[str, list[float]], vdd: float) -> list[str]:
     t = data["time"]
     i = column(data, "i(vsense)", "vsense#branch")
     pulses = _edges(data, "pulse", vdd)
-    trips = _edges(data, "trip", vdd)
+    trip_pulses = _trip_pulses(data, vdd)
+    trips = [x.start for x in trip_pulses]
     segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
     if len(segs) != 2:
         raise MeasureError(f"found {len(segs)} constant-current segments, expected 2 (fine, then coarse)")
@@ -261,15 +279,24 @@ def quantum_bench(data: dict[str, list[float]], vdd: float) -> list[str]:
         q = quantum(trips, seg)  # from the TRIP edges (PULSE is on the clock's grid)
         out.append(f"{name}_fc = {q * 1e15:.4f}")
         if name == "fine":
-            out += reset_figures(data, vdd, seg, q)
+            out += reset_figures(data, vdd, seg)
+    out += trip_shape(trip_pulses, vdd, segs[0].t0, segs[-1].t1)
     return out
 
 
-def reset_figures(data, vdd: float, seg: Segment, q: float) -> list[str]:
-    """VCM's worst movement around the trips (vcm_step_mv) and the pedestal left on GOUT when RST2 opens, as a
-    share of VCM - VTH after the parked charge is accounted for (pedestal_pct)."""
+def trip_shape(trip_pulses: list[Excursion], vdd: float, t0: float, t1: float) -> list[str]:
+    """Each TRIP's peak as a share of VDD and its width at half VDD, for the trips in [t0, t1]."""
+    inside = [x for x in trip_pulses if t0 <= x.start < t1]
+    if not inside:
+        raise MeasureError("no TRIP inside the counted segments")
+    out = [f"trip_peak_vdd = {x.peak / vdd:.3f}" for x in inside]
+    out += [f"trip_width_ns = {(x.end - x.start) * 1e9:.1f}" for x in inside if x.end is not None]
+    return out
+
+
+def reset_figures(data, vdd: float, seg: Segment) -> list[str]:
+    """VCM's worst movement around the trips (vcm_step_mv) and the threshold VCM - VTH (threshold_mv)."""
     t = data["time"]
-    gout = column(data, "v(gout)", "gout")
     vcm = column(data, "v(vcm)", "vcm")
     vth = column(data, "v(vth)", "vth")
     rb = column(data, "v(resetbar)", "resetbar")
@@ -283,7 +310,8 @@ def reset_figures(data, vdd: float, seg: Segment, q: float) -> list[str]:
     if len(cycles) < 2:
         raise MeasureError(f"only {len(cycles)} complete reset cycles inside the segment")
     cycles = cycles[1:]
-    # VCM: its level over the 1 us before each cycle against its extremes through the cycle
+
+    # VCM over the 1 us before each cycle against its extremes through the cycle
     step = 0.0
     for f, r in cycles:
         base = mean_over(t, vcm, f - 1.0e-6, f - 0.05e-6)
@@ -292,15 +320,7 @@ def reset_figures(data, vdd: float, seg: Segment, q: float) -> list[str]:
     dv = mean_over(t, vcm, seg.t0, seg.t1) - mean_over(t, vth, seg.t0, seg.t1)
     if dv <= 0:
         raise MeasureError("VCM is not above VTH")
-    peds = []
-    for f, r in cycles:
-        before = mean_over(t, gout, r - 60e-9, r - 10e-9)
-        k = slope(t, gout, r + 150e-9, r + 450e-9)
-        after = mean_over(t, gout, r + 150e-9, r + 450e-9) - k * ((r + 300e-9) - r)
-        parked = abs(seg.amps) * (r - f) / q * dv  # GOUT's expected fall from the charge parked on the pixel
-        peds.append(100.0 * ((before - after) - parked) / dv)
-    worst = worst_abs(peds)
-    return [f"vcm_step_mv = {step * 1e3:.3f}", f"pedestal_pct = {worst:.2f}", f"threshold_mv = {dv * 1e3:.1f}"]
+    return [f"vcm_step_mv = {step * 1e3:.3f}", f"threshold_mv = {dv * 1e3:.1f}"]
 
 
 def three_ways(data: dict[str, list[float]], vdd: float) -> list[str]:
@@ -360,11 +380,76 @@ def vdd_step(data: dict[str, list[float]], vdd: float, t_step: float, t_edge: fl
     return [f"step_quanta = {abs(after - before) / dv:.4f}", f"false_counts = {false}"]
 
 
+def range_change(data: dict[str, list[float]], vdd: float) -> list[str]:
+    """Count error of each stretch in which one range is applied, bounded by RANGE_Q's edges, RST_N's fall and
+    the end of the cycle that follows RST_N; each range's quantum comes from its longest stretch."""
+    t = data["time"]
+    i = column(data, "i(vsense)", "vsense#branch")
+    pulses = _edges(data, "pulse", vdd)
+    trips = _trips(data, vdd)
+    range_q = column(data, "v(range_q)", "range_q")
+    rst_n = column(data, "v(rst_n)", "rst_n")
+    resetbar = column(data, "v(resetbar)", "resetbar")
+    segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
+    if len(segs) != 1:
+        raise MeasureError(f"found {len(segs)} constant-current segments, expected 1")
+    seg = segs[0]
+    amps = abs(seg.amps)
+    shift = latency(trips, pulses)
+
+    rst_fall = [x for x in falling_edges(t, rst_n, 0.3 * vdd, 0.7 * vdd) if seg.t0 < x < seg.t1]
+    if len(rst_fall) != 1:
+        raise MeasureError(f"{len(rst_fall)} falls of RST_N inside the segment, expected 1")
+    restart = [x for x in rising_edges(t, resetbar, 0.3 * vdd, 0.7 * vdd) if x > rst_fall[0]]
+    if not restart:
+        raise MeasureError("RESETBAR never rose after RST_N: the channel locked up")
+    range_edges = [x for x in rising_edges(t, range_q, 0.3 * vdd, 0.7 * vdd)
+                   + falling_edges(t, range_q, 0.3 * vdd, 0.7 * vdd) if seg.t0 < x < seg.t1]
+    if len(range_edges) < 2:
+        raise MeasureError(f"RANGE_Q changed {len(range_edges)} times inside the segment, expected at least 2")
+    bounds = sorted([seg.t0, seg.t1, rst_fall[0], restart[0]] + range_edges)
+    stretches = [(a, b) for a, b in zip(bounds, bounds[1:]) if (a, b) != (rst_fall[0], restart[0])]
+
+    def coarse_at(x):
+        return mean_over(t, range_q, x, x + 0.2e-6) > 0.5 * vdd
+
+    quanta = {}
+    for a, b in sorted(stretches, key=lambda ab: ab[0] - ab[1]):
+        quanta.setdefault(coarse_at(a), quantum(trips, Segment(a, b, amps)))
+    if len(quanta) != 2:
+        raise MeasureError("the run holds only one range")
+    out = [f"fine_fc = {quanta[False] * 1e15:.4f}", f"coarse_fc = {quanta[True] * 1e15:.4f}"]
+    for a, b in stretches:
+        n, _, err = count_error(pulses, Segment(a, b, amps), quanta[coarse_at(a)], shift)
+        out.append(f"count = {n}")
+        out.append(f"count_error = {err:.3f}")
+    return out
+
+
+def seq_transistor(data: dict[str, list[float]], vdd: float) -> list[str]:
+    """Pulses of the channel with the d_cosim sequencer and of the one with kit cells, over the current segment
+    and the 2 us after it."""
+    t = data["time"]
+    i = column(data, "i(vsense)", "vsense#branch")
+    segs = [s for s in segments(t, i, min_len=5e-6) if abs(s.amps) > 1e-12]
+    if len(segs) != 1:
+        raise MeasureError(f"found {len(segs)} constant-current segments, expected 1")
+    t0, t1 = segs[0].t0, segs[0].t1 + 2e-6
+    if t[-1] < t1:
+        raise MeasureError("the run ends less than 2 us after the segment")
+    cosim = len(pulses_in(_edges(data, "pulse", vdd), t0, t1))
+    cells = len(pulses_in(_edges(data, "pulse_cells", vdd), t0, t1))
+    if cosim == 0:
+        raise MeasureError("the d_cosim channel gave no PULSE")
+    return [f"count_cosim = {cosim}", f"count_cells = {cells}", f"count_difference = {abs(cosim - cells)}"]
+
+
 def main(argv: list[str]) -> int:
     import argparse
 
     ap = argparse.ArgumentParser(prog="python3 -m jestr.measure", description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["fine_ramp", "coarse_ramp", "quantum", "three_ways", "dark", "vdd_step"])
+    ap.add_argument("bench", choices=["fine_ramp", "coarse_ramp", "quantum", "three_ways", "dark", "vdd_step",
+                                       "range_change", "seq_transistor"])
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
     d = args.dir
@@ -380,6 +465,10 @@ def main(argv: list[str]) -> int:
             out = three_ways(read_wrdata(os.path.join(d, "wave.txt")), vdd)
         elif args.bench == "dark":
             out = dark(read_wrdata(os.path.join(d, "wave.txt")), vdd, 10e-6, 30e-6)
+        elif args.bench == "range_change":
+            out = range_change(read_wrdata(os.path.join(d, "wave.txt")), vdd)
+        elif args.bench == "seq_transistor":
+            out = seq_transistor(read_wrdata(os.path.join(d, "wave.txt")), vdd)
         else:
             out = vdd_step(read_wrdata(os.path.join(d, "wave.txt")), vdd, 15e-6, 1e-6)
     except MeasureError as e:
