@@ -1,7 +1,9 @@
-* preamp_loop_drawn: loop gain of A1 (jestr_preamp) by double injection, on the block as drawn
-* The loop of benches/preamp_loop.sp with its load (jestr_switches with its gate drivers, the detector's 0.5 pF,
-* the 25 x 5x5 MIM Cc into VCM, a 20 Gohm pseudo-resistor from CFB to AIN for the operating point).
-* It reads only the ports, because the extracted netlist renumbers the devices inside the block.
+* jestr preamp_loop_drawn, loop gain of A1 as drawn, by double injection between AOUT and CFB
+* RST1 is held open by a kit nfet pseudo-resistor (gate bisected to 20 Gohm), so the loop has an operating point
+* vds_min_mv is the smallest voltage across a whole current source, taken from node voltages because the
+* extracted netlist of a drawn block renumbers its devices
+* the default gmin would push pA through the pseudo-resistor and move the operating point by tens of mV
+* jestr_switches is no cell of this configuration, so its schematic netlist is included
 .include $ROOT/build/netlist/jestr_switches.spice
 .param coarse=0
 .option gmin=1e-15
@@ -52,7 +54,7 @@ xcc24 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 xcc25 aout vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 .control
 set num_threads=1
-* ---- operating point, integration mode; pseudo-resistor gate by bisection on log(R) toward 20 Gohm ----
+* operating point, integration mode; pseudo-resistor gate by bisection on log(R) toward 20 Gohm
 set lo = 0.3
 set hi = 2.4
 repeat 16
@@ -72,11 +74,19 @@ let rps_gohm = 1e-9/@m.xps.msky130_fd_pr__nfet_01v8[gds]
 let ain_v = v(ain)
 let aout_v = v(aout)
 let idd_ua = -1e6*i(vsup)
+let dv = vector(3)
+let dv[0] = v(xdut.x)
+let dv[1] = v(vdd) - v(xdut.y)
+let dv[2] = v(aout)
+let vds_min_mv = 1e3*vecmin(dv)
 echo "aout_v = $&aout_v"
 echo "ain_v = $&ain_v"
 echo "rps_gohm = $&rps_gohm"
 echo "idd_ua = $&idd_ua"
-* operating point in range: AIN within 0.45..1.45 V, AOUT within 50 mV of AIN, Rps >= 10 Gohm
+echo "vds_min_mv = $&vds_min_mv"
+echo "dc_levels: x = $&v(xdut.x) y = $&v(xdut.y) xp = $&v(xdut.xp) xn = $&v(xdut.xn) nbm = $&v(xdut.nbm) vpc = $&v(xdut.vpc) vp1 = $&v(xdut.vp1) ibias = $&v(ibias)"
+* operating point in range: AIN within 0.45..1.45 V, AOUT within 50 mV of AIN (the AIN leakage, up to 1 pA at
+* fast_hot, flows through the 20 Gohm pseudo-resistor), every current source with a positive VDS, Rps >= 10 Gohm
 let ok = 1
 if ain_v < 0.45
   let ok = 0
@@ -87,11 +97,14 @@ end
 if abs(aout_v - ain_v) > 0.05
   let ok = 0
 end
+if vds_min_mv <= 0
+  let ok = 0
+end
 if rps_gohm < 10
   let ok = 0
 end
 set ok_s = "$&ok"
-* ---- integration mode: double injection ----
+* integration mode: double injection
 alter vz acmag = 1
 alter iz acmag = 0
 ac dec 20 0.1 1g
@@ -128,7 +141,7 @@ if f180 > 0
   set gmg_s = "$&gain_margin_db"
 end
 set g1k_s = "$&g1k"
-* ---- reset mode: RESET high, RESETBAR low ----
+* reset mode: RESET high, RESETBAR low
 alter vrst dc = 0
 alter vrb dc = 0
 op

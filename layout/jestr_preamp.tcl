@@ -34,7 +34,7 @@ proc pin {net dir x y} {
     lappend pins [list $net $dir $x $y]
 }
 
-# tap strip with contact, li and m1, returns the m1 stripe's x centre
+# tap strip with its contact
 proc tap {kind x1 y1 x2 y2} {
     if {$kind eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
     r $d $x1 $y1 $x2 $y2
@@ -235,7 +235,6 @@ place p 0.84 0.15 1 RQB RANGE_Q VDD VDD
 place n 0.42 0.15 1 RQ RQB VSS VSS
 place p 0.84 0.15 1 RQ RQB VDD VDD
 
-
 # T-switches, one group per coarse unit, under the Cf1 array; every pin goes to the lower channel, and the
 # array's risers drop through the free columns before them
 set xsw $x
@@ -254,8 +253,6 @@ foreach k {1 2 3} {
     place n 0.5 0.5 1 AIN RQ AIN VSS
     place p 0.5 0.5 1 AIN RQB AIN VDD
 }
-
-
 
 # passives above the row: RZ, CX, then the Cf1 array over the T-switches
 set ytop 0.0
@@ -472,13 +469,15 @@ foreach net $down {
     incr k
 }
 
-# two drops of different nets closer than the m3 pitch would short
+# two drops of different nets closer than the m3 pitch would short: then the GDS is deleted, so make stops
+set clashes 0
 foreach a $verticals {
     foreach b $verticals {
         lassign $a xa1 ya1 ya2 na
         lassign $b xb1 yb1 yb2 nb
         if {$na ne $nb && abs($xa1 - $xb1) < 0.7 && $ya1 < $yb2 + 0.8 && $yb1 < $ya2 + 0.8} {
             puts "CLASH $a $b"
+            incr clashes
         }
     }
 }
@@ -501,5 +500,5 @@ foreach net $order {
 
 select top cell
 save $cellname
-gds write $cellname
+if {$clashes == 0} { gds write $cellname } else { file delete $cellname.gds }
 quit -noprompt
