@@ -19,7 +19,7 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 
-# implants, wells' helpers and text layers hide the devices at this scale
+# implants, contacts and marker layers hide the devices at this scale
 hidden = {(93, 44), (94, 20), (66, 44), (95, 20), (81, 4), (81, 23), (235, 4)}
 it = view.begin_layers()
 while not it.at_end():
