@@ -1,7 +1,7 @@
 * jestr preamp_loop, loop gain of A1 by double injection between AOUT and CFB
 * RST1 is held open by a kit nfet pseudo-resistor (gate bisected to 20 Gohm), so the loop has an operating point
-* headroom_mv covers the sources' output devices only; the lower halves of the self-cascode sinks sit at the edge
-* of saturation by design, and vds_min_mv is the smallest voltage across a whole source
+* vds_min_mv is the smallest voltage across a whole current source, taken from node voltages because the
+* extracted netlist of a drawn block renumbers its devices
 * the default gmin would push pA through the pseudo-resistor and move the operating point by tens of mV
 .param coarse=0
 .option gmin=1e-15
@@ -72,23 +72,6 @@ let rps_gohm = 1e-9/@m.xps.msky130_fd_pr__nfet_01v8[gds]
 let ain_v = v(ain)
 let aout_v = v(aout)
 let idd_ua = -1e6*i(vsup)
-* headroom over the current sources' output devices and the input transistors
-let hn2 = abs(@m.xdut.xm2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2c.msky130_fd_pr__nfet_01v8[vdsat])
-let hn3 = abs(@m.xdut.xm3c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3c.msky130_fd_pr__nfet_01v8[vdsat])
-let hn4 = abs(@m.xdut.xm4c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm4c.msky130_fd_pr__nfet_01v8[vdsat])
-let hn5 = abs(@m.xdut.xm5c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm5c.msky130_fd_pr__nfet_01v8[vdsat])
-let hps = abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmps.msky130_fd_pr__pfet_01v8[vdsat])
-let hm1 = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vdsat])
-let hc1 = abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
-let hv = vector(7)
-let hv[0] = hn2
-let hv[1] = hn3
-let hv[2] = hn4
-let hv[3] = hn5
-let hv[4] = hps
-let hv[5] = hm1
-let hv[6] = hc1
-let headroom_mv = 1e3*vecmin(hv)
 let dv = vector(3)
 let dv[0] = v(xdut.x)
 let dv[1] = v(vdd) - v(xdut.y)
@@ -98,11 +81,10 @@ echo "aout_v = $&aout_v"
 echo "ain_v = $&ain_v"
 echo "rps_gohm = $&rps_gohm"
 echo "idd_ua = $&idd_ua"
-echo "headroom_mv = $&headroom_mv"
 echo "vds_min_mv = $&vds_min_mv"
 echo "dc_levels: x = $&v(xdut.x) y = $&v(xdut.y) xp = $&v(xdut.xp) xn = $&v(xdut.xn) nbm = $&v(xdut.nbm) vpc = $&v(xdut.vpc) vp1 = $&v(xdut.vp1) ibias = $&v(ibias)"
 * operating point in range: AIN within 0.45..1.45 V, AOUT within 50 mV of AIN (the AIN leakage, up to 1 pA at
-* fast_hot, flows through the 20 Gohm pseudo-resistor), every headroom > 0, Rps >= 10 Gohm
+* fast_hot, flows through the 20 Gohm pseudo-resistor), every current source with a positive VDS, Rps >= 10 Gohm
 let ok = 1
 if ain_v < 0.45
   let ok = 0
@@ -113,7 +95,7 @@ end
 if abs(aout_v - ain_v) > 0.05
   let ok = 0
 end
-if headroom_mv <= 0
+if vds_min_mv <= 0
   let ok = 0
 end
 if rps_gohm < 10
