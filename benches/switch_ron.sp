@@ -4,7 +4,8 @@
 * Ron: each switch closed through its own gate drivers; both terminals at the swept level, 1 mV apart;
 * Ron = 1 mV / current (.dc sweep, 10 mV steps). Figures: ron_max_kohm (once per switch: ISO, RST1, RST2),
 * the same as ron_iso_max_kohm, ron_rst1_max_kohm, ron_rst2_max_kohm, and the worst Ron over each node's own range
-* at this corner (AIN at the preamp's operating level +-0.1 V; GSUM/GOUT at vdd/2 +-0.1 V).
+* at this corner (AIN at the preamp's operating level +-0.1 V; GSUM/GOUT from vdd/2 - 0.1 V to vdd/2 + 0.2 V, so that
+* VCM may move by some tens of mV).
 * Leak: AIN held by a source at the preamp's own reset operating level (found first with RST1 closed);
 * ain_leak_pa > 0 means current out of AIN (the counting direction). .option gmin=1e-15 keeps ngspice's default
 * 1e-12 S junction shunt (1 pA per junction per volt) out of this pA figure.
@@ -77,7 +78,7 @@ setplot dc2
 let lo = $lev - 0.1
 let hi = $lev + 0.1
 let glo = $vddv/2 - 0.1
-let ghi = $vddv/2 + 0.1
+let ghi = $vddv/2 + 0.2
 let n = length(dc1.vv)
 let k = 0
 let riso_op = 0
