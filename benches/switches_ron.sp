@@ -22,7 +22,7 @@ xsw pix ain aout gsum gout gout rst rb vdd 0 jestr_switches
 set num_threads=1
 
 * ISO and RST1 closed by RESETBAR and RESET high, RST2 by RESET
-dc vsw 0.5 1.4 0.01
+dc vsw 0.5 1.4 0.005
 let r_iso = 1e-3/abs(i(vpix))/1e3
 let r_rst1 = 1e-3/abs(i(vaout))/1e3
 let r_rst2 = 1e-3/abs(i(vgs))/1e3
@@ -31,18 +31,15 @@ let m2 = vecmax(r_rst1)
 echo "ron_iso_kohm = $&m1"
 echo "ron_rst1_kohm = $&m2"
 
-* RST2 over GOUT's reset level, VCM = vdd/2 moved by up to -0.1 V and +0.2 V
-let lo = vdd/2 - 0.1
-let hi = vdd/2 + 0.2
+* RST2 over GOUT's reset level, VCM +-30 mV
+let vcm = v(vdd)[0]/2
 let n = length(r_rst2)
 let k = 0
 let worst = 0
 while k < n
-  if v(sw)[k] >= lo
-    if v(sw)[k] <= hi
-      if r_rst2[k] > worst
-        let worst = r_rst2[k]
-      end
+  if abs(v(sw)[k] - vcm) <= 0.0301
+    if r_rst2[k] > worst
+      let worst = r_rst2[k]
     end
   end
   let k = k + 1

@@ -9,7 +9,7 @@ snap internal
 set grid 200
 proc u {x} { return [expr {int(round($x * $::grid))}] }
 
-# name, type (n, nlvt, p, plvt, ptap, ntap), W, L, drain, gate, source; columns from left to right
+# name, type (n, p, ptap, ntap), W, L, drain, gate, source; columns from left to right
 set devices {
     MNR1 n 0.42 0.15 RB1 RESET VSS
     MPR1 p 0.84 0.15 RB1 RESET VDD
@@ -58,12 +58,13 @@ set devices {
     MDPRST1B p 1 0.15 AOUT R1 AOUT
     TAPN4 ptap 0 0 VSS - -
     TAPP4 ntap 0 0 VDD - -
-    MDNRST2A nlvt 1 0.15 GSUM C2B GSUM
-    MDPRST2A plvt 1 0.35 GSUM C2 GSUM
-    MNRST2 nlvt 2 0.15 GSUM C2 GOUT
-    MPRST2 plvt 2 0.35 GOUT C2B GSUM
-    MDNRST2B nlvt 1 0.15 GOUT C2B GOUT
-    MDPRST2B plvt 1 0.35 GOUT C2 GOUT
+    MDNRST2A n 5 0.15 GSUM C2B GSUM
+    MDPRST2A p 2 0.15 GSUM C2 GSUM
+    MNRST2A n 5 0.15 GSUM C2 GOUT
+    MPRST2 p 4 0.15 GOUT C2B GSUM
+    MNRST2B n 5 0.15 GOUT C2 GSUM
+    MDNRST2B n 5 0.15 GOUT C2B GOUT
+    MDPRST2B p 2 0.15 GOUT C2 GOUT
     MDNRST2C n 1 0.15 GMID C2BD GMID
     MDPRST2C p 1 0.15 GMID C2D GMID
     MNRST2M n 2 0.15 GMID C2D GOUT
@@ -93,7 +94,7 @@ proc rects {cell layer} {
 
 proc bounds {cell} {
     set b {1e9 1e9 -1e9 -1e9}
-    foreach layer {nwell ndiff pdiff poly locali metal1 nmos pmos nmoslvt pmoslvt} {
+    foreach layer {nwell ndiff pdiff poly locali metal1 nmos pmos} {
         foreach r [rects $cell $layer] {
             lassign $r x1 y1 x2 y2
             lassign $b a1 b1 a2 b2
@@ -111,7 +112,7 @@ proc paintbox {layer x1 y1 x2 y2} {
 # devices, each drawn by the kit in its own cell: contacts up to metal1, gate contact towards the channel between the rows
 foreach {name type w l d g s} $devices {
     if {[string match *tap $type]} continue
-    set base [dict get {n nfet_01v8 nlvt nfet_01v8_lvt p pfet_01v8 plvt pfet_01v8_lvt} $type]
+    set base [dict get {n nfet_01v8 p pfet_01v8} $type]
     set pmos [string match p* $type]
     load sw_$name
     box values 0 0 0 0
@@ -145,7 +146,7 @@ foreach {name type w l d g s} $devices {
     }
     set xorigin($name) [expr {$x - $bx1}]
     set x [expr {$x + $bx2 - $bx1 + $gap}]
-    if {$type in {n nlvt ptap}} {
+    if {$type in {n ptap}} {
         set nbottom [expr {min($nbottom, $by1 - $by2)}]
     } else {
         set pheight [expr {max($pheight, $by2 - $by1)}]
@@ -162,7 +163,7 @@ set nets(s) {}
 set nets(m) {}
 set nets(n) {}
 foreach {name type w l d g s} $devices {
-    set pmos [expr {$type in {p plvt ntap}}]
+    set pmos [expr {$type in {p ntap}}]
     set sd [expr {$pmos ? "n" : "s"}]
     foreach net [list $d $s] { if {$net ne "-" && $net ni $nets($sd)} { lappend nets($sd) $net } }
     if {$g ne "-" && $g ni $nets(m)} { lappend nets(m) $g }
@@ -181,7 +182,7 @@ foreach net $nets(n) { set track(n,$net) [expr {$yn0 + [lsearch $nets(n) $net] *
 # place devices and taps; stubs from each contact to its track
 foreach {name type w l d g s} $devices {
     set x0 $xorigin($name)
-    set pmos [expr {$type in {p plvt ntap}}]
+    set pmos [expr {$type in {p ntap}}]
     if {[string match *tap $type]} {
         lassign $tapbox bx1 by1 bx2 by2
         set y0 [expr {$pmos ? $pbottom + [u 0.3] - $by1 : -[u 0.2] - $by2}]

@@ -246,24 +246,24 @@ C {lab_pin.sym} 700 1760 0 0 {name=l150 lab=R1}
 C {lab_pin.sym} 740 1790 0 1 {name=l151 lab=AOUT}
 C {lab_pin.sym} 740 1760 0 1 {name=l152 lab=VDD}
 T {MDPRST1B: W=1 L=0.15: half-size dummy on AOUT, opposite phase} 780 1700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=MNRST2 W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=MNRST2A W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1730 0 1 {name=l153 lab=GSUM}
 C {lab_pin.sym} 1220 1760 0 0 {name=l154 lab=C2}
 C {lab_pin.sym} 1260 1790 0 1 {name=l155 lab=GOUT}
 C {lab_pin.sym} 1260 1760 0 1 {name=l156 lab=VSS}
-T {MNRST2: W=10 L=0.15 nf=2: RST2 NMOS, carries RST2 alone at slow_cold, where VCM is 0.85 V and the PMOS is nearly off} 1300 1700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 1760 0 0 {name=MPRST2 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MNRST2A: W=5 L=0.15: RST2 NMOS, first of two equal fingers; they carry RST2 alone at slow_cold, where VCM is 0.85 V and the PMOS is nearly off} 1300 1700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1760 0 0 {name=MPRST2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1730 0 1 {name=l157 lab=GSUM}
 C {lab_pin.sym} 1740 1760 0 0 {name=l158 lab=C2B}
 C {lab_pin.sym} 1780 1790 0 1 {name=l159 lab=GOUT}
 C {lab_pin.sym} 1780 1760 0 1 {name=l160 lab=VDD}
-T {MPRST2: W=4 L=0.15 nf=2: RST2 PMOS, for GOUT near VDD at power-on; kept small for injection} 1820 1700 0 0 0.15 0.15 {}
+T {MPRST2: W=4 L=0.15: RST2 PMOS, for GOUT near VDD at power-on; kept small for injection} 1820 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 1760 0 0 {name=MDNRST2A W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 1730 0 1 {name=l161 lab=GSUM}
 C {lab_pin.sym} 2260 1760 0 0 {name=l162 lab=C2B}
 C {lab_pin.sym} 2300 1790 0 1 {name=l163 lab=GSUM}
 C {lab_pin.sym} 2300 1760 0 1 {name=l164 lab=VSS}
-T {MDNRST2A: W=5 L=0.15: half-size dummy on GSUM, one finger of the switch's width} 2340 1700 0 0 0.15 0.15 {}
+T {MDNRST2A: W=5 L=0.15: half-size dummy on GSUM, opposite phase} 2340 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1760 0 0 {name=MDPRST2A W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1730 0 1 {name=l165 lab=GSUM}
 C {lab_pin.sym} 2780 1760 0 0 {name=l166 lab=C2}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 220 1990 0 1 {name=l169 lab=GOUT}
 C {lab_pin.sym} 180 2020 0 0 {name=l170 lab=C2B}
 C {lab_pin.sym} 220 2050 0 1 {name=l171 lab=GOUT}
 C {lab_pin.sym} 220 2020 0 1 {name=l172 lab=VSS}
-T {MDNRST2B: W=5 L=0.15: half-size dummy on GOUT, one finger of the switch's width} 260 1960 0 0 0.15 0.15 {}
+T {MDNRST2B: W=5 L=0.15: half-size dummy on GOUT, opposite phase} 260 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2020 0 0 {name=MDPRST2B W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1990 0 1 {name=l173 lab=GOUT}
 C {lab_pin.sym} 700 2020 0 0 {name=l174 lab=C2}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 1260 1990 0 1 {name=l177 lab=GMID}
 C {lab_pin.sym} 1220 2020 0 0 {name=l178 lab=C2D}
 C {lab_pin.sym} 1260 2050 0 1 {name=l179 lab=GOUT}
 C {lab_pin.sym} 1260 2020 0 1 {name=l180 lab=VSS}
-T {MNRST2M: W=2 L=0.15: RST2 second gate, shorts RZ in reset: 0.25 Mohm at slow_cold against RZ's 4.6 Mohm} 1300 1960 0 0 0.15 0.15 {}
+T {MNRST2M: W=2 L=0.15: RST2 second gate, shorts RZ in reset: under 0.1 Mohm at VCM, slow_cold, against RZ's 2.3 Mohm} 1300 1960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 2020 0 0 {name=MPRST2M W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1990 0 1 {name=l181 lab=GMID}
 C {lab_pin.sym} 1740 2020 0 0 {name=l182 lab=C2BD}
@@ -324,3 +324,9 @@ C {lab_pin.sym} 1220 2280 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 1260 2310 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1260 2280 0 1 {name=l204 lab=VSS}
 T {MLK: W=0.42 L=2: defined leak out of AIN: off and long; outweighs AIN's p+ junctions at tt and fast_hot} 1300 2220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 2280 0 0 {name=MNRST2B W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 2250 0 1 {name=l205 lab=GSUM}
+C {lab_pin.sym} 1740 2280 0 0 {name=l206 lab=C2}
+C {lab_pin.sym} 1780 2310 0 1 {name=l207 lab=GOUT}
+C {lab_pin.sym} 1780 2280 0 1 {name=l208 lab=VSS}
+T {MNRST2B: W=5 L=0.15: RST2 NMOS, second finger (10 um in all: 15 kohm at VCM + 30 mV, slow_cold)} 1820 2220 0 0 0.15 0.15 {}
