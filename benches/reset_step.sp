@@ -4,8 +4,10 @@
 vdd vdd 0 {vdd}
 
 * sequencer stand-in: power-on, its first cycle, then one cycle as a trip starts it (fine range, no input)
-vrst reset 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0 4.05u 0 4.051u {vdd} 4.25u {vdd} 4.251u 0)
-vrb resetbar 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 2.3u 0 2.301u {vdd} 4u {vdd} 4.001u 0 4.35u 0 4.351u {vdd})
+vrst reset_s 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0 4.05u 0 4.051u {vdd} 4.25u {vdd} 4.251u 0)
+rrst reset_s reset 1k
+vrb resetbar_s 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 2.3u 0 2.301u {vdd} 4u {vdd} 4.001u 0 4.35u 0 4.351u {vdd})
+rrb resetbar_s resetbar 1k
 
 * A2 with its switches and comparator, A1 replaced by a source with its output resistance (1/gm of its NMOS
 * follower at 1.66 uA); ISO and RST1 switch between equal sources, so GOUT sees RST2 alone

@@ -58,19 +58,22 @@ set devices {
     MDPRST1B p 1 0.15 AOUT R1 AOUT
     TAPN4 ptap 0 0 VSS - -
     TAPP4 ntap 0 0 VDD - -
-    MDNRST2A n 5 0.15 GSUM C2B GSUM
-    MDPRST2A p 2 0.15 GSUM C2 GSUM
-    MNRST2A n 5 0.15 GSUM C2 GOUT
-    MPRST2 p 4 0.15 GOUT C2B GSUM
-    MNRST2B n 5 0.15 GOUT C2 GSUM
-    MDNRST2B n 5 0.15 GOUT C2B GOUT
-    MDPRST2B p 2 0.15 GOUT C2 GOUT
     MDNRST2C n 1 0.15 GMID C2BD GMID
     MDPRST2C p 1 0.15 GMID C2D GMID
     MNRST2M n 2 0.15 GMID C2D GOUT
     MPRST2M p 2 0.15 GOUT C2BD GMID
     MDNRST2D n 1 0.15 GOUT C2BD GOUT
     MDPRST2D p 1 0.15 GOUT C2D GOUT
+    TAPN6 ptap 0 0 VSS - -
+    TAPP6 ntap 0 0 VDD - -
+    MDNRST2A n 5 0.15 GSUM C2B GSUM
+    MDPRST2A p 2 0.15 GSUM C2 GSUM
+    MNRST2A n 5 0.15 GSUM C2 GOUT
+    MPRST2A p 2 0.15 GOUT C2B GSUM
+    MNRST2B n 5 0.15 GOUT C2 GSUM
+    MPRST2B p 2 0.15 GSUM C2B GOUT
+    MDNRST2B n 5 0.15 GOUT C2B GOUT
+    MDPRST2B p 2 0.15 GOUT C2 GOUT
     TAPN5 ptap 0 0 VSS - -
     TAPP5 ntap 0 0 VDD - -
 }
@@ -131,7 +134,7 @@ set tapbox [list [u -0.3] [u -0.5] [u 0.3] [u 0.5]]
 load jestr_switches
 box values 0 0 0 0
 set gap [u 0.6]
-set pitch [u 0.6]
+set pitch [u 1.2]
 set edge [u 0.6]
 
 # columns and row heights
@@ -167,6 +170,13 @@ foreach {name type w l d g s} $devices {
     set sd [expr {$pmos ? "n" : "s"}]
     foreach net [list $d $s] { if {$net ne "-" && $net ni $nets($sd)} { lappend nets($sd) $net } }
     if {$g ne "-" && $g ni $nets(m)} { lappend nets(m) $g }
+}
+
+# GSUM takes the track next to the rows with the supply beside it: short stubs, and no switching net or GOUT
+# runs next to it
+foreach {ch supply} {s VSS n VDD} {
+    set rest [lsearch -all -inline -not -regexp $nets($ch) "^($supply|GSUM)\$"]
+    set nets($ch) [concat [list GSUM $supply] $rest]
 }
 
 # channel m: tracks from the NMOS row's top up; PMOS row above it
@@ -217,18 +227,26 @@ foreach {name type w l d g s} $devices {
 # one nwell over the PMOS row
 paintbox nwell 0 $pbottom $xend $ptop
 
-# risers: AIN's in the middle of its devices (over MLK), the others to the right of the rows
-set xr [expr {$xend + [u 1.0]}]
+# risers: the analog nets' beside their own devices, so that their tracks stay short and clear of the gate
+# drivers; the drivers' nets to the left of the rows, where their devices are. GSUM and GMID rise over a tap
+# column, since a riser over a device runs along its gate stub and couples to one phase only.
+set local {PIX MDNISOA AIN MLK AOUT MDNRST1B GMID TAPN4 GSUM TAPN6 GOUT MNRST2B}
+set xl [expr {-[u 1.0]}]
 foreach net [lsort -unique [concat $nets(s) $nets(m) $nets(n)]] {
     set in {}
     foreach ch {s m n} { if {$net in $nets($ch)} { lappend in $ch } }
     if {[llength $in] < 2} continue
-    if {$net eq "AIN"} {
-        lassign [lindex $cell(MLK) 0] bx1 by1 bx2 by2
-        set riser($net) [expr {$xorigin(MLK) + ($bx1 + $bx2) / 2}]
+    if {[dict exists $local $net]} {
+        set device [dict get $local $net]
+        if {[string match TAP* $device]} {
+            set riser($net) $xorigin($device)
+        } else {
+            lassign [lindex $cell($device) 0] bx1 by1 bx2 by2
+            set riser($net) [expr {$xorigin($device) + ($bx1 + $bx2) / 2}]
+        }
     } else {
-        set riser($net) $xr
-        set xr [expr {$xr + [u 0.9]}]
+        set riser($net) $xl
+        set xl [expr {$xl - [u 0.9]}]
     }
 }
 

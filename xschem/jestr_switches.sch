@@ -252,12 +252,12 @@ C {lab_pin.sym} 1220 1760 0 0 {name=l154 lab=C2}
 C {lab_pin.sym} 1260 1790 0 1 {name=l155 lab=GOUT}
 C {lab_pin.sym} 1260 1760 0 1 {name=l156 lab=VSS}
 T {MNRST2A: W=5 L=0.15: RST2 NMOS, first of two equal fingers; they carry RST2 alone at slow_cold, where VCM is 0.85 V and the PMOS is nearly off} 1300 1700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 1760 0 0 {name=MPRST2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1760 0 0 {name=MPRST2A W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1730 0 1 {name=l157 lab=GSUM}
 C {lab_pin.sym} 1740 1760 0 0 {name=l158 lab=C2B}
 C {lab_pin.sym} 1780 1790 0 1 {name=l159 lab=GOUT}
 C {lab_pin.sym} 1780 1760 0 1 {name=l160 lab=VDD}
-T {MPRST2: W=4 L=0.15: RST2 PMOS, for GOUT near VDD at power-on; kept small for injection} 1820 1700 0 0 0.15 0.15 {}
+T {MPRST2A: W=2 L=0.15: RST2 PMOS, first of two fingers, for GOUT near VDD at power-on; each finger of every RST2 device has its dummy finger's width, so the gates' wiring couples equally to GSUM} 1820 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 1760 0 0 {name=MDNRST2A W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 1730 0 1 {name=l161 lab=GSUM}
 C {lab_pin.sym} 2260 1760 0 0 {name=l162 lab=C2B}
@@ -330,3 +330,9 @@ C {lab_pin.sym} 1740 2280 0 0 {name=l206 lab=C2}
 C {lab_pin.sym} 1780 2310 0 1 {name=l207 lab=GOUT}
 C {lab_pin.sym} 1780 2280 0 1 {name=l208 lab=VSS}
 T {MNRST2B: W=5 L=0.15: RST2 NMOS, second finger (10 um in all: 15 kohm at VCM + 30 mV, slow_cold)} 1820 2220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 2280 0 0 {name=MPRST2B W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 2250 0 1 {name=l209 lab=GSUM}
+C {lab_pin.sym} 2260 2280 0 0 {name=l210 lab=C2B}
+C {lab_pin.sym} 2300 2310 0 1 {name=l211 lab=GOUT}
+C {lab_pin.sym} 2300 2280 0 1 {name=l212 lab=VDD}
+T {MPRST2B: W=2 L=0.15: RST2 PMOS, second finger} 2340 2220 0 0 0.15 0.15 {}
