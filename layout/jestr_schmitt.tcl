@@ -162,6 +162,16 @@ proc place {args} {
 place n 1 2 1 IBIAS IBIAS VSS VSS
 place n 9 2 9 TAIL IBIAS VSS VSS
 
+# R1 short with its half-size dummies and gate drivers
+place p 0.84 0.15 1 INB INTEG VDD VDD
+place n 0.42 0.15 1 INB INTEG VSS VSS
+place p 0.84 0.15 1 INP INB VDD VDD
+place n 0.42 0.15 1 INP INB VSS VSS
+place n 1 0.15 1 VREF INB VREF VSS
+place n 2 0.15 1 VREF INP VTH VSS
+place p 2 0.15 1 VREF INB VTH VDD
+place p 1 0.15 1 VREF INP VREF VDD
+
 # pair ABBA between dummies, each half W = 4 in two fingers
 place n 2 1 1 VSS VSS VSS VSS
 place n 4 1 2 YA VIN TAIL VSS
@@ -193,19 +203,9 @@ place p 0.42 0.15 1 TRIPB TRIP VDD VDD
 place n 0.42 0.15 1 TRIPB TRIP VSS VSS
 place p 0.42 0.15 1 TRH TRIPB VDD VDD
 place n 0.42 0.15 1 TRH TRIPB VSS VSS
-
-# R1 short with its half-size dummies and gate drivers
-place p 0.84 0.15 1 INB INTEG VDD VDD
-place n 0.42 0.15 1 INB INTEG VSS VSS
-place p 0.84 0.15 1 INP INB VDD VDD
-place n 0.42 0.15 1 INP INB VSS VSS
-place n 1 0.15 1 VREF INB VREF VSS
-place n 2 0.15 1 VREF INP VTH VSS
-place p 2 0.15 1 VREF INB VTH VDD
-place p 1 0.15 1 VREF INP VREF VDD
 set xrow $x
 
-# resistors above the upper channel: R2 as 64 segments of 100 um, R1 as two of 110 um
+# resistors above the upper channel: R1 as four segments of 55 um, R2 as 128 of 50 um
 set ytop 0.0
 foreach p $pins {
     if {[lindex $p 1] eq "up" && [lindex $p 3] > $ytop} { set ytop [lindex $p 3] }
@@ -214,8 +214,8 @@ set ytop [expr {$ytop + 1.5}]
 set nets {}
 foreach p $pins { lappend nets [lindex $p 0] }
 set ypass [expr {$ytop + 0.8 * ([llength [lsort -unique $nets]] + 3) + 3.0}]
-serpentine 1.1 $ypass 64 100 1.2 TRH VREF
-serpentine 80.1 $ypass 2 110 1.2 VREF VTH
+serpentine 1.1 $ypass 4 55 1.2 VTH VREF
+serpentine 7.1 $ypass 128 50 1.2 VREF TRH
 
 # channels: one m2 track per net above the row and one below, m3 drops to them,
 # and an m3 link at the left for a net that has tracks in both
@@ -225,9 +225,13 @@ foreach p $pins {
     lassign $p net dir
     if {$dir eq "down"} { lappend down $net } else { lappend up $net }
 }
+# the fast nets nearest the row with free tracks (-) between them, since YA to YB coupling counts twice
 proc order {nets} {
     set out {}
-    foreach net [lsort -unique $nets] { if {$net ne "VSS"} { lappend out $net } }
+    foreach net {YA - - YB - - Z - N1} {
+        if {$net eq "-" || [lsearch $nets $net] >= 0} { lappend out $net }
+    }
+    foreach net [lsort -unique $nets] { if {[lsearch [concat $out VSS] $net] < 0} { lappend out $net } }
     if {[lsearch $nets VSS] >= 0} { lappend out VSS }
     return $out
 }
@@ -242,7 +246,7 @@ set xlink -4.0
 set xmin {}
 set xmax {}
 foreach net [lsort -unique [concat $up $down]] {
-    if {[lsearch $up $net] >= 0 && [lsearch $down $net] >= 0} {
+    if {$net ne "-" && [lsearch $up $net] >= 0 && [lsearch $down $net] >= 0} {
         set yt [expr {$ytop + 0.8 * [lsearch $up $net]}]
         set yb [expr {$ybot - 0.8 * [lsearch $down $net]}]
         set xl $xlink
@@ -282,14 +286,16 @@ foreach p $pins {
 set k 0
 foreach net $up {
     set yt [expr {$ytop + 0.8 * $k}]
-    r m2 [expr {[dict get $xmin t$net] - 0.2}] [expr {$yt - 0.2}] [expr {[dict get $xmax t$net] + 0.2}] [expr {$yt + 0.2}]
     incr k
+    if {$net eq "-"} continue
+    r m2 [expr {[dict get $xmin t$net] - 0.2}] [expr {$yt - 0.2}] [expr {[dict get $xmax t$net] + 0.2}] [expr {$yt + 0.2}]
 }
 set k 0
 foreach net $down {
     set yb [expr {$ybot - 0.8 * $k}]
-    r m2 [expr {[dict get $xmin b$net] - 0.2}] [expr {$yb - 0.2}] [expr {[dict get $xmax b$net] + 0.2}] [expr {$yb + 0.2}]
     incr k
+    if {$net eq "-"} continue
+    r m2 [expr {[dict get $xmin b$net] - 0.2}] [expr {$yb - 0.2}] [expr {[dict get $xmax b$net] + 0.2}] [expr {$yb + 0.2}]
 }
 
 # two drops of different nets closer than the m3 pitch would short: then the GDS is deleted, so make stops
