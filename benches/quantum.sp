@@ -4,8 +4,8 @@
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-* ngspice's default gmin adds pA of false leakage at AIN
-.option gmin=1e-15
+* default gmin: at 1e-15 the operating point fails at slow_cold with the extracted preamp, and the
+* default's pA at AIN are small against the smallest input current
 vdd vdd 0 {vdd}
 * power-on reset until 5 us, since A1 takes up to 3.7 us to settle from the start (ff, 1.9 V, -40 C, passives high);
 * again from 27 us to 29 us

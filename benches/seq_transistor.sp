@@ -6,7 +6,8 @@
 .include $ROOT/build/seq/jestr_seq_hd.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-.option gmin=1e-15
+* default gmin: at 1e-15 the operating point fails at slow_cold with the extracted preamp, and the
+* default's pA at AIN are small against the smallest input current
 vdd vdd 0 {vdd}
 vrstb rstb 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vrngb rngb 0 {vdd}

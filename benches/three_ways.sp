@@ -4,8 +4,8 @@
 .include $ROOT/spice/jestr_channel.spice
 .include $ROOT/benches/include/stimulus.spice
 .include $ROOT/benches/include/channel_harness.spice
-* ngspice's default gmin adds pA of false leakage at AIN
-.option gmin=1e-15
+* default gmin: at 1e-15 the operating point fails at slow_cold with the extracted preamp, and the
+* default's pA at AIN are small against the smallest input current
 vdd vdd 0 {vdd}
 * RST_N low until 3 us, 51-53 us, 79-81 us
 vrstb rstb 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 51u 0 51.001u {vdd} 53u {vdd} 53.001u 0

@@ -214,3 +214,11 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     range gets 1.9 Mohm and the fine range 2.3 Mohm. At tt (schematic, `signoff sim signoff/jestr.toml coarse_ramp
     fine_ramp --corner tt`): coarse count_error at most 0.77 (rtd -1.52 to +1.42%), fine at most 0.92. A2's margin
     is 66.6 to 67.4 deg on both ranges at the three corners (gain_loop with coarse = 0 and 1).
+
+## Operating point with the drawn core
+39. **Every channel bench stopped at slow_cold once the preamp was simulated from its layout** ("Too many
+    iterations without convergence", no data). With gmin at 1e-15 the operating point failed, ngspice fell back
+    to a transient one, and d_cosim's event loop repeated that until it gave up. The schematic preamp in the same
+    deck converged. Fix: the counting benches (ramps, quantum, three_ways, range_change, seq_transistor) use the
+    default gmin, whose pA at AIN are small against their smallest current (0.25 nA). dark and vdd_step, which
+    measure the leakage itself, keep 1e-15; at slow_cold they still do not run (listed).
