@@ -17,7 +17,7 @@ va ain 0 {0.55*vdd}
 va1 aout_s 0 {0.55*vdd}
 raout aout_s aout 20k
 xsw ain ain aout gsum gout gmid reset resetbar vdd 0 jestr_switches
-xgain aout gsum gout gout gmid vcm ib_gain vdd 0 jestr_gain
+xgain aout gsum gout gout gmid vcm 0 ib_gain vdd 0 jestr_gain
 xsch gout vth resetbar trip ib_sch vdd 0 jestr_schmitt
 ctrip trip 0 5f
 
