@@ -222,3 +222,16 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     deck converged. Fix: the counting benches (ramps, quantum, three_ways, range_change, seq_transistor) use the
     default gmin, whose pA at AIN are small against their smallest current (0.25 nA). dark and vdd_step, which
     measure the leakage itself, keep 1e-15; at slow_cold they still do not run (listed).
+
+## Reset switches
+40. **RST2 held open until RESET widened the quantum's corner spread.** To keep TRIP at full swing, RST2 was moved
+    onto a set-dominant latch that closed it on RESET rather than when RESETBAR fell, with a 10 um standard-Vt
+    NMOS and ISO interlocked behind it. TRIP then stayed high until RESET (peak 1.0 VDD, 210 to 310 ns), but the
+    fine quantum spread from 0.72 fC (fast_hot) to 1.25 fC (slow_cold), against 1.33 to 1.52 fC before
+    (quantum, schematic, same comparator and A2). reset_step showed why: GOUT moved in the counting direction by
+    5 to 24% of the threshold when ISO closed (restore_pct), and RST2's own step was +1.7 to +5.8% (pedestal_pct),
+    both greatest at fast_hot. The drawn version of that block met its pedestal row only through its wiring
+    couplings. Reverted to the earlier switches (RST2 closed while RESETBAR is low or RESET is high); their
+    pedestal is -0.7 to -7.8% of the threshold, and TRIP is again a short pulse (3 to 5 ns, peak 0.89 to 0.97
+    VDD with the present comparator). The drawn switches were withdrawn with the schematic they matched.
+    RST2's on-resistance is now judged at GOUT's reset level, VCM +-30 mV: 18.8 kohm at slow_cold.
