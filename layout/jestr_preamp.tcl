@@ -236,23 +236,26 @@ place n 0.42 0.15 1 RQ RQB VSS VSS
 place p 0.84 0.15 1 RQ RQB VDD VDD
 
 # T-switches, one group per coarse unit, under the Cf1 array; every pin goes to the lower channel, and the
-# array's risers drop through the free columns before them
+# array's risers drop through the free columns before them. Each group keeps the devices on its plate F1..F3 together,
+# so the plate's track is short, and its devices sit at the closest pitch that the m3 drops allow.
 set xsw $x
 set x [expr {$x + 11.0}]
+set gap 1.3
 foreach k {1 2 3} {
+    place n 0.5 0.5 1 CFB RQB CFB VSS
+    place p 0.5 0.5 1 CFB RQ CFB VDD
     place n 1 0.5 1 F$k RQ CFB VSS 1 1
     place p 1 0.5 1 F$k RQB CFB VDD 1 1
     place n 0.5 0.5 1 F$k RQB F$k VSS
     place p 0.5 0.5 1 F$k RQ F$k VDD
-    place n 0.5 0.5 1 CFB RQB CFB VSS
-    place p 0.5 0.5 1 CFB RQ CFB VDD
-    place n 1 0.5 1 F$k RQB AIN VSS 1 1
-    place p 1 0.5 1 F$k RQ AIN VDD 1 1
     place n 0.5 0.5 1 F$k RQ F$k VSS
     place p 0.5 0.5 1 F$k RQB F$k VDD
+    place n 1 0.5 1 F$k RQB AIN VSS 1 1
+    place p 1 0.5 1 F$k RQ AIN VDD 1 1
     place n 0.5 0.5 1 AIN RQ AIN VSS
     place p 0.5 0.5 1 AIN RQB AIN VDD
 }
+set gap 2.6
 
 # passives above the row: RZ, CX, then the Cf1 array over the T-switches
 set ytop 0.0
@@ -305,14 +308,15 @@ for {set row 0} {$row < 5} {incr row} {
     set yl [expr {$ya + $row * $pitchy}]
     set yu [expr {$yl + 6.5}]
 
-    # lane: VSS, then each net of this row between VSS shields
-    set lane {VSS}
+    # lane: VSS for the dummies, a free track, then the nets of this row
+    set lane {VSS -}
     foreach {key unit} $units {
-        if {[lindex $key 1] == $row} { lappend lane [lindex $unit 1] VSS }
+        if {[lindex $key 1] == $row} { lappend lane [lindex $unit 1] }
     }
     set k 0
     set xain {}
     foreach net $lane {
+        if {$net eq "-"} { incr k; continue }
         set yt [expr {$yl + 1.5 + 0.8 * $k}]
         set xl [expr {$xa - 2.0 - 1.6 * [lsearch $risernets $net]}]
         set xe [expr {$xa + 5 * $pitchx}]
@@ -374,11 +378,12 @@ foreach p $pins {
     if {$dir eq "down" || $dir eq "through"} { lappend down $net } else { lappend up $net }
 }
 
-# AIN, CFB, AOUT and each coarse unit's plate F1..F3 get a VSS shield track on each side, because their
-# coupling adds straight to Cf1; VSS is the farthest track, so its link crosses every shield.
+# AIN, the plates F1..F3, CFB and AOUT lie side by side between two VSS shields. The plates follow AIN on fine and
+# CFB on coarse, and CFB is tied to AOUT, so coupling among these tracks only adds to Cf1, while coupling to VSS would
+# hold charge that each reset loses. AIN and CFB never touch. VSS is the farthest track, so its link crosses every shield.
 proc order {nets} {
     set out {}
-    foreach net {S AIN S CFB S F1 S F2 S F3 S AOUT S} {
+    foreach net {S AIN F1 F2 F3 CFB AOUT S} {
         if {$net eq "S"} {
             if {[lindex $out end] ne "S"} { lappend out S }
         } elseif {[lsearch $nets $net] >= 0} {
