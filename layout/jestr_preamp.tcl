@@ -43,9 +43,10 @@ proc tap {kind x1 y1 x2 y2} {
 
 # Multi-finger MOS with vertical gates: sources on the even contacts (bar above), drains on the odd ones
 # (bar below), gates joined by a poly bar with its contact at the left, body tap at the right.
-# With sdown a single-finger device takes its source to the lower channel too.
+# With sdown a single-finger device takes its source to the lower channel too, and with nosource its source (for a
+# shorted dummy, its one terminal) gets no pin, because a strap over the row joins it.
 # (x, y) is the lower left corner of the diffusion. Returns the right edge of the tap.
-proc mos {type x y w l nf d g s b {well 1} {sdown 0}} {
+proc mos {type x y w l nf d g s b {well 1} {sdown 0} {nosource 0}} {
     set wf [expr {double($w) / $nf}]
     set c 0.17
     set p [expr {$c + 0.2 + $l}]
@@ -81,14 +82,20 @@ proc mos {type x y w l nf d g s b {well 1} {sdown 0}} {
             if {$i == 0} {
                 set xs0 $xm
                 stack $xm $ys
-                if {$s ne $d} { pin $s [expr {$sdown ? "down" : "up"}] $xm $ys }
+                if {$s ne $d && !$nosource} { pin $s [expr {$sdown ? "down" : "up"}] $xm $ys }
             } else {
                 stack $xm $ys m2
             }
             set xs1 $xm
         } else {
             r m1 [expr {$cx - 0.03}] $yd [expr {$cx + $c + 0.03}] [expr {$y + $wf}]
-            if {$i == 1} { set xd0 $xm; pin $d down $xm $yd; stack $xm $yd } else { stack $xm $yd m2 }
+            if {$i == 1} {
+                set xd0 $xm
+                if {$s ne $d || !$nosource} { pin $d down $xm $yd }
+                stack $xm $yd
+            } else {
+                stack $xm $yd m2
+            }
             set xd1 $xm
         }
     }
@@ -235,23 +242,32 @@ place p 0.84 0.15 1 RQB RANGE_Q VDD VDD
 place n 0.42 0.15 1 RQ RQB VSS VSS
 place p 0.84 0.15 1 RQ RQB VDD VDD
 
-# T-switches, one group per coarse unit, under the Cf1 array; every pin goes to the lower channel, and the
-# array's risers drop through the free columns before them. Each group keeps the devices on its plate F1..F3 together,
-# so the plate's track is short, and its devices sit at the closest pitch that the m3 drops allow.
+# T-switches, one group per coarse unit, in the order of their units' columns in the Cf1 array above. The devices on
+# a unit's plate F1..F3 sit together under an m3 strap over their sources, and one drop takes the plate from the
+# strap to its own track, nearest the row in the upper channel, where nothing else runs. CFB and AIN go to the lower
+# channel. The devices sit at the closest pitch that the m3 drops allow.
 set xsw $x
+set xa [expr {$xsw + 10.9}]
+set pitchx 12.4
+set riserx [dict create VSS [expr {$xa - 2.0}] CFB [expr {$xa - 3.6}] F2 [expr {$xa - 5.2}] \
+    F3 [expr {$xa + 5 * $pitchx + 0.5}] F1 [expr {$xa + 5 * $pitchx + 2.1}]]
 set x [expr {$x + 11.0}]
 set gap 1.3
-foreach k {1 2 3} {
+foreach k {2 1 3} {
     place n 0.5 0.5 1 CFB RQB CFB VSS
     place p 0.5 0.5 1 CFB RQ CFB VDD
-    place n 1 0.5 1 F$k RQ CFB VSS 1 1
-    place p 1 0.5 1 F$k RQB CFB VDD 1 1
-    place n 0.5 0.5 1 F$k RQB F$k VSS
-    place p 0.5 0.5 1 F$k RQ F$k VDD
-    place n 0.5 0.5 1 F$k RQ F$k VSS
-    place p 0.5 0.5 1 F$k RQB F$k VDD
-    place n 1 0.5 1 F$k RQB AIN VSS 1 1
-    place p 1 0.5 1 F$k RQ AIN VDD 1 1
+    set xf1 [expr {$x + 0.145}]
+    place n 1 0.5 1 CFB RQ F$k VSS 1 0 1
+    place p 1 0.5 1 CFB RQB F$k VDD 1 0 1
+    place n 0.5 0.5 1 F$k RQB F$k VSS 1 0 1
+    place p 0.5 0.5 1 F$k RQ F$k VDD 1 0 1
+    place n 0.5 0.5 1 F$k RQ F$k VSS 1 0 1
+    place p 0.5 0.5 1 F$k RQB F$k VDD 1 0 1
+    place n 1 0.5 1 AIN RQB F$k VSS 1 0 1
+    set xf2 [expr {$x + 0.145}]
+    place p 1 0.5 1 AIN RQ F$k VDD 1 0 1
+    r m3 [expr {$xf1 - 0.2}] 1.0 [expr {$xf2 + 0.2}] 1.9
+    pin F$k up [expr {min(max([dict get $riserx F$k], $xf1), $xf2)}] 1.45
     place n 0.5 0.5 1 AIN RQ AIN VSS
     place p 0.5 0.5 1 AIN RQB AIN VDD
 }
@@ -297,9 +313,7 @@ pin XZ top [expr {$xc + 20.0}] [expr {$yc - 2.0}]
 
 # Cf1 array, 5 x 5 on one pitch: CF0 in the centre, the coarse units around it with their centroid on CF0's,
 # dummies (both plates at VSS) on every other place. A 6.5 um lane under each row holds its tracks.
-set xa [expr {$xsw + 10.9}]
 set ya $ypass
-set pitchx 12.4
 set pitchy 17.5
 set risernets {VSS CFB F1 F2 F3}
 set units {{2 2} {CF0 CFB} {2 3} {CF1 F1} {1 1} {CF2 F2} {3 2} {CF3 F3}}
@@ -318,15 +332,15 @@ for {set row 0} {$row < 5} {incr row} {
     foreach net $lane {
         if {$net eq "-"} { incr k; continue }
         set yt [expr {$yl + 1.5 + 0.8 * $k}]
-        set xl [expr {$xa - 2.0 - 1.6 * [lsearch $risernets $net]}]
+        set xl [dict get $riserx $net]
         set xe [expr {$xa + 5 * $pitchx}]
         foreach {key unit} $units {
             if {[lindex $key 1] == $row && [lindex $unit 1] eq $net} {
-                set xe [expr {$xa + [lindex $key 0] * $pitchx + 3.2}]
+                set xe [expr {$xa + [lindex $key 0] * $pitchx + 3.0}]
                 lappend xain [expr {$xa + [lindex $key 0] * $pitchx + 7.75}]
             }
         }
-        r m2 [expr {$xl - 0.2}] [expr {$yt - 0.2}] $xe [expr {$yt + 0.2}]
+        r m2 [expr {min($xl, $xe) - 0.2}] [expr {$yt - 0.2}] [expr {max($xl, $xe) + 0.2}] [expr {$yt + 0.2}]
         via2at $xl $yt
         dict set riserkey $net $yt
         incr k
@@ -359,11 +373,11 @@ for {set row 0} {$row < 5} {incr row} {
     }
 }
 
-# risers at the array's left edge, down to the channel
+# risers at the array's edges, down to the channels: F1 and F3 at the right, nearer their groups
 foreach net $risernets {
-    set xl [expr {$xa - 2.0 - 1.6 * [lsearch $risernets $net]}]
+    set xl [dict get $riserx $net]
     r m3 [expr {$xl - 0.2}] [expr {$ya + 1.3}] [expr {$xl + 0.2}] [expr {[dict get $riserkey $net] + 0.2}]
-    pin $net [expr {$net eq "VSS" ? "top" : "through"}] $xl [expr {$ya + 1.5}]
+    pin $net [expr {$net eq "CFB" ? "through" : "top"}] $xl [expr {$ya + 1.5}]
 }
 r m4 [expr {$xa - 10.25}] [expr {$ya + 0.7}] [expr {$xa - 9.75}] $yain
 via3at [expr {$xa - 10.0}] [expr {$ya + 1.0}]
@@ -378,12 +392,15 @@ foreach p $pins {
     if {$dir eq "down" || $dir eq "through"} { lappend down $net } else { lappend up $net }
 }
 
-# AIN, the plates F1..F3, CFB and AOUT lie side by side between two VSS shields. The plates follow AIN on fine and
-# CFB on coarse, and CFB is tied to AOUT, so coupling among these tracks only adds to Cf1, while coupling to VSS would
-# hold charge that each reset loses. AIN and CFB never touch. VSS is the farthest track, so its link crosses every shield.
+# AIN, CFB and AOUT lie side by side between two VSS shields. CFB is tied to AOUT, and AIN's coupling to CFB only adds
+# to Cf1, while coupling to VSS would hold charge that each reset loses. The plates F1..F3 follow AIN on fine and CFB on
+# coarse, so they take the nearest tracks of the upper channel and neighbour only each other.
 proc order {nets} {
     set out {}
-    foreach net {S AIN F1 F2 F3 CFB AOUT S} {
+    foreach net {F1 F2 F3} {
+        if {[lsearch $nets $net] >= 0} { lappend out $net }
+    }
+    foreach net {S AIN CFB AOUT S} {
         if {$net eq "S"} {
             if {[lindex $out end] ne "S"} { lappend out S }
         } elseif {[lsearch $nets $net] >= 0} {
@@ -448,10 +465,18 @@ foreach p $pins {
     if {$px < [dict get $xmin $key]} { dict set xmin $key $px }
     if {$px > [dict get $xmax $key]} { dict set xmax $key $px }
 }
-set xend 0.0
-foreach p $pins { if {[lindex $p 2] > $xend} { set xend [lindex $p 2] } }
+# a shield ends 1 um past the last of the tracks that it guards
+proc shieldend {channel nets} {
+    global xmin xmax
+    set xe [dict get $xmin VSS]
+    foreach net {AIN CFB AOUT} {
+        if {[lsearch $nets $net] >= 0} { set xe [expr {max($xe, [dict get $xmax $channel$net] + 1.0)}] }
+    }
+    return $xe
+}
 set xs [dict get $xmin VSS]
 set k 0
+set xend [shieldend t $up]
 foreach net $up {
     set yt [expr {$ytop + 0.8 * $k}]
     if {$net eq "S"} {
@@ -463,6 +488,7 @@ foreach net $up {
     incr k
 }
 set k 0
+set xend [shieldend b $down]
 foreach net $down {
     set yb [expr {$ybot - 0.8 * $k}]
     if {$net eq "S"} {
