@@ -328,7 +328,6 @@ for {set row 0} {$row < 5} {incr row} {
         if {[lindex $key 1] == $row} { lappend lane [lindex $unit 1] }
     }
     set k 0
-    set xain {}
     foreach net $lane {
         if {$net eq "-"} { incr k; continue }
         set yt [expr {$yl + 1.5 + 0.8 * $k}]
@@ -337,17 +336,12 @@ for {set row 0} {$row < 5} {incr row} {
         foreach {key unit} $units {
             if {[lindex $key 1] == $row && [lindex $unit 1] eq $net} {
                 set xe [expr {$xa + [lindex $key 0] * $pitchx + 3.0}]
-                lappend xain [expr {$xa + [lindex $key 0] * $pitchx + 7.75}]
             }
         }
         r m2 [expr {min($xl, $xe) - 0.2}] [expr {$yt - 0.2}] [expr {max($xl, $xe) + 0.2}] [expr {$yt + 0.2}]
         via2at $xl $yt
         dict set riserkey $net $yt
         incr k
-    }
-    if {[llength $xain]} {
-        r m4 [expr {$xa - 10.25}] [expr {$yl + 0.7}] [tcl::mathfunc::max {*}$xain] [expr {$yl + 1.3}]
-        set yain [expr {$yl + 1.3}]
     }
 
     for {set col 0} {$col < 5} {incr col} {
@@ -361,7 +355,6 @@ for {set row 0} {$row < 5} {incr row} {
             set yt [expr {$yl + 1.5 + 0.8 * [lsearch $lane $net]}]
             r m3 [expr {$xu + 2.8}] [expr {$yt - 0.2}] [expr {$xu + 3.2}] [expr {$yu + $off}]
             via2at [expr {$xu + 3.0}] $yt
-            r m4 [expr {$xu + 7.25}] [expr {$yl + 1.0}] [expr {$xu + 7.75}] [expr {$yu + $off + 0.5}]
         } else {
             mim $xu $yu 10.5 10.5
             set yt [expr {$yl + 1.5}]
@@ -379,9 +372,27 @@ foreach net $risernets {
     r m3 [expr {$xl - 0.2}] [expr {$ya + 1.3}] [expr {$xl + 0.2}] [expr {[dict get $riserkey $net] + 0.2}]
     pin $net [expr {$net eq "CFB" ? "through" : "top"}] $xl [expr {$ya + 1.5}]
 }
-r m4 [expr {$xa - 10.25}] [expr {$ya + 0.7}] [expr {$xa - 9.75}] $yain
-via3at [expr {$xa - 10.0}] [expr {$ya + 1.0}]
-pin AIN through [expr {$xa - 10.0}] [expr {$ya + 1.0}]
+# AIN joins the top plates directly: CF0 to CF3 and CF1 across the gap and the lane beside it, CF2 to CF0 up the
+# column gap between them, and CF2 down the gap at its left and along the bottom lane to its riser.
+set yrow1 [expr {$ya + $pitchy + 6.5}]
+set yrow2 [expr {$ya + 2 * $pitchy + 6.5}]
+set yrow3 [expr {$ya + 3 * $pitchy + 6.5}]
+set xcol1 [expr {$xa + $pitchx}]
+set xcol2 [expr {$xa + 2 * $pitchx}]
+set xcol3 [expr {$xa + 3 * $pitchx}]
+r m4 [expr {$xcol2 + 10.0}] [expr {$yrow2 + 5.0}] [expr {$xcol3 + 1.0}] [expr {$yrow2 + 5.5}]
+r m4 [expr {$xcol2 + 5.0}] [expr {$yrow2 + 10.0}] [expr {$xcol2 + 5.5}] [expr {$yrow3 + 1.0}]
+set xgap [expr {$xcol2 - 0.95}]
+r m4 [expr {$xcol1 + 10.0}] [expr {$yrow1 + 5.0}] [expr {$xgap + 0.25}] [expr {$yrow1 + 5.5}]
+r m4 [expr {$xgap - 0.25}] [expr {$yrow1 + 5.0}] [expr {$xgap + 0.25}] [expr {$yrow2 + 5.5}]
+r m4 [expr {$xgap - 0.25}] [expr {$yrow2 + 5.0}] [expr {$xcol2 + 1.0}] [expr {$yrow2 + 5.5}]
+set xgap [expr {$xcol1 - 0.95}]
+set xain [expr {$xa - 6.8}]
+r m4 [expr {$xgap - 0.25}] [expr {$yrow1 + 5.0}] [expr {$xcol1 + 1.0}] [expr {$yrow1 + 5.5}]
+r m4 [expr {$xgap - 0.25}] [expr {$ya + 0.7}] [expr {$xgap + 0.25}] [expr {$yrow1 + 5.5}]
+r m4 [expr {$xain - 0.25}] [expr {$ya + 0.7}] [expr {$xgap + 0.25}] [expr {$ya + 1.3}]
+via3at $xain [expr {$ya + 1.0}]
+pin AIN through $xain [expr {$ya + 1.0}]
 
 # channels: one m2 track per net above the row (toward the passives) and one below, m3 drops to them,
 # and an m3 link at the left for a net that has tracks in both
