@@ -314,6 +314,8 @@ pin XZ top [expr {$xc + 20.0}] [expr {$yc - 2.0}]
 # Cf1 array, 5 x 5 on one pitch: CF0 in the centre, the coarse units around it with their centroid on CF0's,
 # dummies (both plates at VSS) on every other place. A 6.5 um lane under each row holds its tracks.
 set ya $ypass
+set finesize 8.95
+set coarsesize 10.3
 set pitchy 17.5
 set risernets {VSS CFB F1 F2 F3}
 set units {{2 2} {CF0 CFB} {2 3} {CF1 F1} {1 1} {CF2 F2} {3 2} {CF3 F3}}
@@ -349,7 +351,7 @@ for {set row 0} {$row < 5} {incr row} {
         set key [list $col $row]
         if {[dict exists $units $key]} {
             set net [lindex [dict get $units $key] 1]
-            set size [expr {$net eq "CFB" ? 10.0 : 10.5}]
+            set size [expr {$net eq "CFB" ? $finesize : $coarsesize}]
             set off [expr {(10.5 - $size) / 2}]
             mim [expr {$xu + $off}] [expr {$yu + $off}] $size $size
             set yt [expr {$yl + 1.5 + 0.8 * [lsearch $lane $net]}]
@@ -380,15 +382,15 @@ set yrow3 [expr {$ya + 3 * $pitchy + 6.5}]
 set xcol1 [expr {$xa + $pitchx}]
 set xcol2 [expr {$xa + 2 * $pitchx}]
 set xcol3 [expr {$xa + 3 * $pitchx}]
-r m4 [expr {$xcol2 + 10.0}] [expr {$yrow2 + 5.0}] [expr {$xcol3 + 1.0}] [expr {$yrow2 + 5.5}]
-r m4 [expr {$xcol2 + 5.0}] [expr {$yrow2 + 10.0}] [expr {$xcol2 + 5.5}] [expr {$yrow3 + 1.0}]
+r m4 [expr {$xcol2 + 5.0}] [expr {$yrow2 + 5.0}] [expr {$xcol3 + 5.5}] [expr {$yrow2 + 5.5}]
+r m4 [expr {$xcol2 + 5.0}] [expr {$yrow2 + 5.0}] [expr {$xcol2 + 5.5}] [expr {$yrow3 + 5.5}]
 set xgap [expr {$xcol2 - 0.95}]
-r m4 [expr {$xcol1 + 10.0}] [expr {$yrow1 + 5.0}] [expr {$xgap + 0.25}] [expr {$yrow1 + 5.5}]
+r m4 [expr {$xcol1 + 5.0}] [expr {$yrow1 + 5.0}] [expr {$xgap + 0.25}] [expr {$yrow1 + 5.5}]
 r m4 [expr {$xgap - 0.25}] [expr {$yrow1 + 5.0}] [expr {$xgap + 0.25}] [expr {$yrow2 + 5.5}]
-r m4 [expr {$xgap - 0.25}] [expr {$yrow2 + 5.0}] [expr {$xcol2 + 1.0}] [expr {$yrow2 + 5.5}]
+r m4 [expr {$xgap - 0.25}] [expr {$yrow2 + 5.0}] [expr {$xcol2 + 5.5}] [expr {$yrow2 + 5.5}]
 set xgap [expr {$xcol1 - 0.95}]
 set xain [expr {$xa - 6.8}]
-r m4 [expr {$xgap - 0.25}] [expr {$yrow1 + 5.0}] [expr {$xcol1 + 1.0}] [expr {$yrow1 + 5.5}]
+r m4 [expr {$xgap - 0.25}] [expr {$yrow1 + 5.0}] [expr {$xcol1 + 5.5}] [expr {$yrow1 + 5.5}]
 r m4 [expr {$xgap - 0.25}] [expr {$ya + 0.7}] [expr {$xgap + 0.25}] [expr {$yrow1 + 5.5}]
 r m4 [expr {$xain - 0.25}] [expr {$ya + 0.7}] [expr {$xgap + 0.25}] [expr {$ya + 1.3}]
 via3at $xain [expr {$ya + 1.0}]
