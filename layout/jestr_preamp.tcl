@@ -314,8 +314,8 @@ pin XZ top [expr {$xc + 20.0}] [expr {$yc - 2.0}]
 # Cf1 array, 5 x 5 on one pitch: CF0 in the centre, the coarse units around it with their centroid on CF0's,
 # dummies (both plates at VSS) on every other place. A 6.5 um lane under each row holds its tracks.
 set ya $ypass
-set finesize 8.95
-set coarsesize 10.3
+set finesize 8.8
+set coarsesize 10.34
 set pitchy 17.5
 set risernets {VSS CFB F1 F2 F3}
 set units {{2 2} {CF0 CFB} {2 3} {CF1 F1} {1 1} {CF2 F2} {3 2} {CF3 F3}}

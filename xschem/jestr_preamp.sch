@@ -122,7 +122,7 @@ C {lab_pin.sym} 200 950 0 0 {name=l71 lab=X}
 C {lab_pin.sym} 200 1010 0 0 {name=l72 lab=XZ}
 C {lab_pin.sym} 180 980 0 0 {name=l73 lab=VSS}
 T {RZ: W=0.35 L=48: zero resistor in series with CX, about 45 kohm: zero near 2 MHz cancels the AOUT pole; reset-mode margin 75 deg at slow_cold} 260 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 980 0 0 {name=CF0 model=cap_mim_m3_1 W=8.95 L=8.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 980 0 0 {name=CF0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 950 0 0 {name=l74 lab=AIN}
 C {lab_pin.sym} 720 1010 0 0 {name=l75 lab=CFB}
 T {CF0: W=10 L=10: Cf1 unit, always in: 10x10 um (about 206 fF tt) = the fine quantum / (VCM-VTH) x Cc/Cf2} 780 920 0 0 0.15 0.15 {}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 2780 980 0 0 {name=l89 lab=RQB}
 C {lab_pin.sym} 2820 950 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 2820 980 0 1 {name=l91 lab=VDD}
 T {MRI4: W=0.84 L=0.15 nf=1: second inverter} 2860 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=CF1 model=cap_mim_m3_1 W=10.3 L=10.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=CF1 model=cap_mim_m3_1 W=10.34 L=10.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1210 0 0 {name=l92 lab=AIN}
 C {lab_pin.sym} 200 1270 0 0 {name=l93 lab=F1}
 T {CF1: W=10.5 L=10.5: Cf1 coarse unit 1: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 260 1180 0 0 0.15 0.15 {}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 180 1760 0 0 {name=l139 lab=RQB}
 C {lab_pin.sym} 220 1730 0 1 {name=l140 lab=AIN}
 C {lab_pin.sym} 220 1760 0 1 {name=l141 lab=VDD}
 T {MDPDES1B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 260 1700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1760 0 0 {name=CF2 model=cap_mim_m3_1 W=10.3 L=10.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1760 0 0 {name=CF2 model=cap_mim_m3_1 W=10.34 L=10.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 1730 0 0 {name=l142 lab=AIN}
 C {lab_pin.sym} 720 1790 0 0 {name=l143 lab=F2}
 T {CF2: W=10.5 L=10.5: Cf1 coarse unit 2: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 780 1700 0 0 0.15 0.15 {}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 700 2280 0 0 {name=l189 lab=RQB}
 C {lab_pin.sym} 740 2250 0 1 {name=l190 lab=AIN}
 C {lab_pin.sym} 740 2280 0 1 {name=l191 lab=VDD}
 T {MDPDES2B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 780 2220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2280 0 0 {name=CF3 model=cap_mim_m3_1 W=10.3 L=10.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2280 0 0 {name=CF3 model=cap_mim_m3_1 W=10.34 L=10.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 2250 0 0 {name=l192 lab=AIN}
 C {lab_pin.sym} 1240 2310 0 0 {name=l193 lab=F3}
 T {CF3: W=10.5 L=10.5: Cf1 coarse unit 3: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 1300 2220 0 0 0.15 0.15 {}
