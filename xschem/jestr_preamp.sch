@@ -125,7 +125,7 @@ T {RZ: W=0.35 L=48: zero resistor in series with CX, about 45 kohm: zero near 2 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 980 0 0 {name=CF0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 950 0 0 {name=l74 lab=AIN}
 C {lab_pin.sym} 720 1010 0 0 {name=l75 lab=CFB}
-T {CF0: W=10 L=10: Cf1 unit, always in: 10x10 um (about 206 fF tt) = the fine quantum / (VCM-VTH) x Cc/Cf2} 780 920 0 0 0.15 0.15 {}
+T {CF0: W=8.8 L=8.8: Cf1 unit, always in: about 162 fF tt; sized on the extracted block, whose wiring adds about 19 fF to Cf1 and about 110 fF from AIN to ground} 780 920 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 980 0 0 {name=MRI1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 950 0 1 {name=l76 lab=RQB}
 C {lab_pin.sym} 1220 980 0 0 {name=l77 lab=RANGE_Q}
@@ -153,7 +153,7 @@ T {MRI4: W=0.84 L=0.15 nf=1: second inverter} 2860 920 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=CF1 model=cap_mim_m3_1 W=10.34 L=10.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1210 0 0 {name=l92 lab=AIN}
 C {lab_pin.sym} 200 1270 0 0 {name=l93 lab=F1}
-T {CF1: W=10.5 L=10.5: Cf1 coarse unit 1: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 260 1180 0 0 0.15 0.15 {}
+T {CF1: W=10.34 L=10.34: Cf1 coarse unit 1: larger than CF0, since neither the charge lost at each reset (about 0.3 fC) nor the wiring's share of Cf1 scales with the range: coarse/fine quanta about 3.9 on the extracted block} 260 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1240 0 0 {name=MNSEL1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1210 0 1 {name=l94 lab=F1}
 C {lab_pin.sym} 700 1240 0 0 {name=l95 lab=RQ}
@@ -229,7 +229,7 @@ T {MDPDES1B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 260 1700 0 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1760 0 0 {name=CF2 model=cap_mim_m3_1 W=10.34 L=10.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 1730 0 0 {name=l142 lab=AIN}
 C {lab_pin.sym} 720 1790 0 0 {name=l143 lab=F2}
-T {CF2: W=10.5 L=10.5: Cf1 coarse unit 2: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 780 1700 0 0 0.15 0.15 {}
+T {CF2: W=10.34 L=10.34: Cf1 coarse unit 2: larger than CF0, since neither the charge lost at each reset (about 0.3 fC) nor the wiring's share of Cf1 scales with the range: coarse/fine quanta about 3.9 on the extracted block} 780 1700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1760 0 0 {name=MNSEL2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1730 0 1 {name=l144 lab=F2}
 C {lab_pin.sym} 1220 1760 0 0 {name=l145 lab=RQ}
@@ -305,7 +305,7 @@ T {MDPDES2B: W=0.5 L=0.5 nf=1: half-size PMOS dummy, opposite phase} 780 2220 0 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2280 0 0 {name=CF3 model=cap_mim_m3_1 W=10.34 L=10.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 2250 0 0 {name=l192 lab=AIN}
 C {lab_pin.sym} 1240 2310 0 0 {name=l193 lab=F3}
-T {CF3: W=10.5 L=10.5: Cf1 coarse unit 3: 10% above CF0, since the charge lost at each reset (about 0.3 fC) does not scale with the range: coarse/fine quanta 3.5 with equal units, about 3.75 here} 1300 2220 0 0 0.15 0.15 {}
+T {CF3: W=10.34 L=10.34: Cf1 coarse unit 3: larger than CF0, since neither the charge lost at each reset (about 0.3 fC) nor the wiring's share of Cf1 scales with the range: coarse/fine quanta about 3.9 on the extracted block} 1300 2220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 2280 0 0 {name=MNSEL3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 2250 0 1 {name=l194 lab=F3}
 C {lab_pin.sym} 1740 2280 0 0 {name=l195 lab=RQ}
