@@ -235,3 +235,19 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     pedestal is -0.7 to -7.8% of the threshold, and TRIP is again a short pulse (3 to 5 ns, peak 0.89 to 0.97
     VDD with the present comparator). The drawn switches were withdrawn with the schematic they matched.
     RST2's on-resistance is now judged at GOUT's reset level, VCM +-30 mV: 18.8 kohm at slow_cold.
+
+## Drawn core in the channel
+41. **The drawn preamp put the fine quantum 25% over nominal** (1.65 fC at tt with the extracted preamp, 1.32 fC with
+    its schematic). Cause: about 20 fF of wiring in parallel with Cf1, and 226 fF on AIN (the T-switch nets, tied to
+    AIN on the fine range, ran in long VSS-shielded tracks), whose share of the charge in flight is lost at every
+    reset. Fix: the T-switches beside their units, no shields between tracks at the same voltage (AIN's node on
+    the fine range down to 113 fF), and Cf1 units of 8.8 um (fine) and 10.34 um (coarse) for the wiring that
+    remains. The smaller fine unit slowed A1 on the fine range, and the fine ramp's 1 nA step ran 6.4% over the
+    0.5 nA one (tt, count_error 0.99). Fix: RZA from 0.4 to 1.3 Mohm (fine phase advance 3.2 Mohm): the fine
+    ramp's interval errors are -4.5 to +3.9% and its count errors at most 0.88 at the three corners, with A2's
+    margin 65.2 to 67.4 deg (fine_ramp, gain_loop; extracted preamp and comparator, schematic switches).
+42. **The drawn comparator is slower than its schematic** (trip_delay 28.2 ns at slow_cold against 13.8 ns; own
+    row 20 ns). Cause: 18 to 19 fF of wiring on each of the pair's output nodes, against the 2 fF estimated,
+    from the channel tracks between the pair, the loads and the output mirrors. Shorter tracks gained about 1 ns.
+    At slow_cold in the channel TRIP then peaks at only 0.68 to 0.87 VDD (own row trip_peak 0.9). Open: a compact
+    core wired locally in metal 1 is the next step.

@@ -24,17 +24,17 @@ until GOUT crosses VTH. The quantum is
 
 where t_lat is the time from the end of a quantum to ISO's opening, less what A2's phase advance (RZ x Cf2)
 returns. VCM is VDD / 2 and VTH about 0.43 VDD in the channel, so VCM - VTH is about 0.07 VDD (122 mV at 1.8 V)
-and the quantum follows VDD. Cc / Cf2 is 25 and the fine Cf1 unit is a 10 um MIM square; the three coarse units
-are 10.5 um squares.
+and the quantum follows VDD. Cc / Cf2 is 25, the fine Cf1 unit is an 8.8 um MIM square and the three coarse units
+are 10.34 um squares; the drawn preamp adds about 20 fF of wiring to Cf1.
 
 ## Blocks
 
 | block | ports | function | current at tt |
 |---|---|---|---|
 | jestr_preamp | AIN AOUT CFB RANGE_Q IBIAS VDD VSS | A1: weak-inversion PMOS common source with a guarded input device, PMOS then NMOS source follower (NMOS body on its source), compensation RZ and CX; Cf1 bank from AIN to CFB, extra coarse units on T-switches | 5.0 uA |
-| jestr_gain | VIN GSUM GOUT GFB GMID VCM RANGE_Q IBIAS VDD VSS | A2: telescopic NMOS-input OTA, Cc from VIN to GSUM, Cf2 from GSUM to GMID, phase advance RZ (2.3 Mohm fine, 1.9 Mohm coarse, part of it shorted on RANGE_Q) with CZ from GMID to GFB | 4.75 uA |
+| jestr_gain | VIN GSUM GOUT GFB GMID VCM RANGE_Q IBIAS VDD VSS | A2: telescopic NMOS-input OTA, Cc from VIN to GSUM, Cf2 from GSUM to GMID, phase advance RZ (3.2 Mohm fine, 1.9 Mohm coarse, part of it shorted on RANGE_Q) with CZ from GMID to GFB | 4.75 uA |
 | jestr_schmitt | VIN VTH INTEG TRIP IBIAS VDD VSS | NMOS pair with diode and cross-coupled loads, mirror output stage, output inverter; hysteresis resistor R1 shorted while INTEG is high | 2.3 uA |
-| jestr_switches | PIX AIN AOUT GSUM GOUT GMID RESET RESETBAR VDD VSS | ISO, RST1 and RST2 as transmission gates between half-size dummies, their gate drivers, RST2's latch and ISO's interlock, and a counting-direction leak on AIN | none |
+| jestr_switches | PIX AIN AOUT GSUM GOUT GMID RESET RESETBAR VDD VSS | ISO, RST1 and RST2 as transmission gates between half-size dummies, their gate drivers (RST2 opens before ISO closes), and a counting-direction leak on AIN | none |
 | jestr_bias | IB_PRE IB_GAIN IB_SCH VCM VTH VDD VSS | weak-inversion beta-multiplier reference with capacitive start-up, VCM and VTH strings of res_high_po, MIM-decoupled | 2.5 uA |
 | jestr_seq | CLK RST_N TRIP RANGE RESET RESETBAR PULSE RANGE_Q | reset sequencer (rtl/jestr_seq.sv), in d_cosim for the channel benches and as its kit-cell netlist for the power and seq_transistor benches | 3.9 uA |
 
@@ -47,14 +47,13 @@ adds the sequencer.
 1. Integration: RESETBAR is high and RESET low. ISO is closed, RST1 and RST2 are open, and INTEG shorts the
    hysteresis resistor, so the comparator's threshold is exactly VTH at any current.
 2. Trip: GOUT falls through VTH and TRIP rises. TRIP sets an asynchronous latch in the sequencer, which drops
-   RESETBAR at once. ISO opens, and charge that keeps arriving waits on the pixel's 0.5 pF. RST2 stays open, so
-   GOUT stays past VTH and TRIP stays high at full swing until the logic has taken it.
+   RESETBAR at once. ISO opens, and charge that keeps arriving waits on the pixel's 0.5 pF. RST2 closes and
+   returns GOUT to VCM, so TRIP is a short pulse (about 10 ns); the latch holds the trip for the logic.
 3. Reset: the latch, synchronised to CLK, raises RESET for exactly two cycles (200 ns) and PULSE for one. RESET
-   closes RST1 (A1 to its operating point) and sets RST2's latch (A2 to VCM). GOUT returns above VTH and TRIP
-   falls. RANGE is applied to RANGE_Q inside this window.
+   closes RST1 (A1 to its operating point). RANGE is applied to RANGE_Q inside this window.
 4. Hold: RESET falls and RST1 opens. RST2 stays closed for one more cycle, so A2 takes up A1's pedestal.
-5. Restore: RESETBAR rises once the synchronised TRIP reads low. RST2's latch opens RST2 first, and ISO closes only
-   after RST2's gate is low, so the parked charge flows onto Cf1 and is counted in the next quantum.
+5. Restore: RESETBAR rises once the synchronised TRIP reads low. RST2 opens first and ISO closes two gate delays
+   later, so the parked charge flows onto Cf1 and is counted in the next quantum.
 
 While RST_N is low, RESET and RESETBAR are both high: ISO, RST1 and RST2 are closed and the pixel is held at A1's
 operating point. RST_N must stay low for at least 2 us after the supply is up. When it rises, the sequencer runs
