@@ -64,6 +64,7 @@ module jestr_seq #(
   assign start = (state == ST_IDLE) && (latch_sync || watchdog_done);
   logic [1:0] hold_count;
   logic held;
+  logic counted;  // this cycle has given its PULSE
   assign held  = (hold_count == 2'(HOLD_CYCLES - 1));
   assign clear = (state == ST_RELEASE) && !trip_sync && held;
 
@@ -77,6 +78,7 @@ module jestr_seq #(
       RANGE_Q        <= 1'b0;
       watchdog_count <= watchdog_width'(WD_CYCLES - 1);
       hold_count     <= '0;
+      counted        <= 1'b1;
     end else begin
       PULSE <= 1'b0;
       case (state)
@@ -87,17 +89,27 @@ module jestr_seq #(
             RESET          <= 1'b1;
             resetbar_low   <= 1'b1;
             PULSE          <= latch_sync;  // counted only when a trip started it
+            counted        <= latch_sync;
             watchdog_count <= '0;
           end
         end
         ST_RESET1: begin
           state   <= ST_RESET2;
           RANGE_Q <= range_sync;  // RESET is high before and after this edge
+          // a trip latched just before a watchdog cycle began is counted here, since this cycle clears it
+          if (!counted && latch_sync) begin
+            PULSE   <= 1'b1;
+            counted <= 1'b1;
+          end
         end
         ST_RESET2: begin
           state      <= ST_RELEASE;
           RESET      <= 1'b0;
           hold_count <= '0;
+          if (!counted && latch_sync) begin
+            PULSE   <= 1'b1;
+            counted <= 1'b1;
+          end
         end
         ST_RELEASE: begin
           if (!held) hold_count <= hold_count + 1'b1;

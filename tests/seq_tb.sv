@@ -164,6 +164,19 @@ module seq_tb;
                     (t_rb_fall - t0) / TCK));
     check("watchdog_no_pulse", n_pulse_cyc == 0, $sformatf("%0d PULSE cycles", n_pulse_cyc));
 
+    // a trip 60 ns before a watchdog edge is counted once
+    @(negedge RESETBAR);
+    t0 = $realtime;
+    @(negedge RESETBAR);
+    t0 = $realtime - t0;
+    #(t0 - 60);
+    clear_counts();
+    TRIP = 1'b1;
+    #20 TRIP = 1'b0;
+    #(10 * TCK);
+    check("trip_at_watchdog_counted", n_pulse_cyc == 1 && n_reset_rise == 1,
+          $sformatf("%0d PULSE cycles, %0d RESET pulses", n_pulse_cyc, n_reset_rise));
+
     // RANGE held through RST_N: the first quantum after it counts on RANGE
     RANGE = ~RANGE_Q;
     #(3 * TCK);

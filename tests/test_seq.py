@@ -16,7 +16,7 @@ CHECKS = [
     "short_trip_resetbar_at_once", "short_trip_one_cycle", "short_trip_reset_2cyc", "short_trip_restore_1cyc",
     "glitch_trip_one_cycle", "held_trip_waits", "range_applied_in_reset", "range_applied_again",
     "watchdog_cycle", "watchdog_no_pulse", "no_x_on_outputs", "range_only_in_reset",
-    "reset_width_always_2cyc", "pulse_width_always_1cyc", "range_through_rst_n",
+    "reset_width_always_2cyc", "pulse_width_always_1cyc", "range_through_rst_n", "trip_at_watchdog_counted",
 ]
 
 
@@ -61,6 +61,9 @@ def test_no_failures_and_no_unknown_checks(clean):
 
 # one slip per check family: (name, [(old, new), ...], checks that must fail)
 MUTANTS = [
+    ("watchdog_trip_lost",
+     [("            counted        <= latch_sync;", "            counted        <= 1'b1;")],
+     ["trip_at_watchdog_counted"]),
     ("start_on_synced_trip",
      [("(latch_sync || watchdog_done)", "(trip_sync || watchdog_done)"), ("PULSE          <= latch_sync;", "PULSE          <= trip_sync;")],
      ["short_trip_one_cycle"]),

@@ -13,8 +13,8 @@ sequencer resets both integrators and emits one PULSE. One PULSE therefore stand
  (returned to VDD)          |              |  Cf1 x1 / x4 (RANGE_Q)   |    Cf2        |    ^ VTH   ^ INTEG       |
                             |              +--[RST1 + dummies]--------+ +-[RST2 + dum.]-+    |       |             |
                             |                                                   jestr_bias (IBIAS x3, VCM, VTH)   |
-   RESETBAR: ISO and INTEG    <---  jestr_seq (SystemVerilog: CLK 10 MHz, RST_N, RANGE in; RANGE_Q, PULSE out) <--+
-   RESET:    RST1, and RST2 through its latch
+   RESETBAR: ISO, INTEG, RST2 <---  jestr_seq (SystemVerilog: CLK 10 MHz, RST_N, RANGE in; RANGE_Q, PULSE out) <--+
+   RESET:    RST1 (and RST2)
 ```
 
 The detector draws current out of PIX. AIN falls, AOUT rises (A1 inverts) and GOUT falls from VCM (A2 inverts),
