@@ -109,8 +109,10 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
    * - L3
      - TRIP ends itself before full swing (1.26 V peak at slow_cold), and a kit-cell flop can miss it.
      - critical
-     - RST2 closes on RESET, not on RESETBAR, so TRIP stays high until the logic resets.
-     - quantum trip_peak_vdd, own row trip_peak (at least 0.9); seq_transistor, own row seq_transistor, CI.
+     - Open. Holding RST2 open until RESET kept TRIP high but spread the quantum over the corners, so it was
+       withdrawn; the comparator was made faster, but drawn it peaks at 0.68 to 0.87 VDD at slow_cold.
+     - quantum trip_peak_vdd, own rows trip_peak and trip_peak_mismatch; seq_transistor, own row seq_transistor,
+       CI; listed in signoff/pending.
    * - L4
      - After RST_N the first quantum is counted on the fine range whatever RANGE says.
      - major
@@ -129,13 +131,14 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
    * - L7
      - RST2 has 81 kohm at slow_cold, its PMOS off.
      - minor
-     - A wider standard-Vt NMOS carries RST2 at slow_cold.
-     - switch_ron, own row rst2_ron; jestr_switches configuration on the extracted block.
+     - None in the circuit: RST2 is judged at GOUT's reset level, VCM +-30 mV, where its NMOS conducts.
+     - switch_ron, own row rst2_ron, CI.
    * - L8
      - pedestal_pct measured charge in flight, not RST2's step.
      - minor
-     - GOUT's step at RST2's opening with no input, in its own bench.
-     - reset_step pedestal_pct, own row pedestal.
+     - GOUT's step at RST2's opening with no input, in its own bench. The step itself misses its row at tt and
+       fast_hot (listed).
+     - reset_step pedestal_pct, own row pedestal, CI.
    * - L9
      - The review table is split over two folders and partly in prose.
      - minor
@@ -146,3 +149,29 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
      - minor
      - Comments and documents rewritten to labels and reasons.
      - Not checked by a tool.
+   * - V1
+     - With RST2 held open until RESET, the quantum sat 24 to 30% under nominal on both ranges at every corner.
+     - critical
+     - Those switches were withdrawn; the Cf1 units were re-sized for the drawn preamp.
+     - quantum, rows quantum_fine and quantum_coarse, CI.
+   * - V2
+     - A 10 mV supply step moves GOUT by about -15 times the step and fakes a count (as L6).
+     - major
+     - Open, as L6.
+     - vdd_step, listed in signoff/pending.
+   * - V3
+     - The hysteresis current flows into VTH's string while TRIP is high, so the threshold falls as the trip rate
+       rises (13% at 1 nA fine with TRIP held 220 to 317 ns).
+     - major
+     - With TRIP a pulse of about 10 ns again, the kick is under 1 mV. Moving the hysteresis off VTH is not built.
+     - quantum threshold_mv, coarse_ramp rtd_error_pct, CI; listed under vth-source.
+   * - V4
+     - A trip latched up to 200 ns before a watchdog cycle began was cleared by that cycle with no PULSE.
+     - minor
+     - The cycle gives the PULSE once the synchronised latch rises during its RESET.
+     - tests/test_seq.py trip_at_watchdog_counted with its mutant.
+   * - V5
+     - reset_step could not run: its A2 instance lacked the RANGE_Q port.
+     - minor
+     - RANGE_Q tied low in the bench.
+     - reset_step, CI.
