@@ -9,7 +9,7 @@ DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/jestr_*.tcl))
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout seq test unit signoff pending demo crossings clean
+.PHONY: all netlists layout pictures seq test unit signoff pending demo crossings clean
 all: netlists layout seq
 
 netlists: $(NETLISTS)
@@ -28,6 +28,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && HOME=$(abspath $(BUILD))/home/magic-$* magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(abspath $<) < /dev/null > $*.magic.txt 2>&1 || { cat $*.magic.txt; exit 1; }
 	@test -f $@ || { cat $(BUILD)/layout/$*.magic.txt; echo "$* wrote no GDS"; exit 1; }
+
+# the committed layout pictures in doc/
+pictures: layout
+	@set -e; for p in layout/jestr_*_picture.py; do $${PYTHON_EXE:-python3} $$p; done
 
 include rtl/seq.mk
 
