@@ -16,7 +16,7 @@ C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p8 lab=VSS}
 T {jestr_gain: second integrator A2. Telescopic OTA, NMOS pair (- GSUM, + VCM), output GOUT.} -200 -1200 0 0 0.25 0.25 {}
 T {Static current at tt: 0.5 uA IBIAS + 4.0 uA tail + 0.25 uA VBP branch = 4.75 uA (budget 3.0 uA + 2.0 uA granted for the ramp linearity).} -200 -1170 0 0 0.25 0.25 {}
-T {Cc from VIN into GSUM (25 units), Cf2 from GSUM to GMID (1 unit), RZ || CZ from GMID to GFB. RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
+T {Cc from VIN into GSUM (32 units), Cf2 from GSUM to GMID (1 unit), RZ || CZ from GMID to GFB. RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
 T {CW*: estimated wire loads (ideal, lvs_ignore=open)} -200 -1110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M0 W=2 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 1 {name=l1 lab=IBIAS}
@@ -102,10 +102,10 @@ C {lab_pin.sym} 2280 -260 0 0 {name=l54 lab=VBP}
 C {lab_pin.sym} 2320 -290 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 2320 -260 0 1 {name=l56 lab=VDD}
 T {MPB: VBP diode, long L: VSG(MPB) - VSG(M7) ~ 0.2 V sets VSD of M5/M6} 2370 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -260 0 0 {name=CC[24:0] model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -260 0 0 {name=CC[31:0] model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -290 0 0 {name=l57 lab=GSUM}
 C {lab_pin.sym} 3000 -230 0 0 {name=l58 lab=VIN}
-T {CC[24:0]: Cc: 25 unit MIM caps W=5 L=5 (53 fF each), charge gain Cc/Cf2 = 25; bottom plate (c1) on VIN} 3070 -320 0 0 0.15 0.15 {}
+T {CC[31:0]: Cc: 32 unit MIM caps W=5 L=5 (53 fF each), charge gain Cc/Cf2 = 32, so that VCM - VTH can be 0.086 VDD; bottom plate (c1) on VIN} 3070 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 0 0 {name=CF2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -70 0 0 {name=l59 lab=GSUM}
 C {lab_pin.sym} 200 -10 0 0 {name=l60 lab=GMID}

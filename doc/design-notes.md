@@ -251,3 +251,14 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     from the channel tracks between the pair, the loads and the output mirrors. Shorter tracks gained about 1 ns.
     At slow_cold in the channel TRIP then peaks at only 0.68 to 0.87 VDD (own row trip_peak 0.9). Open: a compact
     core wired locally in metal 1 is the next step.
+
+## Quantum mismatch with the drawn core
+43. **Fine sigma/mean 0.072 and coarse 0.055 with the drawn preamp and comparator** (quantum, 24 of 30 samples at tt;
+    the other six were lost to a sequencer library rebuilt during the run). The comparator's share had grown to
+    6.5 mV (GOUT at TRIP less VTH), and on the fine range a further 4.8% did not follow the threshold at all.
+    Fix: VCM - VTH raised from 121 to 155 mV at tt (VTH string 0.4286 VDD unloaded) with Cc from 25 to 32 units,
+    so that the quantum stays put and every offset is a smaller share of it: fine 0.060 and coarse 0.040
+    (`signoff sim signoff/jestr.toml quantum --corner tt --samples 30`, extracted preamp and comparator). A2's
+    margin stays at 66.7 to 69.3 deg, and the ramps are met at the three corners, but their interval errors grew
+    (fine 1 nA step up to +9%, coarse 4 nA up to +7%), since A2 is slower at the smaller feedback factor. The fine
+    range's remaining 5.3%, which does not follow the threshold, is open: its source has not been found.

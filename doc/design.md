@@ -23,8 +23,8 @@ until GOUT crosses VTH. The quantum is
     Q = Cf1 x (Cf2 / Cc) x (VCM - VTH) + I x t_lat
 
 where t_lat is the time from the end of a quantum to ISO's opening, less what A2's phase advance (RZ x Cf2)
-returns. VCM is VDD / 2 and VTH about 0.43 VDD in the channel, so VCM - VTH is about 0.07 VDD (122 mV at 1.8 V)
-and the quantum follows VDD. Cc / Cf2 is 25, the fine Cf1 unit is an 8.8 um MIM square and the three coarse units
+returns. VCM is VDD / 2 and VTH about 0.414 VDD in the channel, so VCM - VTH is about 0.086 VDD (155 mV at 1.8 V)
+and the quantum follows VDD. Cc / Cf2 is 32, the fine Cf1 unit is an 8.8 um MIM square and the three coarse units
 are 10.34 um squares; the drawn preamp adds about 20 fF of wiring to Cf1.
 
 ## Blocks
@@ -63,9 +63,9 @@ one cycle without a PULSE. A watchdog runs the same cycle after 2^16 clock cycle
 
 | node | slow_cold (ss, 1.7 V, -40 C) | tt | fast_hot (ff, 1.9 V, 60 C) |
 |---|---|---|---|
-| AIN, AOUT at reset | about 0.8 V | 0.95 V | about 1.2 V |
+| AIN, AOUT at reset | 0.68 V | 0.95 V | 1.14 V |
 | VCM | 0.85 V | 0.90 V | 0.95 V |
-| VTH (loaded) | 0.73 V | 0.78 V | 0.82 V |
+| VTH (loaded) | 0.70 V | 0.745 V | 0.79 V |
 
-Figures are from schematic runs (tt: vdd_step, `signoff sim signoff/jestr.toml vdd_step --corner tt`; the other
-corners from the levels that the bias strings set).
+AIN is from switch_ron (ain_op_v, schematic preamp) and VTH from the quantum bench (threshold_mv, extracted preamp
+and comparator), both `signoff sim signoff/jestr.toml BENCH --corner C`.
