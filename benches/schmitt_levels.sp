@@ -1,8 +1,8 @@
 * jestr schmitt levels, trip delay, threshold error and hysteresis
-.param vth0 = {0.43*vdd}
+.param vth0 = {0.414*vdd}
 .param v0 = {0.5*vdd}
 * GOUT's fall at 1 nA on the fine range (and at 4 nA on the coarse range)
-.param s = 0.1231e6
+.param s = 0.178e6
 
 vdd vdd 0 {vdd}
 vdds vdd vdds 0
