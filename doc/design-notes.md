@@ -262,3 +262,8 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     margin stays at 66.7 to 69.3 deg, and the ramps are met at the three corners, but their interval errors grew
     (fine 1 nA step up to +9%, coarse 4 nA up to +7%), since A2 is slower at the smaller feedback factor. The fine
     range's remaining 5.3%, which does not follow the threshold, is open: its source has not been found.
+44. **The range_change bench missed its row at tt after 43** (count_error 1.36 on a coarse stretch; its 1.5 nA fine
+    stretch read 1.65 fC against 1.27 fC at 0.5 nA), since A2 with Cc of 32 units lags more and the quantum grows
+    with current. More phase advance made it worse: RZA 2.9 and RZB 2.7 Mohm put the fine ramp's 1 nA step 26%
+    over the 0.5 nA one (count_error 2.5 at tt), because the phase advance no longer rebuilt through CZ between
+    resets at the higher rates. Reverted to RZA 1.3 and RZB 1.9 Mohm; range_change is listed.
