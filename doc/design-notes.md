@@ -221,7 +221,8 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     to a transient one, and d_cosim's event loop repeated that until it gave up. The schematic preamp in the same
     deck converged. Fix: the counting benches (ramps, quantum, three_ways, range_change, seq_transistor) use the
     default gmin, whose pA at AIN are small against their smallest current (0.25 nA). dark and vdd_step, which
-    measure the leakage itself, keep 1e-15; at slow_cold they still do not run (listed).
+    measure the leakage itself, keep 1e-15. They failed the same way at slow_cold, and ran there again once the
+    VTH string changed (43), so their operating point at slow_cold stays fragile.
 
 ## Reset switches
 40. **RST2 held open until RESET widened the quantum's corner spread.** To keep TRIP at full swing, RST2 was moved
