@@ -16,84 +16,75 @@ the track current is the quantum over the time between pulses. The channel is bu
    RESET:    RST1 closed when high                                      RST_N, RANGE in; RANGE_Q, PULSE out)
 ```
 
-The cycle: while integrating, the hysteresis resistor of the comparator is shorted, so the threshold is exactly
-VTH at any current. TRIP sets an asynchronous latch in the sequencer that drops RESETBAR at once: ISO opens and the
-charge that keeps arriving waits on the pixel's own 0.5 pF; RST2 resets A2. The latch's output, synchronised to
-the clock, starts RESET (A1 reset) for exactly two 10 MHz cycles and one PULSE; one cycle after RESET falls
-RESETBAR rises (RST2 opens first, then ISO closes and the parked charge is counted in the next quantum).
+The cycle, the blocks and their levels are described in doc/design.md. Each design failure met on the way, with
+its cause and fix, is in doc/design-notes.md, and the review cases with the runs that cover them are in
+doc/design_review.rst.
+
+## Ports
+
+| port | direction | domain | description |
+|---|---|---|---|
+| PIX | inout | analog | pixel node; the detector draws its current out of PIX, and its 0.5 pF returns to VDD |
+| RANGE | in | VDD | low for the fine range (1.32 fC), high for the coarse range (5.28 fC); applied at the next reset |
+| CLK | in | VDD | sequencer clock, 10 MHz |
+| RST_N | in | VDD | reset, active low; RST_N must stay low until A1 has settled after the supply (see signoff/pending, power-on) |
+| PULSE | out | VDD | high for one clock cycle per quantum |
+| VDD, VSS | supply | | 1.8 V core supply and ground |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.7 | 1.8 | 1.9 | V |
+| temperature | -40 | 27 | 60 | C |
+| detector capacitance | | 0.5 | | pF |
+| input current, fine range | 0.25 | | 1 | nA |
+| input current, coarse range | 1 | | 4 | nA |
+| clock | | 10 | | MHz |
 
 ## Results
 
-Figures from `signoff run signoff/jestr.toml` (the CI run, `make test`) on 2026-12-22, on the **schematic**
-netlists of the five leaves (xschem, with estimated wire loads), the sequencer in d_cosim for the channel benches
-and as its synthesised kit-cell netlist for the power bench. No figure is from an extracted layout yet (no block
-is drawn) and none from the model (not built yet). "missed" and "not measured" rows are open items, listed with
-their reasons in `signoff/pending`; the verdict is therefore SIGNOFF OPEN, not PASS.
+Figures from `signoff run signoff/jestr.toml` in CI (`.ci/run` on a fresh clone, 2026-12-23). jestr_preamp and
+jestr_schmitt are simulated from their extracted layouts (capacitance only); jestr_switches, jestr_gain and
+jestr_bias from their schematics with estimated wire loads. signoff labels every row "on the schematic"
+whatever the blocks (listed in signoff/pending). The sequencer runs in d_cosim, and as its kit-cell netlist in the
+power and seq_transistor benches. No figure is from the model, which is not built. The verdict is SIGNOFF OPEN:
+what is missed or not measured is listed with its reason in signoff/pending.
 
-| row | limit | worst (where) | status |
+| row | limit | worst (corner) | status |
 |---|---|---|---|
-| Fine range, 0.25/0.5/0.75/1 nA for 16 us each: \|count - charge/quantum\| of each step, quantum from a constant-current segment of the same run; core extracted | at most 1 counts | 0.939 counts (fast_hot) | met on the schematic |
-| Coarse range, 1/2/3/4 nA for 16 us each: \|count - charge/quantum\| of each step, quantum from a constant-current segment of the same run | at most 1 counts | 0.801 counts (slow_cold) | met on the schematic |
-| Fine quantum, charge per reset: 1.32 fC within 15% | at least 1.122, at most 1.518 fC | 1.4985 fC (slow_cold) | met on the schematic |
-| Coarse quantum, charge per reset: 5.28 fC within 15% | at least 4.488, at most 6.072 fC | 5.0019 fC (fast_hot) | met on the schematic |
-| Fine quantum, mismatch sigma over mean, 30 fixed seeds | at most 0.05  | 0.19008  (tt, sigma/mean of 30 samples) | missed on the schematic |
-| Coarse quantum, mismatch sigma over mean, 30 fixed seeds | at most 0.05  | 0.18624  (tt, sigma/mean of 30 samples) | missed on the schematic |
-| Dark count rate: input-node leakage over 20 us with no input, divided by the fine quantum (4 kHz is 5.3 pA) | at most 4 kHz | 1.1157 kHz (fast_hot) | met on the schematic |
-| Equivalent noise charge, fine range: a .noise estimate integrated to the comparator input's bandwidth | at most 800 e rms | 632.96 e rms (tt) | met on the schematic |
-| Preamp feedback loop phase margin, fine (coarse = 0) and coarse (coarse = 1) range | at least 55 deg | 90.945 deg (fast_hot coarse=1) | met on the schematic |
-| Supply power with no input, whole channel with the logic and the 10 MHz clock on transistors | at most 40 uW | 32.476 uW (tt) | met on the schematic |
-| 40 fC as 1 nA x 40 us, 2 nA x 20 us and 4 nA x 10 us on the coarse range: \|difference\| of each pair of counts | at most 1 counts | 1 counts (tt) | met on the schematic |
-| Second integrating stage feedback loop phase margin | at least 55 deg | 67.543 deg (fast_hot) | met on the schematic |
-| Reference start-up: from the supply reaching 90% until the reference current stays within 5% of its final value (0 if it already does); no value unless that final value is at least 0.1 uA | at most 20 us | 2.67 us (slow_cold ramp=100u) | met on the schematic |
-| Real-number model against the transistors on the fine ramp: \|count difference\| of each step, model parameters from block simulations at the same corner | at most 1 counts | - | not measured |
-| Sequencer self-checking bench around the model, with a reset test that fails on any unknown output | at most 0 failures | - | not measured |
-| Sequencer after the stock OpenROAD flow: worst setup slack at the slow and the fast corner, 5% derate | at least 0 ns | - | not measured |
-| Sequencer after the stock OpenROAD flow: worst hold slack at the slow and the fast corner, 5% derate | at least 0 ns | - | not measured |
-| Sequencer after the stock OpenROAD flow: routing DRC violations | at most 0 violations | - | not measured |
-| Dark count rate at 27 C (1 kHz is 1.3 pA) | at most 1 kHz | 0.0947 kHz (tt) | met on the schematic (stretch) |
-| Coarse range, 6 nA for 16 us (18 counts): \|count - charge/quantum\| | at most 1 counts | 1.404 counts (slow_cold) | missed on the schematic (stretch) |
-| Net leakage at AIN, signed, positive in the counting direction (R4): a wrong-way leak would pass the dark-rate row | at least 0 pA | 0.125 pA (tt) | met on the schematic |
-| VCM's largest movement around a trip (R3) | at most 1 mV | 0.111 mV (fast_hot) | met on the schematic |
-| GOUT's step when RST2 opens, less the parked charge, as a share of VCM - VTH (R9) | at least -2, at most 2 % | -43.47 % (fast_hot) | missed on the schematic |
-| Smallest voltage across a whole current source of A1 at its operating point (R1) | at least 150 mV | 291.17 mV (fast_hot) | met on the schematic |
-| Comparator delay from the threshold crossing to TRIP at the 1 nA fine slope, within the 20 ns path budget (R7) | at most 20 ns | 30.653 ns (slow_cold) | missed on the schematic |
-| Signal moved by a 10 mV VDD step with 1 us edges during integration (R11) | at most 0.1 quanta | 0.2567 quanta (tt) | missed on the schematic |
-| Resets with no input around a 10 mV VDD step (R11) | at most 0 counts | 1 counts (tt) | missed on the schematic |
-| ISO's on-resistance at AIN's operating level (R2): with the pixel's 0.5 pF, a 50 ns time constant or less | at most 100 kohm | 28.759 kohm (slow_cold) | met on the schematic |
-| RST1's on-resistance at AIN's operating level (R2) | at most 100 kohm | 25.153 kohm (slow_cold) | met on the schematic |
-| RST2's on-resistance at GOUT's reset level (R2, R12): with Cc's 1.3 pF, A2 settles to 1% within its reset window | at most 22 kohm | 80.821 kohm (slow_cold) | missed on the schematic |
+| fine ramp, 0.25 to 1 nA, count error | at most 1 | 0.84 (fast_hot) | met |
+| coarse ramp, 1 to 4 nA, count error | at most 1 | 0.917 (slow_cold) | met |
+| fine quantum | 1.122 to 1.518 fC | 1.265 to 1.424 | met |
+| coarse quantum | 4.488 to 6.072 fC | 5.005 to 5.872 | met |
+| fine quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.060 (tt) | missed |
+| coarse quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.040 (tt) | met |
+| dark count rate | at most 4 kHz | 1.40 (fast_hot) | met |
+| ENC, fine range, .noise estimate | at most 800 e rms | 661 (tt) | met |
+| A1 phase margin, both ranges | at least 55 deg | 89.4 (fast_hot, coarse) | met |
+| supply power, no input | at most 40 uW | 32.7 (tt) | met |
+| 40 fC three ways, count spread | at most 1 | 0 (tt) | met |
+| A2 phase margin | at least 55 deg | 66.9 (tt) | met |
+| reference start-up | at most 20 us | 2.89 (slow_cold, 100 us ramp) | met |
+| model against transistors, sequencer bench and flow | | | not built |
+| dark count rate at 27 C (stretch) | at most 1 kHz | 0.11 (tt) | met |
+| coarse 6 nA step (stretch) | at most 1 | 3.38 (slow_cold) | missed |
 
+The project's own rows in the same run: met are AIN's leakage direction (0.15 pA at tt), VCM's movement at a trip
+(0.12 mV), A1's headroom (290 mV), the switches' on-resistances (ISO 31.7, RST1 27.8, RST2 18.8 kohm at
+slow_cold), seq_transistor (equal counts at slow_cold and fast_hot), the dark rate at every corner, A2's coarse
+margin (66.7 deg) and TRIP's peak in every mismatch sample (0.989 VDD). Missed are RST2's pedestal (-3.7% at
+fast_hot), the comparator delay (26.6 ns at slow_cold), the supply step (0.69 quanta and one false count),
+range_change (1.36 at tt) and TRIP's peak at slow_cold (0.60 VDD). The block configurations signoff/jestr_preamp.toml
+(SIGNOFF PASS) and signoff/jestr_schmitt.toml (SIGNOFF OPEN on its delay row) check DRC, LVS, the extracted
+netlist and a planted layout fault each.
 
-The own row dark_every_corner (dark.rate_khz at every corner) was added after this run: 0.030 kHz at slow_cold
-(`signoff sim signoff/jestr.toml dark --corner slow_cold`), 0.095 at tt and 1.116 at fast_hot as above.
-
-![40 fC three ways at tt](doc/three_ways_tt.png)
-
-`doc/three_ways_tt.png` is made by `make demo` (jestr/plot.py from the three_ways bench's waveform, schematic
-netlists, tt).
-
-Own figures of the same run (printed by the benches, judged only where a row above names them):
-
-| figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| fine_ramp rtd_error_pct, 0.5 / 0.75 / 1 nA steps (%) | 0.11 / 1.46 / 2.03 | 0.13 / 1.24 / 2.04 | 0.11 / 1.98 / 2.99 |
-| coarse_ramp rtd_error_pct, 2 / 3 / 4 nA steps (%) | -0.01 / -0.14 / -4.16 | 0.11 / -0.22 / -2.82 | 0.06 / 0.74 / -2.24 |
-| three_ways counts (1, 2, 4 nA) | 8 / 8 / 9 | | |
-| quantum pedestal_pct | -29.3 | -24.0 | -43.5 |
-| quantum vcm_step_mv | 0.095 | 0.076 | 0.111 |
-| quantum threshold_mv (VCM - VTH) | 121.6 | 114.8 | 128.3 |
-| dark leak_pa (signed, + = counting direction) | +0.125 | -0.040 (from `signoff sim ... dark --corner slow_cold`) | +1.473 |
-| preamp_loop pm_reset_deg (A1 in reset) | 88.1 | 74.8 | 88.3 |
-| gain_loop pm_reset_deg (A2 in reset) | 73.2 | 58.4 | 72.3 |
-| preamp_loop headroom_mv (VDS - Vdsat, sources' output devices) | 202 | 79 | 220 |
-| switch_ron at the node's level, ISO / RST1 / RST2 (kohm) | 14.5 / 12.5 / 2.5 | 28.8 / 25.2 / 80.8 | 4.9 / 4.1 / 0.8 |
-| schmitt_levels tdelay_ns / hyst_mv | 23.5 / 61.4 | 30.7 / 58.5 | 22.3 / 64.4 |
-| vdd_step step_quanta / false_counts | 0.26 / 1 | 0.22 / 1 | 0.13 / 1 |
-
+![jestr_preamp as drawn](doc/jestr_preamp_layout.png)
+![jestr_schmitt as drawn](doc/jestr_schmitt_layout.png)
 
 ## Run it
 
-On a fresh machine of this project's kind (ngspice 45, xschem, Verilator, Yosys, Icarus and the SKY130 kit in
+On a fresh machine of this project's kind (ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Yosys, Icarus and the SKY130 kit in
 `$PDK_ROOT`, as `.ci/run` checks and installs), from the project's root:
 
     make demo    # the channel counting the three 40 fC cases at typical: prints the counts, writes doc/three_ways_tt.png
@@ -119,8 +110,8 @@ and the project's own rows.
 | rtl/ | the reset sequencer in SystemVerilog, its Verilator and Yosys rules (rtl/seq.mk) |
 | benches/ | one ngspice deck a bench; benches/include/ holds the bench-only stimulus parts |
 | jestr/ | measure.py (counts, quantum, dark rate, interval error: the channel benches' post scripts), plot.py, crossings.py |
-| tests/ | pytest tests of the measurement and the sequencer; tests/cases/ holds the project's own test inputs |
+| tests/ | pytest tests of the measurement and the sequencer; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits' copy and the open items |
 | crossings/ | the configuration of the crossings (not judged, not run in CI) |
+| layout/ | Magic Tcl scripts that draw jestr_preamp and jestr_schmitt (`make layout`), and their picture scripts (`make pictures`) |
 | doc/ | the design, design notes (each design failure, its cause and fix), the review table, the crossings record, plots |
-| doc/ | the second review's cases |
