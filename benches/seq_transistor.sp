@@ -11,17 +11,17 @@
 vdd vdd 0 {vdd}
 vrstb rstb 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vrngb rngb 0 {vdd}
-idet pixi vdd pwl(0 0 2.5u 0 2.501u 1.5n 7.6u 1.5n 7.601u 0)
+idet pixi vdd pwl(0 0 2.5u 0 2.501u 1.5n 5.9u 1.5n 5.901u 0)
 
 * the same channel with the synthesised sequencer on transistors
 cdet2 pix2 vdd 0.5p
 vsense2 pix2 pixi2 0
-idet2 pixi2 vdd pwl(0 0 2.5u 0 2.501u 1.5n 7.6u 1.5n 7.601u 0)
+idet2 pixi2 vdd pwl(0 0 2.5u 0 2.501u 1.5n 5.9u 1.5n 5.901u 0)
 xfront2 pix2 range_q2 reset2 resetbar2 trip2 vdd 0 jestr_front
 xseq2 clk rst_n trip2 range reset2 resetbar2 pulse2 range_q2 vdd 0 jestr_seq_hd
 cpulse2 pulse2 0 5f
 
-.tran 2n 9.8u 0 10n
+.tran 2n 6.6u 0 10n
 .control
 set num_threads=1
 save v(pulse) v(pulse2) i(vsense) v(trip2)

@@ -400,7 +400,7 @@ def test_range_change_missing_column_fails():
 
 
 def test_seq_transistor_counts_both_orders():
-    cols, trips = synth_channel([(1.5e-9, 6e-6)], 1.32e-15)
+    cols, trips = synth_channel([(1.5e-9, 3.4e-6)], 1.32e-15)
     late = {tr + 250e-9 for tr in trips[1:]}
     cols["v(pulse_cells)"] = [VDD if any(p <= tk < p + 100e-9 for p in late) else 0.0 for tk in cols["time"]]
     out = dict_lines(m.seq_transistor(cols, VDD))
@@ -413,7 +413,7 @@ def test_seq_transistor_counts_both_orders():
 
 
 def test_seq_transistor_needs_the_time_after_the_segment():
-    cols, _ = synth_channel([(1.5e-9, 6e-6)], 1.32e-15, t_end=8e-6)
+    cols, _ = synth_channel([(1.5e-9, 3.4e-6)], 1.32e-15, t_end=4.8e-6)
     cols["v(pulse_cells)"] = cols["v(pulse)"]
-    with pytest.raises(m.MeasureError, match="2 us"):
+    with pytest.raises(m.MeasureError, match="0.6 us"):
         m.seq_transistor(cols, VDD)

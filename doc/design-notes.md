@@ -268,3 +268,32 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     with current. More phase advance made it worse: RZA 2.9 and RZB 2.7 Mohm put the fine ramp's 1 nA step 26%
     over the 0.5 nA one (count_error 2.5 at tt), because the phase advance no longer rebuilt through CZ between
     resets at the higher rates. Reverted to RZA 1.3 and RZB 1.9 Mohm; range_change is listed.
+45. **The fine range's spread that does not follow the threshold lies in the reset switches** (third attempt at
+    quantum_fine_mismatch). reset_step was run with 12 mismatch samples at tt (preamp and comparator extracted), and
+    each sample was rerun with the mismatch of one block or one device set to zero (the kit's mismatch term is
+    divided by the instance's mult, so a large mult removes it and leaves the device as drawn). GOUT's restore step
+    has sigma 3.7% of VCM - VTH in the first cycle. In samples 6 and 10 (-11.2% and +2.5%) it returns to within 0.3
+    points of its nominal -4.9% with the switches' mismatch off, while A1, A2 and the bias move it by at most 0.3
+    points. Two parts were found:
+
+    | part | share of sigma | cause |
+    |---|---|---|
+    | ISO and its AIN-side dummies | about 3% | each device that switches on AIN while RST2 is open adds about 0.04 fC of charge spread |
+    | RST1 | about 2% | RST2 opens 100 ns after RST1, before A1 has settled RST1's injection |
+
+    The charge spread of a switch does not shrink with its size here, because the kit's continuous models scale the
+    threshold spread of short, narrow devices by up to 4 times over the area law (0.42/0.15: about 83 mV by the
+    model's formula), so
+    Cox x W x L x sigma(Vt) stays near 0.04 fC from 0.42/0.15 to 1/0.5. Changes tried, none kept:
+    - ISO as a 0.84/0.15 NMOS alone: restore sigma 3.2%, but ISO's on-resistance is 691 kohm at fast_hot (row 100).
+    - ISO at 0.42/0.15 (NMOS and PMOS) with no dummies: sigma 2.7% (ISO 1.5%, RST1 2.0%), but 254 kohm at slow_cold.
+    - ISO at 0.84/0.15 NMOS and 0.42/0.15 PMOS with no dummies: sigma 2.9%, and the quantum moves 39%.
+    - RESETBAR held 300 ns after RESET (HOLD_CYCLES 3): RST1's share is gone (sigma 1.8% with 400 ns), but the
+      longer dead time put the fine ramp's count error at 2.44 (rtd error up to +17%) and the fine quantum at
+      1.11 fC at tt (`signoff sim signoff/jestr.toml fine_ramp quantum --corner tt`).
+    - The comparator's static offset (schmitt_levels, 12 samples, schematic) is 4.4 mV, from the output mirror
+      MPO/MPN, the NMOS mirror MN1/MN2, the cross-coupled loads MXA/MXB and the pair in that order. All four at 4
+      times the area give 3.1 mV, but the delay at slow_cold grows from 13.8 to 23.7 ns on the schematic.
+
+    quantum_fine_mismatch stays listed at 0.060. Meeting it needs the switch charge cancelled by something that has
+    no threshold spread, or RST1 settled before RST2 opens without a longer dead time (a faster A1 while ISO is open).
