@@ -200,53 +200,8 @@ C {lab_pin.sym} 180 1500 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 220 1530 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 220 1500 0 1 {name=l124 lab=VSS}
 T {MLK: W=0.42 L=2 nf=1: defined counting-direction leak on AIN: off, long; its subthreshold current out of AIN outweighs the p+ junctions on AIN at tt and fast_hot} 260 1440 0 0 0.15 0.15 {}
-C {capa.sym} 720 1500 0 0 {name=CW_PIX value=10f lvs_ignore=open}
-C {lab_pin.sym} 720 1470 0 0 {name=l125 lab=PIX}
-C {lab_pin.sym} 720 1530 0 0 {name=l126 lab=VSS}
-T {CW_PIX: 10f: estimated wire load on PIX (not a device; lvs_ignore=open)} 780 1440 0 0 0.15 0.15 {}
-C {capa.sym} 1240 1500 0 0 {name=CW_AIN value=5f lvs_ignore=open}
-C {lab_pin.sym} 1240 1470 0 0 {name=l127 lab=AIN}
-C {lab_pin.sym} 1240 1530 0 0 {name=l128 lab=VSS}
-T {CW_AIN: 5f: estimated wire load on AIN (not a device; lvs_ignore=open)} 1300 1440 0 0 0.15 0.15 {}
-C {capa.sym} 1760 1500 0 0 {name=CW_AOUT value=5f lvs_ignore=open}
-C {lab_pin.sym} 1760 1470 0 0 {name=l129 lab=AOUT}
-C {lab_pin.sym} 1760 1530 0 0 {name=l130 lab=VSS}
-T {CW_AOUT: 5f: estimated wire load on AOUT (not a device; lvs_ignore=open)} 1820 1440 0 0 0.15 0.15 {}
-C {capa.sym} 2280 1500 0 0 {name=CW_GSUM value=5f lvs_ignore=open}
-C {lab_pin.sym} 2280 1470 0 0 {name=l131 lab=GSUM}
-C {lab_pin.sym} 2280 1530 0 0 {name=l132 lab=VSS}
-T {CW_GSUM: 5f: estimated wire load on GSUM (not a device; lvs_ignore=open)} 2340 1440 0 0 0.15 0.15 {}
-C {capa.sym} 2800 1500 0 0 {name=CW_GOUT value=5f lvs_ignore=open}
-C {lab_pin.sym} 2800 1470 0 0 {name=l133 lab=GOUT}
-C {lab_pin.sym} 2800 1530 0 0 {name=l134 lab=VSS}
-T {CW_GOUT: 5f: estimated wire load on GOUT (not a device; lvs_ignore=open)} 2860 1440 0 0 0.15 0.15 {}
-C {capa.sym} 200 1760 0 0 {name=CW_RB1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 200 1730 0 0 {name=l135 lab=RB1}
-C {lab_pin.sym} 200 1790 0 0 {name=l136 lab=VSS}
-T {CW_RB1: 2f: estimated wire load on RB1 (not a device; lvs_ignore=open)} 260 1700 0 0 0.15 0.15 {}
-C {capa.sym} 720 1760 0 0 {name=CW_R1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 720 1730 0 0 {name=l137 lab=R1}
-C {lab_pin.sym} 720 1790 0 0 {name=l138 lab=VSS}
-T {CW_R1: 2f: estimated wire load on R1 (not a device; lvs_ignore=open)} 780 1700 0 0 0.15 0.15 {}
-C {capa.sym} 1240 1760 0 0 {name=CW_A1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1240 1730 0 0 {name=l139 lab=A1}
-C {lab_pin.sym} 1240 1790 0 0 {name=l140 lab=VSS}
-T {CW_A1: 2f: estimated wire load on A1 (not a device; lvs_ignore=open)} 1300 1700 0 0 0.15 0.15 {}
-C {capa.sym} 1760 1760 0 0 {name=CW_A2 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1760 1730 0 0 {name=l141 lab=A2}
-C {lab_pin.sym} 1760 1790 0 0 {name=l142 lab=VSS}
-T {CW_A2: 2f: estimated wire load on A2 (not a device; lvs_ignore=open)} 1820 1700 0 0 0.15 0.15 {}
-C {capa.sym} 2280 1760 0 0 {name=CW_A3 value=2f lvs_ignore=open}
-C {lab_pin.sym} 2280 1730 0 0 {name=l143 lab=A3}
-C {lab_pin.sym} 2280 1790 0 0 {name=l144 lab=VSS}
-T {CW_A3: 2f: estimated wire load on A3 (not a device; lvs_ignore=open)} 2340 1700 0 0 0.15 0.15 {}
-C {capa.sym} 2800 1760 0 0 {name=CW_A4 value=2f lvs_ignore=open}
-C {lab_pin.sym} 2800 1730 0 0 {name=l145 lab=A4}
-C {lab_pin.sym} 2800 1790 0 0 {name=l146 lab=VSS}
-T {CW_A4: 2f: estimated wire load on A4 (not a device; lvs_ignore=open)} 2860 1700 0 0 0.15 0.15 {}
 T {jestr_switches: ISO (PIX-AIN, RESETBAR high), RST1 (AIN-AOUT, RESET high), RST2 (GSUM-GOUT and GMID-GOUT, RESETBAR low); static current 0.} -300 -500 0 0 0.25 0.25 {}
 T {Each switch is a transmission gate between half-size dummies of both types on the opposite phase.} -300 -475 0 0 0.25 0.25 {}
-T {CW*: estimated wire loads (ideal, lvs_ignore=open).} -300 -400 0 0 0.25 0.25 {}
 T {RST2 gates C2 = NAND(RESETBAR, NOT RESET), C2B: at RESETBAR rising RST2 opens (C2 falls, C2B rises), then ISO closes (A3, A4 of the RESETBAR chain A1..A4); RESET high also closes RST2 (power-on: A2 held at VCM).} -300 -450 0 0 0.25 0.25 {}
 T {the slow_cold worst lies in the 1.0..1.1 V gap where neither device conducts at 1.7 V; at the slow_cold levels (AIN 0.68 V, GSUM 0.85 V): ISO 7.8, RST1 25, RST2 81 kohm.} -300 -400 0 0 0.25 0.25 {}
 T {Net AIN leakage with the preamp (switch_ron, gmin 1e-15): +0.08 pA tt, +1.02 pA fast_hot out of AIN (counting direction); -0.014 pA slow_cold (into AIN).} -300 -375 0 0 0.25 0.25 {}
@@ -286,18 +241,6 @@ C {lab_pin.sym} 2780 2060 0 0 {name=l222 lab=C2}
 C {lab_pin.sym} 2820 2030 0 1 {name=l223 lab=VDD}
 C {lab_pin.sym} 2820 2060 0 1 {name=l224 lab=VDD}
 T {MPC: W=0.84 L=0.15 nf=1: C2 inverter (PMOS 2x for equal edges)} 2860 2000 0 0 0.15 0.15 {}
-C {capa.sym} 200 2320 0 0 {name=CW_C2 value=2f lvs_ignore=open}
-C {lab_pin.sym} 200 2290 0 0 {name=l225 lab=C2}
-C {lab_pin.sym} 200 2350 0 0 {name=l226 lab=VSS}
-T {CW_C2: 2f: estimated wire load on C2 (not a device; lvs_ignore=open)} 260 2260 0 0 0.15 0.15 {}
-C {capa.sym} 720 2320 0 0 {name=CW_C2B value=2f lvs_ignore=open}
-C {lab_pin.sym} 720 2290 0 0 {name=l227 lab=C2B}
-C {lab_pin.sym} 720 2350 0 0 {name=l228 lab=VSS}
-T {CW_C2B: 2f: estimated wire load on C2B (not a device; lvs_ignore=open)} 780 2260 0 0 0.15 0.15 {}
-C {capa.sym} 1240 2320 0 0 {name=CW_NX value=2f lvs_ignore=open}
-C {lab_pin.sym} 1240 2290 0 0 {name=l229 lab=NX}
-C {lab_pin.sym} 1240 2350 0 0 {name=l230 lab=VSS}
-T {CW_NX: 2f: estimated wire load on NX (not a device; lvs_ignore=open)} 1300 2260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2580 0 0 {name=MNRST2M W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2550 0 1 {name=l300 lab=GMID}
 C {lab_pin.sym} 180 2580 0 0 {name=l301 lab=C2}
@@ -334,7 +277,3 @@ C {lab_pin.sym} 2780 2580 0 0 {name=l321 lab=C2}
 C {lab_pin.sym} 2820 2550 0 1 {name=l322 lab=GOUT}
 C {lab_pin.sym} 2820 2580 0 1 {name=l323 lab=VDD}
 T {MDPRST2D: W=1 L=0.15 nf=1: half-size PMOS dummy on GOUT for the second gate, opposite phase} 2860 2520 0 0 0.15 0.15 {}
-C {capa.sym} 1760 2320 0 0 {name=CW_GMID value=2f lvs_ignore=open}
-C {lab_pin.sym} 1760 2290 0 0 {name=l324 lab=GMID}
-C {lab_pin.sym} 1760 2350 0 0 {name=l325 lab=VSS}
-T {CW_GMID: 2f: estimated wire load on GMID (not a device; lvs_ignore=open)} 1820 2260 0 0 0.15 0.15 {}

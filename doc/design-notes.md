@@ -268,3 +268,38 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     with current. More phase advance made it worse: RZA 2.9 and RZB 2.7 Mohm put the fine ramp's 1 nA step 26%
     over the 0.5 nA one (count_error 2.5 at tt), because the phase advance no longer rebuilt through CZ between
     resets at the higher rates. Reverted to RZA 1.3 and RZB 1.9 Mohm; range_change is listed.
+
+## Drawn switches
+Figures in this section are from the extracted jestr_switches (`signoff sim signoff/jestr_switches.toml BENCH`),
+with A2, its bias and comparator as schematics where a bench needs them.
+
+45. **RST2 drawn in 1 um fingers read 52 kohm at slow_cold** (ron_drawn, against 18.8 kohm on the schematic and a row
+    of 22 kohm). Cause: a 1 um nfet_01v8 has a higher threshold than the 6 um device of the schematic, and at
+    slow_cold RST2's NMOS conducts with only about 0.1 V of overdrive (two 3 um fingers gave 13.3 kohm, one 6 um
+    finger 8.6 kohm, NMOS alone). Fix: every device of RST2's group is drawn as the single finger of the schematic,
+    its NMOS and PMOS side by side with all gates on the lower tracks: 18.8 kohm.
+46. **GSUM to GOUT wiring of 3.3 fF in the first drawing**, in parallel with Cf2 (one 5 um unit), so about 6% on the
+    quantum. Cause: m1 over the contacts of RST2's interleaved fingers and bars of the two nets side by side.
+    Fix: the analog nets' contacts carry li only, joined by one m1 bar a net, and RST2's GOUT bar runs where only
+    RST2 itself of the GSUM devices reaches: 0.86 fF, most of it RST2's own contacts.
+47. **Charge from the drivers on PIX and AIN.** With the RESETBAR chain beside PIX, PIX saw 0.24 fF to A4 and 0.09
+    fF to A3, so ISO's closing put about 0.27 fC on the pixel, and RESETBAR over the row gave AIN 0.03 fF. Both are
+    counted, since they arrive when ISO closes after RST1 has opened. Fix: a VSS strap and 1 um between the chain
+    and PIX, the chain's phases alternating towards PIX (A1 nearest), RESETBAR kept beside the chain and the NAND,
+    and RB1 taken across the row instead, since it moves only while ISO is open. PIX sees 0.071 fF to the rising
+    phases and 0.079 fF to the falling ones, AIN under 0.001 fF to RESETBAR.
+48. **RST2's step follows the wiring on C2 and C2B.** The interleaved drawing gave -6.5% of VCM - VTH at fast_hot
+    (rst2_step_drawn) against -4.4% for the schematic without wire loads; leaving out C2's wiring alone gave 0%.
+    Cause: C2 carried more wiring than C2B, which slows its fall against C2B's rise. Fix: with RST2 on the lower
+    tracks the PMOS rows carry neither phase: -0.8% (tt), +0.2% (slow_cold), -3.8% (fast_hot).
+49. **A Magic error in the layout script left the previous GDS in place**, and `make layout` went on with it.
+    Fix: the script deletes its GDS first, so an error leaves none and make stops.
+50. **The drawn phase nets carry more wiring than the schematic's 2 fF estimates** (extracted: RB1 7.0, C2 5.5, C2B
+    4.5, A3 4.2, A4 3.5, R1 2.7 fF), mostly the drivers' poly across the channel and, for RB1, its way to the NAND.
+    The skew between RB1 and R1 leaves more of RST1's opening charge to settle after RST2 has opened: in the channel
+    with the drawn switches (jestr.toml with their layout key, not committed), reset_step at fast_hot gives
+    restore_pct -20.6 to -25.3% against -12.4 to -18.2% with their schematic (no wire loads), and pedestal_pct -2.60
+    to -2.65% against -3.2%. The quantum at tt is 1.339 fC fine and 5.404 fC coarse against 1.255 and 5.263 fC, and
+    the fine mismatch 0.070 against 0.061 (30 samples). Taking RB1 over the rail in m3 rather than m2 cut it by 0.5
+    fF. Open: with R1's wiring scaled by 2.6 in the extracted netlist of an earlier drawing (a scratch run of the
+    same bench), restore_pct was -4.0 to -10.9%, so matched phase loads are the next step.
