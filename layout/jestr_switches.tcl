@@ -187,15 +187,16 @@ passgate DISOA {0.42 0.15 {PIX PIX} {A3}} {0.84 0.15 {PIX PIX} {A4}}
 shield
 space 1.0
 
-# RESETBAR chain, A1 to A4, its phases alternating towards PIX, with RESETBAR and RB1 coming in beside the NAND
+# RESETBAR chain, A1 to A4, its phases alternating towards PIX, with RESETBAR and RESET coming in beside the NAND
 driver A12 {0.42 0.15 {A1 VSS A2} {RESETBAR A1}} {0.84 0.15 {A1 VDD A2} {RESETBAR A1}}
 driver A34 {0.42 0.15 {A3 VSS A4} {A2 A3}} {0.84 0.15 {A3 VDD A4} {A2 A3}}
 set xresetbar [expr {$x + 0.35}]
-set xrb1 [expr {$x + 1.05}]
+set xnandreset [expr {$x + 1.05}]
 space 1.4
 
-# RST2's NAND and its inverter
-driver NAND {0.84 0.15 {VSS NX C2} {RB1 RESETBAR}} {0.84 0.15 {VDD C2 VDD} {RB1 RESETBAR}} A
+# RST2's NAND with its own RESET inverter, and the C2 inverter
+driver RB2 {0.42 0.15 {VSS RB2} {RESET}} {0.84 0.15 {VDD RB2} {RESET}} A
+driver NAND {0.84 0.15 {VSS NX C2} {RB2 RESETBAR}} {0.84 0.15 {VDD C2 VDD} {RB2 RESETBAR}} A
 driver C {0.42 0.15 {VSS C2B} {C2}} {0.84 0.15 {VDD C2B} {C2}} A
 set xwell [expr {$x - $gap + 0.18}]
 shield
@@ -359,28 +360,33 @@ hop [lv 2] $g $h
 mcon $xresetbar [lv 2]
 r m1 [expr {$xresetbar - 0.115}] [expr {[lv 2] - 0.2}] [expr {$xresetbar + 0.115}] [expr {[lv 2] + 0.2}]
 
-# NAND, C2 from its NMOS drain over to its PMOS drain at level 4 and on to the inverter, RB1 in at level 3
+# NAND, C2 from its NMOS drain over to its PMOS drain at level 4 and on to the inverter, RB2 in at level 3 from
+# its inverter, whose RESET comes in at level 4
 strap $cx(NANDn,2) $yn [expr {[lv 4] + 0.2}]
 strap $cx(NANDn,1) [expr {[lv 4] - 0.2}] $yp
 r m1 [expr {$cx(NANDn,1) - 0.115}] [expr {[lv 4] - 0.115}] [expr {$cx(NANDn,2) + 0.115}] [expr {[lv 4] + 0.115}]
 set g [pc $gx(Cn,0) 0.15 [lv 4]]
 mcon $cx(NANDn,2) [lv 4]
 hop [lv 4] $cx(NANDn,2) $g
+strap $cx(RB2n,1) $yn $yp
 set g [pc $gx(NANDn,0) 0.15 [lv 3]]
-mcon $xrb1 [lv 3]
-hop [lv 3] $xrb1 $g
-via1 $xrb1 [lv 3]
+mcon $cx(RB2n,1) [lv 3]
+hop [lv 3] $cx(RB2n,1) $g
+set g [pc $gx(RB2n,0) 0.15 [lv 4]]
+mcon $xnandreset [lv 4]
+hop [lv 4] $xnandreset $g
+via1 $xnandreset [lv 4]
 
-# RB1 over the VDD rail in m3 from the RESET chain to the NAND. RB1 rather than RESETBAR crosses the switches,
-# because what RB1 couples into PIX and AIN comes and goes while ISO is open.
-set yup [expr {$ypnear + 0.25}]
-via1 $cx(Rn,0) $yup
-r m2 [expr {$cx(Rn,0) - 0.2}] [expr {$yup - 0.2}] [expr {$cx(Rn,0) + 0.2}] [expr {$yvdd + 0.2}]
-r m2 [expr {$xrb1 - 0.2}] [expr {[lv 3] - 0.2}] [expr {$xrb1 + 0.2}] [expr {$yvdd + 0.2}]
-foreach xv [list $cx(Rn,0) $xrb1] {
+# RESET over the VDD rail in m3 from its port to the NAND's inverter. The NAND has an inverter of its own, so that
+# RB1 carries RST1's group alone and moves with R1. RESET rather than RESETBAR crosses the switches, because what
+# it couples into PIX and AIN comes and goes while ISO is open.
+via1 $cx(Rn,1) [lv 2]
+r m2 [expr {$cx(Rn,1) - 0.2}] [expr {[lv 2] - 0.2}] [expr {$cx(Rn,1) + 0.2}] [expr {$yvdd + 0.2}]
+r m2 [expr {$xnandreset - 0.2}] [expr {[lv 4] - 0.2}] [expr {$xnandreset + 0.2}] [expr {$yvdd + 0.2}]
+foreach xv [list $cx(Rn,1) $xnandreset] {
     r via2 [expr {$xv - 0.14}] [expr {$yvdd - 0.14}] [expr {$xv + 0.14}] [expr {$yvdd + 0.14}]
 }
-r m3 [expr {$cx(Rn,0) - 0.2}] [expr {$yvdd - 0.2}] [expr {$xrb1 + 0.2}] [expr {$yvdd + 0.2}]
+r m3 [expr {$cx(Rn,1) - 0.2}] [expr {$yvdd - 0.2}] [expr {$xnandreset + 0.2}] [expr {$yvdd + 0.2}]
 
 # rails, the NMOS tap under the whole row and the PMOS tap in both wells, joined in m1
 set x0 0.0

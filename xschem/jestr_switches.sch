@@ -213,10 +213,10 @@ C {lab_pin.sym} 220 2060 0 1 {name=l204 lab=VSS}
 T {MNN1: W=0.84 L=0.15 nf=1: RST2 gate NAND, series NMOS (RESETBAR): C2 = NOT(RESETBAR AND NOT RESET): RST2 closed while RESETBAR is low or RESET is high, so A2 is held at VCM through the power-on reset (RESET and RESETBAR both high); 2x minimum for the series stack} 260 2000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2060 0 0 {name=MNN2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2030 0 1 {name=l205 lab=NX}
-C {lab_pin.sym} 700 2060 0 0 {name=l206 lab=RB1}
+C {lab_pin.sym} 700 2060 0 0 {name=l206 lab=RB2}
 C {lab_pin.sym} 740 2090 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 740 2060 0 1 {name=l208 lab=VSS}
-T {MNN2: W=0.84 L=0.15 nf=1: RST2 gate NAND, series NMOS (RB1 = NOT RESET): 2x minimum for the series stack} 780 2000 0 0 0.15 0.15 {}
+T {MNN2: W=0.84 L=0.15 nf=1: RST2 gate NAND, series NMOS (RB2 = NOT RESET): 2x minimum for the series stack} 780 2000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 2060 0 0 {name=MPN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2090 0 1 {name=l209 lab=C2}
 C {lab_pin.sym} 1220 2060 0 0 {name=l210 lab=RESETBAR}
@@ -225,10 +225,10 @@ C {lab_pin.sym} 1260 2060 0 1 {name=l212 lab=VDD}
 T {MPN1: W=0.84 L=0.15 nf=1: RST2 gate NAND, parallel PMOS (RESETBAR)} 1300 2000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 2060 0 0 {name=MPN2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 2090 0 1 {name=l213 lab=C2}
-C {lab_pin.sym} 1740 2060 0 0 {name=l214 lab=RB1}
+C {lab_pin.sym} 1740 2060 0 0 {name=l214 lab=RB2}
 C {lab_pin.sym} 1780 2030 0 1 {name=l215 lab=VDD}
 C {lab_pin.sym} 1780 2060 0 1 {name=l216 lab=VDD}
-T {MPN2: W=0.84 L=0.15 nf=1: RST2 gate NAND, parallel PMOS (RB1); RB1 is steady when RESETBAR moves, so each RESETBAR edge passes one gate delay} 1820 2000 0 0 0.15 0.15 {}
+T {MPN2: W=0.84 L=0.15 nf=1: RST2 gate NAND, parallel PMOS (RB2); RB2 is steady when RESETBAR moves, so each RESETBAR edge passes one gate delay} 1820 2000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 2060 0 0 {name=MNC W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 2030 0 1 {name=l217 lab=C2B}
 C {lab_pin.sym} 2260 2060 0 0 {name=l218 lab=C2}
@@ -277,3 +277,15 @@ C {lab_pin.sym} 2780 2580 0 0 {name=l321 lab=C2}
 C {lab_pin.sym} 2820 2550 0 1 {name=l322 lab=GOUT}
 C {lab_pin.sym} 2820 2580 0 1 {name=l323 lab=VDD}
 T {MDPRST2D: W=1 L=0.15 nf=1: half-size PMOS dummy on GOUT for the second gate, opposite phase} 2860 2520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1760 0 0 {name=MNR3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1730 0 1 {name=l400 lab=RB2}
+C {lab_pin.sym} 180 1760 0 0 {name=l401 lab=RESET}
+C {lab_pin.sym} 220 1790 0 1 {name=l402 lab=VSS}
+C {lab_pin.sym} 220 1760 0 1 {name=l403 lab=VSS}
+T {MNR3: W=0.42 L=0.15 nf=1: RESET gate driver 3: minimum inverter, RB2 = NOT RESET for the NAND alone, drawn beside it, so that RB1 carries RST1's group only and moves with R1} 260 1700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1760 0 0 {name=MPR3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1790 0 1 {name=l404 lab=RB2}
+C {lab_pin.sym} 700 1760 0 0 {name=l405 lab=RESET}
+C {lab_pin.sym} 740 1730 0 1 {name=l406 lab=VDD}
+C {lab_pin.sym} 740 1760 0 1 {name=l407 lab=VDD}
+T {MPR3: W=0.84 L=0.15 nf=1: RESET gate driver 3: RB2 = NOT RESET for the NAND (PMOS 2x for equal edges)} 780 1700 0 0 0.15 0.15 {}

@@ -323,12 +323,24 @@ with A2, its bias and comparator as schematics where a bench needs them.
     tracks the PMOS rows carry neither phase: -0.8% (tt), +0.2% (slow_cold), -3.8% (fast_hot).
 50. **A Magic error in the layout script left the previous GDS in place**, and `make layout` went on with it.
     Fix: the script deletes its GDS first, so an error leaves none and make stops.
-51. **The drawn phase nets carry more wiring than the schematic's 2 fF estimates** (extracted: RB1 7.0, C2 5.5, C2B
-    4.5, A3 4.2, A4 3.5, R1 2.7 fF), mostly the drivers' poly across the channel and, for RB1, its way to the NAND.
-    The skew between RB1 and R1 leaves more of RST1's opening charge to settle after RST2 has opened: in the channel
-    with the drawn switches (jestr.toml with their layout key, not committed), reset_step at fast_hot gives
-    restore_pct -20.6 to -25.3% against -12.4 to -18.2% with their schematic (no wire loads), and pedestal_pct -2.60
-    to -2.65% against -3.2%. The quantum at tt is 1.339 fC fine and 5.404 fC coarse against 1.255 and 5.263 fC, and
-    the fine mismatch 0.070 against 0.061 (30 samples). Taking RB1 over the rail in m3 rather than m2 cut it by 0.5
-    fF. Open: with R1's wiring scaled by 2.6 in the extracted netlist of an earlier drawing (a scratch run of the
-    same bench), restore_pct was -4.0 to -10.9%, so matched phase loads are the next step.
+51. **RB1 carried more than twice R1's wiring in the first drawing** (extracted: RB1 7.0, C2 5.5, C2B 4.5, A3 4.2,
+    A4 3.5, R1 2.7 fF, against 2 fF estimated), mostly the drivers' poly across the channel and, for RB1, its way over
+    the rail to the NAND. In the channel, reset_step at fast_hot gave restore_pct -20.6 to -25.3% against -12.4 to
+    -18.2% with the schematic, the fine quantum at tt was 1.339 fC against 1.255 fC, and the fine mismatch 0.070
+    against 0.061 (30 samples). Fix: the NAND has its own RESET inverter beside it (MNR3 and MPR3, output RB2), and
+    RESET rather than RB1 takes the m3 way over the rail, so RB1 carries RST1's group and the second driver alone
+    (3.6 fF of wiring against R1's 2.8 fF). RB1 now reaches half VDD 0.68 ns after RESET at fast_hot (0.73 ns
+    before, 0.65 ns on the schematic). The results with the drawn switches in the channel are below.
+
+    | corner | restore_pct before | restore_pct after | pedestal_pct before | pedestal_pct after |
+    |---|---|---|---|---|
+    | tt | -12.3 to -11.0 | -4.5 to +3.5 | -0.44 to -0.42 | -0.38 to -0.36 |
+    | slow_cold | -13.1 to -8.6 | -10.3 to +6.1 | +0.20 to +0.22 | +0.28 to +0.30 |
+    | fast_hot | -25.3 to -20.6 | -17.5 to -4.2 | -2.65 to -2.60 | -2.60 to -2.56 |
+
+    At tt the fine quantum is 1.256 fC, the coarse 5.346 fC, and the fine mismatch 0.051 (30 samples, coarse
+    0.038). The gain comes from the sign of RST1's residue more than from its size. 100 ns after RESET falls, AIN is
+    0.14 mV below its final level at fast_hot (0.01 mV above in the first drawing, 0.05 mV below on the schematic),
+    which offsets part of the rise that ISO's closing leaves on AIN. The pedestal at fast_hot is still missed. It does not
+    follow C2's extra wiring (its 0.64 fF more to VDD than C2B's moves it by 0.03 points) but C2's and C2B's
+    couplings into GSUM, so RST2's phases were left as drawn.
