@@ -109,10 +109,11 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
    * - L3
      - TRIP ends itself before full swing (1.26 V peak at slow_cold), and a kit-cell flop can miss it.
      - critical
-     - Open. Holding RST2 open until RESET kept TRIP high but spread the quantum over the corners, so it was
-       withdrawn; the comparator was made faster, but drawn it peaks at 0.68 to 0.87 VDD at slow_cold.
+     - Holding RST2 open until RESET kept TRIP high but spread the quantum over the corners, so it was withdrawn.
+       The comparator's core is drawn compactly and TRIP has no channel track, so TRIP peaks at 0.92 to 0.99 VDD
+       at slow_cold and at 0.95 or more in every mismatch sample at tt.
      - quantum trip_peak_vdd, own rows trip_peak and trip_peak_mismatch; seq_transistor, own row seq_transistor,
-       CI; listed in signoff/pending.
+       CI.
    * - L4
      - After RST_N the first quantum is counted on the fine range whatever RANGE says.
      - major

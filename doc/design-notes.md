@@ -268,3 +268,39 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
     with current. More phase advance made it worse: RZA 2.9 and RZB 2.7 Mohm put the fine ramp's 1 nA step 26%
     over the 0.5 nA one (count_error 2.5 at tt), because the phase advance no longer rebuilt through CZ between
     resets at the higher rates. Reverted to RZA 1.3 and RZB 1.9 Mohm; range_change is listed.
+
+## Compact comparator
+45. **Trip delay 26.6 ns at slow_cold as drawn (42).** Cause: the channel tracks between the pair, the loads and
+    the output mirrors. Fix: a compact core of two rows. The N row holds the pair (ABBA in one diffusion, with end
+    dummies), the output mirror MN2 and MN1 in one diffusion and the two inverters on TRIP, with M0 and MT's nine
+    fingers in one diffusion under the pair. The P row above holds MPO, MPN, the cross-coupled loads and the diode
+    loads (ABBA). YA and YB have one m2 track each (15 and 12 um) in the gap between the rows, Z and N1 cross the
+    gap as straight m1 stripes, and only the ports reach the channels of the rest of the block. Wiring in the
+    extracted netlist is now 5.2 fF on YA and 5.3 fF on YB (15.7 and 17.8 before), 1.6 fF on Z (8.8), 2.4 fF on N1
+    (7.7), 7.5 fF on TAIL (27.9) and 1.0 fF on TRIP (11.5). trip_delay_drawn is 15.9 ns at slow_cold, 7.4 ns at tt
+    and 2.7 ns at fast_hot, against 12.4, 5.8 and 2.8 ns on the schematic (`signoff run signoff/jestr_schmitt.toml`).
+    Four things failed on the way. MT drawn as six fingers of W = 1.5 beside M0's one finger of W = 1 raised the
+    comparator's current from 2.30 to 2.59 uA at slow_cold, over its 2.5 uA budget, so M0 and MT are ten fingers of
+    W = 1 in one diffusion. Dummies with source and drain on TAIL and the gate on VSS were kept by LVS as extra
+    devices, so their gates are on TAIL too. Z is the node that counts most for the delay: in scratch runs of the
+    extracted netlist at slow_cold, removing Z's wiring (1.7 fF then) saved 2.0 ns, against 1.9 ns for the 10.4 fF
+    on YA and YB together, so the output inverter sits beside Z with MN9 raised into the gap. And TRIP's own wiring
+    held its peak in the channel down: with its 15 fF (in a version with TRIP on a track) removed, the quantum bench's
+    TRIP peaked at 1.0 VDD at slow_cold instead of 0.76 to 0.91. The TRIPB inverter therefore sits in the core, TRIP
+    has no track, and its port is a pad beside MN9. In the channel at slow_cold TRIP now peaks at 0.92 to 0.99 VDD
+    (0.60 to 1.0 before), and the faster comparator leaves less charge in flight at each reset: the fine quantum is
+    1.232 fC at tt, 1.189 at fast_hot and 1.413 at slow_cold, against 1.267, 1.265 and 1.424 with the comparator of
+    42 (`signoff sim signoff/jestr.toml quantum --corner C --samples 0`, both layouts). Over 30 mismatch samples at
+    tt the fine quantum's sigma/mean is 0.055 (0.060 before) and the coarse one's 0.037 (0.040), and TRIP peaks at
+    0.952 VDD or more in every sample (`signoff sim signoff/jestr.toml quantum --corner tt`). The same samples at
+    slow_cold still give some low peaks (43 of 295 under 0.9 VDD, the lowest 0.786).
+46. **The ramps miss with the compact comparator.** fine_ramp's count_error is 1.01 at tt, 1.30 at slow_cold and
+    1.46 at fast_hot (row 1; 0.83, 0.62 and 0.84 with the comparator of 42), coarse_ramp's 1.011 at fast_hot
+    (0.80). Cause: the top step's interval still runs 7 to 8.5% over the quantum (29, 43), so its count depends on
+    where the window falls, and the compact comparator moved both the reset times and the quantum. At slow_cold the
+    1 nA step now reads 10 counts where 11.3 are expected (11 before, with 8.7% interval error). Part of the
+    quantum's move came from the old layout itself: its 9.9 fF between TAIL and TRH kicked the pair at every trip,
+    and that capacitor added to the new extracted netlist restores the fine quantum at fast_hot from 1.189 to
+    1.251 fC (1.265 with the old layout; scratch run of the quantum bench). Open: the lasting fix is a smaller
+    top-step error (A2's lag, 29 and 44); the threshold's centring (27) was made on the old quantum.
+    (`signoff sim signoff/jestr.toml fine_ramp coarse_ramp --corner C`, both layouts.)
