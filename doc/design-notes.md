@@ -380,3 +380,10 @@ with A2, its bias and comparator as schematics where a bench needs them.
     1.251 fC (1.265 with the old layout; scratch run of the quantum bench). Open: the lasting fix is a smaller
     top-step error (A2's lag, 29 and 44); the threshold's centring (27) was made on the old quantum.
     (`signoff sim signoff/jestr.toml fine_ramp coarse_ramp --corner C`, both layouts.)
+54. **RZA retuned for the fully drawn core.** With the switches drawn as well, fine_ramp read 1.07 (tt) and 1.53
+    (fast_hot) at RZA 1.3 Mohm. RZA of 0.4, 0.6, 0.9, 1.8 and 2.3 Mohm gave a worst count_error of 1.18, 1.95, 1.16,
+    1.73 and 1.59; the top step's interval error stays at +7.7 to +11.5% whatever RZA is, so the count follows where
+    the window falls. RZA is 0.9 Mohm (fine range 2.8 Mohm): fine_ramp 0.84 tt, 0.82 slow_cold, 1.16 fast_hot;
+    fine quantum 1.262 fC at tt with mismatch sigma/mean 0.044 and coarse 0.030 (30 samples); A2's margin 67.6 deg
+    (`signoff sim signoff/jestr.toml fine_ramp quantum gain_loop --corner C`, preamp, comparator and switches
+    extracted). fine_ramp stays listed.
