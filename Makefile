@@ -31,7 +31,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # the committed layout pictures in doc/
 pictures: layout
-	@set -e; for p in layout/jestr_*_picture.py; do $${PYTHON_EXE:-python3} $$p; done
+	@set -e; for c in $(DRAWN); do $${PYTHON_EXE:-python3} layout/picture.py $$c; done
 
 include rtl/seq.mk
 

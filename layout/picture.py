@@ -1,12 +1,17 @@
-"""Write doc/jestr_switches_layout.png from the GDS that `make layout` builds."""
+"""Write doc/CELL_layout.png from the GDS that `make layout` builds.
+
+    $PYTHON_EXE layout/picture.py CELL
+"""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/jestr_switches.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/jestr_switches_layout.png"
+cell = sys.argv[1]
+width = 1400
+gds = f"build/layout/{cell}.gds"
+png = f"doc/{cell}_layout.png"
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -26,5 +31,4 @@ while not it.at_end():
     it.next()
 
 box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
-width = 1400
 view.save_image_with_options(png, width, round(width * box.height() / box.width()), 0, 1, 0, box, False)
