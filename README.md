@@ -44,43 +44,44 @@ doc/design_review.rst.
 
 ## Results
 
-Figures from `signoff run signoff/jestr.toml` in CI (`.ci/run` on a fresh clone, 2026-12-23). jestr_preamp and
-jestr_schmitt are simulated from their extracted layouts (capacitance only); jestr_switches, jestr_gain and
-jestr_bias from their schematics with estimated wire loads. signoff labels every row "on the schematic"
-whatever the blocks (listed in signoff/pending). The sequencer runs in d_cosim, and as its kit-cell netlist in the
-power and seq_transistor benches. No figure is from the model, which is not built. The verdict is SIGNOFF OPEN:
-what is missed or not measured is listed with its reason in signoff/pending.
+Figures from `signoff run signoff/jestr.toml` in CI (`.ci/run` on a fresh clone of commit 6a37b7c, 2026-12-23).
+jestr_preamp, jestr_schmitt and jestr_switches are simulated from their extracted layouts (capacitance only);
+jestr_gain and jestr_bias from their schematics. signoff labels every row "on the schematic" whatever the blocks
+(listed in signoff/pending). The sequencer runs in d_cosim, and as its kit-cell netlist in the power and
+seq_transistor benches. No figure is from the model, which is not built. The verdict is SIGNOFF OPEN: what is
+missed or not measured is listed with its reason in signoff/pending.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| fine ramp, 0.25 to 1 nA, count error | at most 1 | 0.84 (fast_hot) | met |
-| coarse ramp, 1 to 4 nA, count error | at most 1 | 0.917 (slow_cold) | met |
-| fine quantum | 1.122 to 1.518 fC | 1.265 to 1.424 | met |
-| coarse quantum | 4.488 to 6.072 fC | 5.005 to 5.872 | met |
-| fine quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.060 (tt) | missed |
-| coarse quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.040 (tt) | met |
-| dark count rate | at most 4 kHz | 1.40 (fast_hot) | met |
-| ENC, fine range, .noise estimate | at most 800 e rms | 661 (tt) | met |
+| fine ramp, 0.25 to 1 nA, count error | at most 1 | 1.157 (fast_hot) | missed |
+| coarse ramp, 1 to 4 nA, count error | at most 1 | 0.911 (slow_cold) | met |
+| fine quantum | 1.122 to 1.518 fC | 1.213 to 1.480 | met |
+| coarse quantum | 4.488 to 6.072 fC | 5.013 to 5.855 | met |
+| fine quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.044 (tt) | met |
+| coarse quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.030 (tt) | met |
+| dark count rate | at most 4 kHz | 1.19 (fast_hot) | met |
+| ENC, fine range, .noise estimate | at most 800 e rms | 631 (tt) | met |
 | A1 phase margin, both ranges | at least 55 deg | 89.4 (fast_hot, coarse) | met |
 | supply power, no input | at most 40 uW | 32.7 (tt) | met |
 | 40 fC three ways, count spread | at most 1 | 0 (tt) | met |
-| A2 phase margin | at least 55 deg | 66.9 (tt) | met |
+| A2 phase margin | at least 55 deg | 67.6 (tt) | met |
 | reference start-up | at most 20 us | 2.89 (slow_cold, 100 us ramp) | met |
 | model against transistors, sequencer bench and flow | | | not built |
 | dark count rate at 27 C (stretch) | at most 1 kHz | 0.11 (tt) | met |
-| coarse 6 nA step (stretch) | at most 1 | 3.38 (slow_cold) | missed |
+| coarse 6 nA step (stretch) | at most 1 | 3.22 (tt) | missed |
 
-The project's own rows in the same run: met are AIN's leakage direction (0.15 pA at tt), VCM's movement at a trip
-(0.12 mV), A1's headroom (290 mV), the switches' on-resistances (ISO 31.7, RST1 27.8, RST2 18.8 kohm at
-slow_cold), seq_transistor (equal counts at slow_cold and fast_hot), the dark rate at every corner, A2's coarse
-margin (66.7 deg) and TRIP's peak in every mismatch sample (0.989 VDD). Missed are RST2's pedestal (-3.7% at
-fast_hot), the comparator delay (26.6 ns at slow_cold), the supply step (0.69 quanta and one false count),
-range_change (1.36 at tt) and TRIP's peak at slow_cold (0.60 VDD). The block configurations signoff/jestr_preamp.toml
-(SIGNOFF PASS) and signoff/jestr_schmitt.toml (SIGNOFF OPEN on its delay row) check DRC, LVS, the extracted
-netlist and a planted layout fault each.
+The project's own rows in the same run: met are AIN's leakage direction (0.14 pA at tt), VCM's movement at a trip
+(0.12 mV), A1's headroom (292 mV), the comparator delay (15.9 ns at slow_cold), the switches' on-resistances (ISO
+31.5, RST1 27.6, RST2 18.8 kohm at slow_cold), seq_transistor (equal counts at slow_cold and fast_hot), the dark
+rate at every corner, A2's coarse margin (67.1 deg) and TRIP's peak (0.928 VDD at slow_cold, 0.954 VDD over the
+mismatch samples). Missed are RST2's pedestal (-3.5% at fast_hot), the supply step (0.71 quanta and one false
+count) and range_change (1.41 at tt). The block configurations signoff/jestr_preamp.toml, signoff/jestr_schmitt.toml
+and signoff/jestr_switches.toml each check DRC, LVS, the extracted netlist, their own rows and a planted fault
+(two layout faults, one circuit fault); all three gave SIGNOFF PASS.
 
 ![jestr_preamp as drawn](doc/jestr_preamp_layout.png)
 ![jestr_schmitt as drawn](doc/jestr_schmitt_layout.png)
+![jestr_switches as drawn](doc/jestr_switches_layout.png)
 
 ## Run it
 
