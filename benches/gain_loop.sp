@@ -8,6 +8,7 @@
 vdd vdd 0 {vdd}
 * RANGE_Q, fine (coarse = 0) or coarse (coarse = 1)
 .param coarse=0
+* each copy's IBIAS is jestr_bias's IB_GAIN, 0.75 uA
 vrq rq 0 {coarse*vdd}
 
 * integration mode, copy a (voltage injection)
@@ -18,7 +19,7 @@ xrvba vcma 0 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
 vvtha vthsa 0 {0.411*vdd}
 rvtha vthsa vtha 50k
 vdda vdd vdda 0
-iba vdd iba 0.5u
+iba vdd iba 0.75u
 xga vina gsuma gouta gfba gmida vcma rq iba vdda 0 jestr_gain
 xtnma gouta 0 gmida 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpma gouta vdd gmida vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -41,7 +42,7 @@ xrvbb vcmb 0 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
 vvthb vthsb 0 {0.411*vdd}
 rvthb vthsb vthb 50k
 vddb vdd vddb 0
-ibb vdd ibb 0.5u
+ibb vdd ibb 0.75u
 xgb vinb gsumb goutb gfbb gmidb vcmb rq ibb vddb 0 jestr_gain
 xtnmb goutb 0 gmidb 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmb goutb vdd gmidb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -65,7 +66,7 @@ xrvbc vcmc 0 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
 vvthc vthsc 0 {0.411*vdd}
 rvthc vthsc vthc 50k
 vddc vdd vddc 0
-ibc vdd ibc 0.5u
+ibc vdd ibc 0.75u
 xgc vinc gsumc goac gxc gmidc vcmc rq ibc vddc 0 jestr_gain
 xtnmc gxc vdd gmidc 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmc gxc 0 gmidc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -84,7 +85,7 @@ xrvbd vcmd 0 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
 vvthd vthsd 0 {0.411*vdd}
 rvthd vthsd vthd 50k
 vddd vdd vddd 0
-ibd vdd ibd 0.5u
+ibd vdd ibd 0.75u
 xgd vind gsumd goad gxd gmidd vcmd rq ibd vddd 0 jestr_gain
 xtnmd gxd vdd gmidd 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmd gxd 0 gmidd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0

@@ -49,8 +49,9 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
    * - R7
      - A quantum that moves with current costs counts in a window.
      - major
-     - A2's phase advance (RZ x Cf2) returns the latency charge; the comparator delay is bounded.
-     - fine_ramp and coarse_ramp rtd_error_pct; own row trip_delay, CI.
+     - A2's phase advance (RZ x Cf2) returns the latency charge; A2's bias (7.1 uA) and CZ let its loop settle
+       within a quantum at the ramps' top steps (design notes 55); the comparator delay is bounded.
+     - fine_ramp and coarse_ramp count_error and rtd_error_pct; own row trip_delay, CI.
    * - R8
      - With RST1 and RST2 open the loop and noise benches have no operating point.
      - major

@@ -37,9 +37,10 @@ def main() -> int:
         rows += [(bench, c, s) for c, s in run(bench, NAMED, jobs).items()]
     with open(RECORD, "w") as f:
         f.write("# Crossings record\n\n")
-        f.write(f"Written by `make crossings` (jestr/crossings.py) on {datetime.date.today()} from the schematic "
-                f"netlists, with `signoff sim {CONFIG} BENCH --corner ... --samples 0`. Corner names give the "
-                "process, the supply, the temperature and the passives' corner (res and cap together). The "
+        f.write(f"Written by `make crossings` (jestr/crossings.py) on {datetime.date.today()} with `signoff sim "
+                f"{CONFIG} BENCH --corner ... --samples 0`, jestr_preamp, jestr_schmitt and jestr_switches from their "
+                "extracted layouts (capacitance only), jestr_gain and jestr_bias from their schematics. Corner names "
+                "give the process, the supply, the temperature and the passives' corner (res and cap together). The "
                 "quantum bench runs at every crossing and the block benches at the three that the specification "
                 "names. Nothing here is judged.\n\n")
         f.write("| bench | corner | figures printed |\n|---|---|---|\n")

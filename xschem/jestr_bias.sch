@@ -12,7 +12,7 @@ C {opin.sym} -400 -520 0 0 {name=p5 lab=VTH}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=VSS}
 T {jestr_bias: weak-inversion beta-multiplier reference (PTAT/res_high_po), capacitive start-up with no} -400 -760 0 0 0.2 0.2 {}
-T {static current, PMOS outputs of 0.5 uA (IB_PRE, IB_GAIN) and 0.25 uA (IB_SCH), VCM = VDD/2 and VTH = 0.4286 VDD unloaded (less its load) from separate res_high_po strings.} -400 -740 0 0 0.2 0.2 {}
+T {static current, PMOS outputs of 0.5 uA (IB_PRE), 0.75 uA (IB_GAIN) and 0.25 uA (IB_SCH), VCM = VDD/2 and VTH = 0.4243 VDD unloaded (less its load) from separate res_high_po strings.} -400 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=NB}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=VDD}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 920 -330 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l37 lab=PG}
 C {lab_pin.sym} 920 -300 0 1 {name=l38 lab=VDD}
 T {MO1: W=4 L=4 nf=4: 4 fingers of the core unit: 4 x 0.125 = 0.5 uA out} 960 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MO2 W=4 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MO2 W=6 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -120 0 1 {name=l39 lab=IB_GAIN}
 C {lab_pin.sym} 920 -180 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 880 -150 0 0 {name=l41 lab=PG}
 C {lab_pin.sym} 920 -150 0 1 {name=l42 lab=VDD}
-T {MO2: W=4 L=4 nf=4: 4 fingers of the core unit: 4 x 0.125 = 0.5 uA out} 960 -170 0 0 0.2 0.2 {}
+T {MO2: W=6 L=4 nf=6: 6 fingers of the core unit: 6 x 0.125 = 0.75 uA out, so that A2 settles within a quantum at the fine range's top current} 960 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MO3 W=2 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 30 0 1 {name=l43 lab=IB_SCH}
 C {lab_pin.sym} 920 -30 0 1 {name=l44 lab=VDD}
@@ -171,45 +171,45 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 400 0 0 {name=CCT model=cap_mim_m3_1 W=9 
 C {lab_pin.sym} 2200 370 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 2200 430 0 0 {name=l108 lab=VCM}
 T {CCT: W=9 L=9: trim: balances the string's poly-to-substrate and wire capacitance on VCM (~170 fF)} 2220 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 -300 0 0 {name=RT1 W=0.35 L=113.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 -300 0 0 {name=RT1 W=0.35 L=114.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -330 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 2800 -270 0 0 {name=l110 lab=TH1}
 C {lab_pin.sym} 2780 -300 0 0 {name=l111 lab=VSS}
-T {RT1: W=0.35 L=113.63: VTH string top unit (RT1..RT5), 0.4286 VDD unloaded: a threshold of about 155 mV keeps the offsets share of the quantum small} 2820 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 -220 0 0 {name=RT2 W=0.35 L=113.63 model=res_high_po spiceprefix=X mult=1}
+T {RT1: W=0.35 L=114.48: VTH string top unit (RT1..RT5), 0.4243 VDD unloaded, which centres the fine and coarse quanta over the three corners: a threshold of about 160 mV keeps the offsets share of the quantum small} 2820 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 -220 0 0 {name=RT2 W=0.35 L=114.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -250 0 0 {name=l112 lab=TH1}
 C {lab_pin.sym} 2800 -190 0 0 {name=l113 lab=TH2}
 C {lab_pin.sym} 2780 -220 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 -140 0 0 {name=RT3 W=0.35 L=113.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 -140 0 0 {name=RT3 W=0.35 L=114.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -170 0 0 {name=l115 lab=TH2}
 C {lab_pin.sym} 2800 -110 0 0 {name=l116 lab=TH3}
 C {lab_pin.sym} 2780 -140 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 -60 0 0 {name=RT4 W=0.35 L=113.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 -60 0 0 {name=RT4 W=0.35 L=114.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -90 0 0 {name=l118 lab=TH3}
 C {lab_pin.sym} 2800 -30 0 0 {name=l119 lab=TH4}
 C {lab_pin.sym} 2780 -60 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 20 0 0 {name=RT5 W=0.35 L=113.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 20 0 0 {name=RT5 W=0.35 L=114.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -10 0 0 {name=l121 lab=TH4}
 C {lab_pin.sym} 2800 50 0 0 {name=l122 lab=VTH}
 C {lab_pin.sym} 2780 20 0 0 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3000 -300 0 0 {name=RT6 W=0.35 L=85.23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 -300 0 0 {name=RT6 W=0.35 L=84.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -330 0 0 {name=l124 lab=VTH}
 C {lab_pin.sym} 3000 -270 0 0 {name=l125 lab=TH6}
 C {lab_pin.sym} 2980 -300 0 0 {name=l126 lab=VSS}
-T {RT6: W=0.35 L=85.23: VTH string bottom unit (RT6..RT10 equal; RT1..RT5 the top units)} 3020 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 -220 0 0 {name=RT7 W=0.35 L=85.23 model=res_high_po spiceprefix=X mult=1}
+T {RT6: W=0.35 L=84.38: VTH string bottom unit (RT6..RT10 equal; RT1..RT5 the top units)} 3020 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 -220 0 0 {name=RT7 W=0.35 L=84.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -250 0 0 {name=l127 lab=TH6}
 C {lab_pin.sym} 3000 -190 0 0 {name=l128 lab=TH7}
 C {lab_pin.sym} 2980 -220 0 0 {name=l129 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3000 -140 0 0 {name=RT8 W=0.35 L=85.23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 -140 0 0 {name=RT8 W=0.35 L=84.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -170 0 0 {name=l130 lab=TH7}
 C {lab_pin.sym} 3000 -110 0 0 {name=l131 lab=TH8}
 C {lab_pin.sym} 2980 -140 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3000 -60 0 0 {name=RT9 W=0.35 L=85.23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 -60 0 0 {name=RT9 W=0.35 L=84.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -90 0 0 {name=l133 lab=TH8}
 C {lab_pin.sym} 3000 -30 0 0 {name=l134 lab=TH9}
 C {lab_pin.sym} 2980 -60 0 0 {name=l135 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3000 20 0 0 {name=RT10 W=0.35 L=85.23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 20 0 0 {name=RT10 W=0.35 L=84.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -10 0 0 {name=l136 lab=TH9}
 C {lab_pin.sym} 3000 50 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 2980 20 0 0 {name=l138 lab=VSS}

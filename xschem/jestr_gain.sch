@@ -15,7 +15,7 @@ C {iopin.sym} -400 -1100 0 0 {name=p6 lab=IBIAS}
 C {iopin.sym} -400 -1080 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -1060 0 0 {name=p8 lab=VSS}
 T {jestr_gain: second integrator A2. Telescopic OTA, NMOS pair (- GSUM, + VCM), output GOUT.} -200 -1200 0 0 0.25 0.25 {}
-T {Static current at tt: 0.5 uA IBIAS + 4.0 uA tail + 0.25 uA VBP branch = 4.75 uA (budget 3.0 uA + 2.0 uA granted for the ramp linearity).} -200 -1170 0 0 0.25 0.25 {}
+T {Static current at tt: 0.75 uA IBIAS + 6.0 uA tail + 0.375 uA VBP branch = 7.1 uA (budget 3.0 uA; the rest buys the settling that the ramp rows need, within the channel's 40 uW).} -200 -1170 0 0 0.25 0.25 {}
 T {Cc from VIN into GSUM (32 units), Cf2 from GSUM to GMID (1 unit), RZ || CZ from GMID to GFB. RST2 shorts GSUM, GMID and GOUT in reset.} -200 -1140 0 0 0.25 0.25 {}
 T {CW*: estimated wire loads (ideal, lvs_ignore=open)} -200 -1110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=M0 W=2 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -23,19 +23,19 @@ C {lab_pin.sym} 220 -730 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 180 -700 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 220 -670 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 -700 0 1 {name=l4 lab=VSS}
-T {M0: IBIAS diode (0.5 uA), mirror reference; L=2 for matching} 270 -760 0 0 0.15 0.15 {}
+T {M0: IBIAS diode (0.75 uA), mirror reference; L=2 for matching} 270 -760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MT W=16 L=2 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 880 -700 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 920 -670 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 920 -700 0 1 {name=l8 lab=VSS}
-T {MT: tail, 8x M0, 4.0 uA: halves the virtual-ground error and its settling after each reset for the top ramp steps} 970 -760 0 0 0.15 0.15 {}
+T {MT: tail, 8x M0, 6.0 uA: halves the virtual-ground error and its settling after each reset for the top ramp steps} 970 -760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=MSK W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 1 {name=l9 lab=VBP}
 C {lab_pin.sym} 1580 -700 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} 1620 -670 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1620 -700 0 1 {name=l12 lab=VSS}
-T {MSK: VBP branch sink, 0.5x M0 = 0.25 uA} 1670 -760 0 0 0.15 0.15 {}
+T {MSK: VBP branch sink, 0.5x M0 = 0.375 uA} 1670 -760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -700 0 0 {name=M1 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -730 0 1 {name=l13 lab=XL}
 C {lab_pin.sym} 2280 -700 0 0 {name=l14 lab=VCM}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 920 -230 0 1 {name=l45 lab=VBN}
 C {lab_pin.sym} 880 -260 0 0 {name=l46 lab=VBP}
 C {lab_pin.sym} 920 -290 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 920 -260 0 1 {name=l48 lab=VDD}
-T {MVS: VBN branch source, mirror of MPB = 0.25 uA (both bias branches defined by IBIAS: no zero-current state)} 970 -320 0 0 0.15 0.15 {}
+T {MVS: VBN branch source, mirror of MPB = 0.375 uA (both bias branches defined by IBIAS: no zero-current state)} 970 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -260 0 0 {name=MNB W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -290 0 1 {name=l49 lab=VBN}
 C {lab_pin.sym} 1580 -260 0 0 {name=l50 lab=VBN}
@@ -115,10 +115,10 @@ C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
 C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=RZM}
 C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
 T {RZB: W=0.35 L=1900, about 1.9 Mohm: with RZA, RZ x Cf2 cancels the loop latency; minimum W keeps the substrate capacitance per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
 C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
-T {CZ: one unit across RZ: no current on a steady ramp, restores the loop phase above 1/(RZ CZ)} 3770 -100 0 0 0.15 0.15 {}
+T {CZ: W=4 L=4 across RZ: no current on a steady ramp, restores the loop phase above 1/(RZ CZ); smaller than a unit so that the phase advance builds within a quantum at the top rate (a 3 um square leaves 51 deg of margin at slow_cold)} 3770 -100 0 0 0.15 0.15 {}
 C {capa.sym} 3700 180 0 0 {name=CW15 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3700 150 0 0 {name=l94 lab=GMID}
 C {lab_pin.sym} 3700 210 0 0 {name=l95 lab=VSS}
@@ -164,11 +164,11 @@ C {lab_pin.sym} 2300 430 0 0 {name=l86 lab=VSS}
 C {capa.sym} 3000 400 0 0 {name=CW14 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3000 370 0 0 {name=l87 lab=VBP}
 C {lab_pin.sym} 3000 430 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4400 -260 0 0 {name=RZA W=0.35 L=900 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4400 -260 0 0 {name=RZA W=0.35 L=1300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4400 -290 0 0 {name=lz1 lab=RZM}
 C {lab_pin.sym} 4400 -230 0 0 {name=lz2 lab=GFB}
 C {lab_pin.sym} 4380 -260 0 0 {name=lz3 lab=VSS}
-T {RZA: W=0.35 L=900: the fine range's share of RZ, shorted on coarse, where A1's larger feedback factor leaves less latency to cancel} 4470 -320 0 0 0.15 0.15 {}
+T {RZA: W=0.35 L=1300: the fine range's share of RZ, shorted on coarse, where A1's larger feedback factor leaves less latency to cancel} 4470 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -40 0 0 {name=MSN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 -70 0 1 {name=lz6 lab=RZM}
 C {lab_pin.sym} 4380 -40 0 0 {name=lz7 lab=RANGE_Q}

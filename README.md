@@ -11,7 +11,7 @@ the track current is the quantum over the time between pulses. The channel is bu
  I(t) || 0.5 pF --PIX--[ISO + dummies]--AIN--[-A1]--AOUT--||Cc--GSUM--[-A2]--GOUT--> [pair > inverter]--TRIP--+
  (returned to VDD)          |              |  Cf1 x1 / x4 (RANGE_Q)   |    Cf2        |    ^ VTH   ^ INTEG       |
                             |              +--[RST1 + dummies]--------+ +-[RST2 + dum.]-+    |       |             |
-                            |                                                   jestr_bias (0.5 uA x3, VCM, VTH)  |
+                            |                                                   jestr_bias (IBIAS x3, VCM, VTH)  |
    RESETBAR: ISO closed when high, RST2 closed when low, INTEG   <---  jestr_seq (SystemVerilog: CLK 10 MHz,   <--+
    RESET:    RST1 closed when high                                      RST_N, RANGE in; RANGE_Q, PULSE out)
 ```

@@ -387,3 +387,33 @@ with A2, its bias and comparator as schematics where a bench needs them.
     fine quantum 1.262 fC at tt with mismatch sigma/mean 0.044 and coarse 0.030 (30 samples); A2's margin 67.6 deg
     (`signoff sim signoff/jestr.toml fine_ramp quantum gain_loop --corner C`, preamp, comparator and switches
     extracted). fine_ramp stays listed.
+
+## A2's settling at the top rate
+55. **fine_ramp missed at fast_hot after 54** (count_error 1.16; the 1 nA step's interval 8.6% over the 0.5 nA
+    quantum at fast_hot, 8.8% at tt, 7.8% at slow_cold, and the 0.25 nA step's 6% under it). Cause: A2 had not
+    settled when the trip came. In the fast_hot run, GOUT fell 38 times as fast as AOUT rose over the last 300 ns
+    before each trip at 1 nA, against Cc / Cf2 = 31 at 0.5 nA, so GOUT still lagged by an amount that grew with the
+    rate. A2's loop in integration crossed unity gain at 0.79 MHz (gain_loop at fast_hot), and RZ || CZ in its
+    feedback adds a pole-zero pair near RZ (Cf2 + CZ), about 300 ns, whose slow tail the phase advance cannot cancel.
+    Scratch runs of the fast_hot fine_ramp with one change each (top step's interval error; 8.6% before):
+    - A1's bias x1.5 and x2: +6.2% and +4.6%, with the fine quantum 7% and 10% lower;
+    - A2's bias x1.5 and x2: +4.5% and +3.0%; x2 would take the channel over 40 uW;
+    - CZ a 3 um square: +6.8%, but with A2's bias x1.5 it left A2 51 deg of margin at slow_cold (row: 55);
+    - one synchroniser stage less in the sequencer, so 100 ns less with RESETBAR low: +8.1%;
+    - RZ shorted: +14.9%.
+    Fix: IB_GAIN 0.75 uA (A2 7.1 uA), CZ a 4 um square, RZA 1.3 Mohm (fine range 3.2 Mohm), and the VTH string
+    at 0.4243 of VDD (0.4286 before), because the fine quantum at 0.5 nA fell by the lag that it no longer carries
+    (1.153 fC at tt before the string moved). With preamp, comparator and switches extracted (`signoff sim
+    signoff/jestr.toml BENCH --corner C --samples 0`):
+
+    | row | tt | slow_cold | fast_hot |
+    |---|---|---|---|
+    | fine_ramp count_error | 0.36 | 0.60 | 0.48 |
+    | fine_ramp interval error of the steps | -1.4 to -0.2% | -2.1 to +3.3% | -4.4 to +1.3% |
+    | coarse_ramp count_error | 0.16 | 0.58 | 0.84 |
+    | coarse 6 nA step count_error (stretch) | 1.23 | 0.73 | 1.94 |
+    | quantum fine, coarse | 1.205, 5.271 fC | 1.378, 5.749 fC | 1.188, 5.066 fC |
+    | gain_pm, gain_pm_coarse | 58.9, 61.2 deg | 59.2, 59.5 deg | 59.0, 62.5 deg |
+    | range_change count_error | 0.77 | 0.78 | 0.84 |
+
+    The channel draws 36.8 uW at tt (power bench, 32.7 uW before).

@@ -23,7 +23,7 @@ until GOUT crosses VTH. The quantum is
     Q = Cf1 x (Cf2 / Cc) x (VCM - VTH) + I x t_lat
 
 where t_lat is the time from the end of a quantum to ISO's opening, less what A2's phase advance (RZ x Cf2)
-returns. VCM is VDD / 2 and VTH about 0.414 VDD in the channel, so VCM - VTH is about 0.086 VDD (155 mV at 1.8 V)
+returns. VCM is VDD / 2 and VTH about 0.41 VDD in the channel, so VCM - VTH is about 0.09 VDD (162 mV at 1.8 V)
 and the quantum follows VDD. Cc / Cf2 is 32, the fine Cf1 unit is an 8.8 um MIM square and the three coarse units
 are 10.34 um squares; the drawn preamp adds about 20 fF of wiring to Cf1.
 
@@ -32,9 +32,9 @@ are 10.34 um squares; the drawn preamp adds about 20 fF of wiring to Cf1.
 | block | ports | function | current at tt |
 |---|---|---|---|
 | jestr_preamp | AIN AOUT CFB RANGE_Q IBIAS VDD VSS | A1: weak-inversion PMOS common source with a guarded input device, PMOS then NMOS source follower (NMOS body on its source), compensation RZ and CX; Cf1 bank from AIN to CFB, extra coarse units on T-switches | 5.0 uA |
-| jestr_gain | VIN GSUM GOUT GFB GMID VCM RANGE_Q IBIAS VDD VSS | A2: telescopic NMOS-input OTA, Cc from VIN to GSUM, Cf2 from GSUM to GMID, phase advance RZ (3.2 Mohm fine, 1.9 Mohm coarse, part of it shorted on RANGE_Q) with CZ from GMID to GFB | 4.75 uA |
+| jestr_gain | VIN GSUM GOUT GFB GMID VCM RANGE_Q IBIAS VDD VSS | A2: telescopic NMOS-input OTA, Cc from VIN to GSUM, Cf2 from GSUM to GMID, phase advance RZ (3.2 Mohm fine, 1.9 Mohm coarse, part of it shorted on RANGE_Q) with CZ (a 4 um MIM square) from GMID to GFB | 7.1 uA |
 | jestr_schmitt | VIN VTH INTEG TRIP IBIAS VDD VSS | NMOS pair with diode and cross-coupled loads, mirror output stage, output inverter; hysteresis resistor R1 shorted while INTEG is high | 2.3 uA |
-| jestr_switches | PIX AIN AOUT GSUM GOUT GMID RESET RESETBAR VDD VSS | ISO, RST1 and RST2 as transmission gates between half-size dummies, their gate drivers (RST2 opens before ISO closes), and a counting-direction leak on AIN | none |
+| jestr_switches | PIX AIN AOUT GSUM GOUT GMID RESET RESETBAR VDD VSS | ISO, RST1 and RST2 as transmission gates between half-size dummies; RST2's second gate shorts RZ (GMID to GOUT) in reset; the gate drivers: a chain of four inverters on RESETBAR (ISO), two on RESET (RST1), and for RST2 a NAND of RESETBAR and NOT RESET with its own RESET inverter, so that RST2 opens before ISO closes; a counting-direction leak on AIN | none |
 | jestr_bias | IB_PRE IB_GAIN IB_SCH VCM VTH VDD VSS | weak-inversion beta-multiplier reference with capacitive start-up, VCM and VTH strings of res_high_po, MIM-decoupled | 2.5 uA |
 | jestr_seq | CLK RST_N TRIP RANGE RESET RESETBAR PULSE RANGE_Q | reset sequencer (rtl/jestr_seq.sv), in d_cosim for the channel benches and as its kit-cell netlist for the power and seq_transistor benches | 3.9 uA |
 
@@ -48,15 +48,16 @@ adds the sequencer.
    hysteresis resistor, so the comparator's threshold is exactly VTH at any current.
 2. Trip: GOUT falls through VTH and TRIP rises. TRIP sets an asynchronous latch in the sequencer, which drops
    RESETBAR at once. ISO opens, and charge that keeps arriving waits on the pixel's 0.5 pF. RST2 closes and
-   returns GOUT to VCM, so TRIP is a short pulse (about 10 ns); the latch holds the trip for the logic.
+   returns GOUT to VCM, so TRIP is a short pulse (4 to 5 ns wide, 0.94 VDD or more at its peak in the quantum
+   bench); the latch holds the trip for the logic.
 3. Reset: the latch, synchronised to CLK, raises RESET for exactly two cycles (200 ns) and PULSE for one. RESET
    closes RST1 (A1 to its operating point). RANGE is applied to RANGE_Q inside this window.
 4. Hold: RESET falls and RST1 opens. RST2 stays closed for one more cycle, so A2 takes up A1's pedestal.
-5. Restore: RESETBAR rises once the synchronised TRIP reads low. RST2 opens first and ISO closes two gate delays
-   later, so the parked charge flows onto Cf1 and is counted in the next quantum.
+5. Restore: RESETBAR rises once the synchronised TRIP reads low. RST2 opens two gate delays later and ISO closes
+   a gate delay after that, so the parked charge flows onto Cf1 and is counted in the next quantum.
 
 While RST_N is low, RESET and RESETBAR are both high: ISO, RST1 and RST2 are closed and the pixel is held at A1's
-operating point. RST_N must stay low for at least 2 us after the supply is up. When it rises, the sequencer runs
+operating point. RST_N must stay low for at least 5 us after the supply is up (design notes 37). When it rises, the sequencer runs
 one cycle without a PULSE. A watchdog runs the same cycle after 2^16 clock cycles without a trip.
 
 ## Levels
@@ -65,7 +66,24 @@ one cycle without a PULSE. A watchdog runs the same cycle after 2^16 clock cycle
 |---|---|---|---|
 | AIN, AOUT at reset | 0.68 V | 0.95 V | 1.14 V |
 | VCM | 0.85 V | 0.90 V | 0.95 V |
-| VTH (loaded) | 0.70 V | 0.745 V | 0.79 V |
+| VTH (loaded) | 0.697 V | 0.738 V | 0.779 V |
 
-AIN is from switch_ron (ain_op_v, schematic preamp) and VTH from the quantum bench (threshold_mv, extracted preamp
-and comparator), both `signoff sim signoff/jestr.toml BENCH --corner C`.
+AIN is from switch_ron (ain_op_v, schematic preamp) and VTH is VCM less the quantum bench's threshold_mv (preamp,
+comparator and switches extracted), both `signoff sim signoff/jestr.toml BENCH --corner C`.
+
+## Layout
+
+jestr_preamp, jestr_schmitt and jestr_switches are drawn by Magic Tcl scripts in layout/ (`make layout`), one
+script a block, with no router or generator library. Each has a kind-analog configuration (signoff/BLOCK.toml:
+DRC, LVS, one row on the block alone, one planted fault), and signoff/jestr.toml simulates all three from their
+extracted netlists (capacitance only). A2 (jestr_gain) and the bias are schematics; their estimated wire loads
+stay in their schematics. `make pictures` draws doc/BLOCK_layout.png from each GDS.
+
+| block | size | what the drawing gives the circuit |
+|---|---|---|
+| jestr_preamp | 365 x 152 um | the input device in a guard ring (n-tap ring in its well, p-tap ring outside); the Cf1 array on one pitch, the fine unit in the centre, the three coarse units around it with their centroid on it, dummy units (both plates at VSS) in the other places; the NMOS follower in an isolated p-well with its body on AOUT; AIN, CFB and AOUT side by side between two VSS shields |
+| jestr_schmitt | 172 x 94 um | a compact core of two rows: the pair ABBA in one diffusion with end dummies, the output mirror and both inverters in the N row, the loads ABBA in the P row; YA and YB have one short track each, TRIP no track (its load held down the pulse that RST2 ends) |
+| jestr_switches | 42 x 9 um | one NMOS row over the VSS tap and one PMOS row under the VDD tap, each switch between its half-size dummies; gates go outward to their phase's tracks, so no gate wiring runs beside PIX, AIN, GSUM or GOUT |
+
+The switches' on-resistance and RST2's step on GOUT are rows of signoff/jestr_switches.toml, the comparator's
+delay of signoff/jestr_schmitt.toml and A1's phase margin of signoff/jestr_preamp.toml.
