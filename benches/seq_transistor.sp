@@ -21,7 +21,10 @@ xfront2 pix2 range_q2 reset2 resetbar2 trip2 vdd 0 jestr_front
 xseq2 clk rst_n trip2 range reset2 resetbar2 pulse2 range_q2 vdd 0 jestr_seq_hd
 cpulse2 pulse2 0 5f
 
-.tran 2n 6.6u 0 10n
+* steps of 1 ns at most: with 10 ns, one step at fast_hot went over a TRIP pulse that the solution never showed,
+* and the kit-cell latch was set inside it; the run ends 1.3 us after the segment, so that the charge in flight
+* when the current stops gives its reset in both channels
+.tran 1n 7.2u 0 1n
 .control
 set num_threads=1
 save v(pulse) v(pulse2) i(vsense) v(trip2)

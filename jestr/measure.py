@@ -428,15 +428,15 @@ def range_change(data: dict[str, list[float]], vdd: float) -> list[str]:
 
 def seq_transistor(data: dict[str, list[float]], vdd: float) -> list[str]:
     """Pulses of the channel with the d_cosim sequencer and of the one with kit cells, over the current segment
-    and the 0.6 us after it."""
+    and the 1.2 us after it, in which the charge still in flight when the current stops gives its last reset."""
     t = data["time"]
     i = column(data, "i(vsense)", "vsense#branch")
     segs = [s for s in segments(t, i, min_len=3e-6) if abs(s.amps) > 1e-12]
     if len(segs) != 1:
         raise MeasureError(f"found {len(segs)} constant-current segments, expected 1")
-    t0, t1 = segs[0].t0, segs[0].t1 + 0.6e-6
+    t0, t1 = segs[0].t0, segs[0].t1 + 1.2e-6
     if t[-1] < t1:
-        raise MeasureError("the run ends less than 0.6 us after the segment")
+        raise MeasureError("the run ends less than 1.2 us after the segment")
     cosim = len(pulses_in(_edges(data, "pulse", vdd), t0, t1))
     cells = len(pulses_in(_edges(data, "pulse_cells", vdd), t0, t1))
     if cosim == 0:

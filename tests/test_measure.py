@@ -415,5 +415,18 @@ def test_seq_transistor_counts_both_orders():
 def test_seq_transistor_needs_the_time_after_the_segment():
     cols, _ = synth_channel([(1.5e-9, 3.4e-6)], 1.32e-15, t_end=4.8e-6)
     cols["v(pulse_cells)"] = cols["v(pulse)"]
-    with pytest.raises(m.MeasureError, match="0.6 us"):
+    with pytest.raises(m.MeasureError, match="1.2 us"):
         m.seq_transistor(cols, VDD)
+
+
+def test_seq_transistor_counts_a_reset_after_the_current_stops():
+    # the segment is 1.0 to 4.4 us; one more PULSE 0.9 us after it, from charge still in flight, counts
+    cols, trips = synth_channel([(1.5e-9, 3.4e-6)], 1.32e-15)
+    cols["v(pulse_cells)"] = [VDD if (5.3e-6 <= tk < 5.4e-6) else v for tk, v in zip(cols["time"], cols["v(pulse)"])]
+    out = dict_lines(m.seq_transistor(cols, VDD))
+    assert out["count_cells"] == [out["count_cosim"][0] + 1]
+    assert out["count_difference"] == [1]
+    # and one 1.3 us after it does not
+    cols["v(pulse_cells)"] = [VDD if (5.7e-6 <= tk < 5.8e-6) else v for tk, v in zip(cols["time"], cols["v(pulse)"])]
+    out = dict_lines(m.seq_transistor(cols, VDD))
+    assert out["count_difference"] == [0]

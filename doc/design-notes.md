@@ -417,3 +417,15 @@ with A2, its bias and comparator as schematics where a bench needs them.
     | range_change count_error | 0.77 | 0.78 | 0.84 |
 
     The channel draws 36.8 uW at tt (power bench, 32.7 uW before).
+
+## Kit-cell sequencer bench
+56. **seq_transistor counted one PULSE more with the kit cells at fast_hot after 55** (4 against 3). Two causes,
+    both in the bench. The window ended 0.6 us after the segment; the d_cosim channel's last trip came 0.46 us
+    after the current stopped and its PULSE 0.73 us after, so it fell outside, while the kit-cell channel's came
+    100 ns earlier. The kit-cell channel runs 70 to 80 ns ahead from the first quantum after RST_N on (GOUT 19 mV
+    lower at 3.0 us), since its drivers leave a different residue at the power-on cycle's end. And with steps of up
+    to 10 ns, one step went over a TRIP pulse that the solution never showed (TRIP at 0.06 V on both sides of it)
+    and the kit-cell latch was set inside it, 8 ns early; with 1 ns steps TRIP reaches 1.67 V and the latch sets
+    there (scratch runs of the bench to 3.6 us at fast_hot). Fix: steps of 1 ns at most, the run to 7.2 us and the
+    window to 1.2 us after the segment. Both channels then count 4 at fast_hot and 3 at slow_cold (`signoff sim
+    signoff/jestr.toml seq_transistor --corner C`); the slow_cold run takes about 15 minutes (12 before).
