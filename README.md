@@ -44,7 +44,7 @@ doc/design_review.rst.
 
 ## Results
 
-Figures from `signoff run signoff/jestr.toml` in CI (`.ci/run` on a fresh clone of commit 6a37b7c, 2026-12-23).
+Figures from `signoff run signoff/jestr.toml` in CI (`.ci/run` on a fresh clone of commit 6510ef3, 2026-12-23).
 jestr_preamp, jestr_schmitt and jestr_switches are simulated from their extracted layouts (capacitance only);
 jestr_gain and jestr_bias from their schematics. signoff labels every row "on the schematic" whatever the blocks
 (listed in signoff/pending). The sequencer runs in d_cosim, and as its kit-cell netlist in the power and
@@ -53,29 +53,29 @@ missed or not measured is listed with its reason in signoff/pending.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| fine ramp, 0.25 to 1 nA, count error | at most 1 | 1.157 (fast_hot) | missed |
-| coarse ramp, 1 to 4 nA, count error | at most 1 | 0.911 (slow_cold) | met |
-| fine quantum | 1.122 to 1.518 fC | 1.213 to 1.480 | met |
-| coarse quantum | 4.488 to 6.072 fC | 5.013 to 5.855 | met |
-| fine quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.044 (tt) | met |
-| coarse quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.030 (tt) | met |
-| dark count rate | at most 4 kHz | 1.19 (fast_hot) | met |
-| ENC, fine range, .noise estimate | at most 800 e rms | 631 (tt) | met |
+| fine ramp, 0.25 to 1 nA, count error | at most 1 | 0.601 (slow_cold) | met |
+| coarse ramp, 1 to 4 nA, count error | at most 1 | 0.843 (fast_hot) | met |
+| fine quantum | 1.122 to 1.518 fC | 1.188 to 1.378 | met |
+| coarse quantum | 4.488 to 6.072 fC | 5.066 to 5.749 | met |
+| fine quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.039 (tt) | met |
+| coarse quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.027 (tt) | met |
+| dark count rate | at most 4 kHz | 1.13 (fast_hot) | met |
+| ENC, fine range, .noise estimate | at most 800 e rms | 691 (tt) | met |
 | A1 phase margin, both ranges | at least 55 deg | 89.4 (fast_hot, coarse) | met |
-| supply power, no input | at most 40 uW | 32.7 (tt) | met |
+| supply power, no input | at most 40 uW | 36.8 (tt) | met |
 | 40 fC three ways, count spread | at most 1 | 0 (tt) | met |
-| A2 phase margin | at least 55 deg | 67.6 (tt) | met |
-| reference start-up | at most 20 us | 2.89 (slow_cold, 100 us ramp) | met |
+| A2 phase margin | at least 55 deg | 58.9 (tt) | met |
+| reference start-up | at most 20 us | 2.67 (slow_cold, 100 us ramp) | met |
 | model against transistors, sequencer bench and flow | | | not built |
-| dark count rate at 27 C (stretch) | at most 1 kHz | 0.11 (tt) | met |
-| coarse 6 nA step (stretch) | at most 1 | 3.22 (tt) | missed |
+| dark count rate at 27 C (stretch) | at most 1 kHz | 0.10 (tt) | met |
+| coarse 6 nA step (stretch) | at most 1 | 1.94 (fast_hot) | missed |
 
-The project's own rows in the same run: met are AIN's leakage direction (0.14 pA at tt), VCM's movement at a trip
-(0.12 mV), A1's headroom (292 mV), the comparator delay (15.9 ns at slow_cold), the switches' on-resistances (ISO
-31.5, RST1 27.6, RST2 18.8 kohm at slow_cold), seq_transistor (equal counts at slow_cold and fast_hot), the dark
-rate at every corner, A2's coarse margin (67.1 deg) and TRIP's peak (0.928 VDD at slow_cold, 0.954 VDD over the
-mismatch samples). Missed are RST2's pedestal (-3.5% at fast_hot), the supply step (0.71 quanta and one false
-count) and range_change (1.41 at tt). The block configurations signoff/jestr_preamp.toml, signoff/jestr_schmitt.toml
+The project's own rows in the same run: met are AIN's leakage direction (0.13 pA at tt), VCM's movement at a trip
+(0.14 mV), A1's headroom (292 mV), the comparator delay (15.9 ns at slow_cold), the switches' on-resistances (ISO
+31.5, RST1 27.6, RST2 18.8 kohm at slow_cold), range_change (0.84 at fast_hot), seq_transistor (equal counts at
+slow_cold and fast_hot), the dark rate at every corner, A2's coarse margin (59.5 deg) and TRIP's peak (0.936 VDD at
+slow_cold, 0.953 VDD over the mismatch samples). Missed are RST2's pedestal (-3.0% at fast_hot) and the supply step
+(0.67 quanta and one false count). The block configurations signoff/jestr_preamp.toml, signoff/jestr_schmitt.toml
 and signoff/jestr_switches.toml each check DRC, LVS, the extracted netlist, their own rows and a planted fault
 (two layout faults, one circuit fault); all three gave SIGNOFF PASS.
 

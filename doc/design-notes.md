@@ -416,7 +416,9 @@ with A2, its bias and comparator as schematics where a bench needs them.
     | gain_pm, gain_pm_coarse | 58.9, 61.2 deg | 59.2, 59.5 deg | 59.0, 62.5 deg |
     | range_change count_error | 0.77 | 0.78 | 0.84 |
 
-    The channel draws 36.8 uW at tt (power bench, 32.7 uW before).
+    The channel draws 36.8 uW at tt (power bench, 32.7 uW before). The fine range's ENC rose from 631 to 691 e rms
+    at tt (noise bench in CI, row 800); the changes above are the only ones between the two CI runs, and which
+    of them adds the noise was not run apart.
 
 ## Kit-cell sequencer bench
 56. **seq_transistor counted one PULSE more with the kit cells at fast_hot after 55** (4 against 3). Two causes,
