@@ -23,7 +23,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 layout: $(LAYOUTS)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout $(BUILD)/home/magic-$*
 	cd $(BUILD)/layout && HOME=$(abspath $(BUILD))/home/magic-$* magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(abspath $<) < /dev/null > $*.magic.txt 2>&1 || { cat $*.magic.txt; exit 1; }
