@@ -114,5 +114,5 @@ and the project's own rows.
 | tests/ | pytest tests of the measurement and the sequencer; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits' copy and the open items |
 | crossings/ | the configuration of the crossings (not judged, not run in CI) |
-| layout/ | Magic Tcl scripts that draw jestr_preamp, jestr_schmitt and jestr_switches (`make layout`), and the picture script (`make pictures`) |
+| layout/ | Magic Tcl scripts that draw jestr_preamp, jestr_schmitt and jestr_switches (`make layout`), the drawing procedures that the first two share (draw.tcl), and the picture script (`make pictures`) |
 | doc/ | the design, design notes (each design failure, its cause and fix), the review table, the crossings record, plots |

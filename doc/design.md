@@ -74,7 +74,8 @@ comparator and switches extracted), both `signoff sim signoff/jestr.toml BENCH -
 ## Layout
 
 jestr_preamp, jestr_schmitt and jestr_switches are drawn by Magic Tcl scripts in layout/ (`make layout`), one
-script a block, with no router or generator library. Each has a kind-analog configuration (signoff/BLOCK.toml:
+script a block, with no router or generator library; the preamp and the comparator source the same drawing
+procedures (layout/draw.tcl). Each has a kind-analog configuration (signoff/BLOCK.toml:
 DRC, LVS, one row on the block alone, one planted fault), and signoff/jestr.toml simulates all three from their
 extracted netlists (capacitance only). A2 (jestr_gain) and the bias are schematics; their estimated wire loads
 stay in their schematics. `make pictures` draws doc/BLOCK_layout.png from each GDS.
