@@ -8,7 +8,8 @@
 vdd vdd 0 {vdd}
 * RANGE_Q, fine (coarse = 0) or coarse (coarse = 1)
 .param coarse=0
-* each copy's IBIAS is jestr_bias's IB_GAIN, 0.75 uA
+* each copy's IBIAS is jestr_bias's IB_GAIN, and its comparator's IB_SCH
+.param ib_gain=0.75u ib_sch=0.25u
 vrq rq 0 {coarse*vdd}
 
 * integration mode, copy a (voltage injection)
@@ -19,7 +20,7 @@ xrvba vcma 0 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
 vvtha vthsa 0 {0.411*vdd}
 rvtha vthsa vtha 50k
 vdda vdd vdda 0
-iba vdd iba 0.75u
+iba vdd iba {ib_gain}
 xga vina gsuma gouta gfba gmida vcma rq iba vdda 0 jestr_gain
 xtnma gouta 0 gmida 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpma gouta vdd gmida vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -31,7 +32,7 @@ xrpa gouta vgpa gsuma 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1
 xtna gouta 0 gsuma 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpa gouta vdd gsuma vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsa gouta vtha vdd tripa ibsa vdd 0 jestr_schmitt
-ibsa vdd ibsa 0.25u
+ibsa vdd ibsa {ib_sch}
 ctra tripa 0 5f
 
 * integration mode, copy b (current injection)
@@ -42,7 +43,7 @@ xrvbb vcmb 0 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
 vvthb vthsb 0 {0.411*vdd}
 rvthb vthsb vthb 50k
 vddb vdd vddb 0
-ibb vdd ibb 0.75u
+ibb vdd ibb {ib_gain}
 xgb vinb gsumb goutb gfbb gmidb vcmb rq ibb vddb 0 jestr_gain
 xtnmb goutb 0 gmidb 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmb goutb vdd gmidb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -55,7 +56,7 @@ xrpb goutb vgpb gsumb 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1
 xtnb goutb 0 gsumb 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpb goutb vdd gsumb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsb goutb vthb vdd tripb ibsb vdd 0 jestr_schmitt
-ibsb vdd ibsb 0.25u
+ibsb vdd ibsb {ib_sch}
 ctrb tripb 0 5f
 
 * reset mode, copy c (voltage injection)
@@ -66,7 +67,7 @@ xrvbc vcmc 0 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
 vvthc vthsc 0 {0.411*vdd}
 rvthc vthsc vthc 50k
 vddc vdd vddc 0
-ibc vdd ibc 0.75u
+ibc vdd ibc {ib_gain}
 xgc vinc gsumc goac gxc gmidc vcmc rq ibc vddc 0 jestr_gain
 xtnmc gxc vdd gmidc 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmc gxc 0 gmidc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -74,7 +75,7 @@ vinjc gxc goac dc 0 ac 1
 xtnc gxc vdd gsumc 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpc gxc 0 gsumc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsc gxc vthc vdd tripc ibsc vdd 0 jestr_schmitt
-ibsc vdd ibsc 0.25u
+ibsc vdd ibsc {ib_sch}
 ctrc tripc 0 5f
 
 * reset mode, copy d (current injection)
@@ -85,7 +86,7 @@ xrvbd vcmd 0 0 sky130_fd_pr__res_high_po W=0.35 L=1103 mult=1 m=1
 vvthd vthsd 0 {0.411*vdd}
 rvthd vthsd vthd 50k
 vddd vdd vddd 0
-ibd vdd ibd 0.75u
+ibd vdd ibd {ib_gain}
 xgd vind gsumd goad gxd gmidd vcmd rq ibd vddd 0 jestr_gain
 xtnmd gxd vdd gmidd 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xtpmd gxd 0 gmidd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -94,7 +95,7 @@ iinjd 0 goad dc 0 ac 1
 xtnd gxd vdd gsumd 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xtpd gxd 0 gsumd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xsd gxd vthd vdd tripd ibsd vdd 0 jestr_schmitt
-ibsd vdd ibsd 0.25u
+ibsd vdd ibsd {ib_sch}
 ctrd tripd 0 5f
 
 .control

@@ -233,7 +233,7 @@ C {lab_pin.sym} 3200 580 0 0 {name=l148 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 400 0 0 {name=CTT model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3400 370 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 3400 430 0 0 {name=l150 lab=VTH}
-T {CTT: W=14 L=14: trim: brings the HF divider (2 of 5 units to VDD) up to about 0.44, the string's ratio (~0.4 pF)} 3420 390 0 0 0.2 0.2 {}
+T {CTT: W=14 L=14: trim: brings the HF divider (2 of 5 units to VDD, 0.40) up to about 0.425, near the string's ratio (~0.4 pF)} 3420 390 0 0 0.2 0.2 {}
 C {capa.sym} -400 800 0 0 {name=Cw1 value=5f lvs_ignore=open}
 C {lab_pin.sym} -400 770 0 0 {name=l151 lab=PG}
 C {lab_pin.sym} -400 830 0 0 {name=l152 lab=VSS}

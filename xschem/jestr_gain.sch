@@ -29,7 +29,7 @@ C {lab_pin.sym} 920 -730 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 880 -700 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 920 -670 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 920 -700 0 1 {name=l8 lab=VSS}
-T {MT: tail, 8x M0, 6.0 uA: halves the virtual-ground error and its settling after each reset for the top ramp steps} 970 -760 0 0 0.15 0.15 {}
+T {MT: tail, 8x M0, 6.0 uA: gm for a loop that settles within a quantum after each reset at the top ramp steps} 970 -760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -700 0 0 {name=MSK W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -730 0 1 {name=l9 lab=VBP}
 C {lab_pin.sym} 1580 -700 0 0 {name=l10 lab=IBIAS}
