@@ -431,3 +431,10 @@ with A2, its bias and comparator as schematics where a bench needs them.
     there (scratch runs of the bench to 3.6 us at fast_hot). Fix: steps of 1 ns at most, the run to 7.2 us and the
     window to 1.2 us after the segment. Both channels then count 4 at fast_hot and 3 at slow_cold (`signoff sim
     signoff/jestr.toml seq_transistor --corner C`); the slow_cold run takes about 15 minutes (12 before).
+
+## TRIP at the lowest current
+57. **TRIP peaks at 0.783 VDD on the fine ramp's 0.25 nA step at slow_cold** (3 trips; 0.98 VDD or more on every
+    other step and at tt and fast_hot; fine_ramp waveforms of `.ci/run` on fa8bea4). The row trip_peak holds
+    0.9 VDD in the quantum bench, whose currents are 0.5 nA and 2 nA. Cause: at the slowest slope the comparator has
+    the least overdrive when RST2 ends the pulse. Each of these trips gave its PULSE through d_cosim; the kit-cell
+    latch is not run at 0.25 nA. Open, listed in signoff/pending.
