@@ -9,7 +9,7 @@ DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/jestr_*.tcl))
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pictures seq test unit signoff pending demo crossings clean
+.PHONY: all netlists layout pictures seq test unit signoff pending demo crossings linearity clean
 all: netlists layout seq
 
 netlists: $(NETLISTS)
@@ -61,6 +61,9 @@ demo: all
 
 crossings: all
 	$(PYTHON) -m jestr.crossings
+
+linearity: all
+	$(PYTHON) -m jestr.linearity
 
 clean:
 	rm -rf $(BUILD)

@@ -16,15 +16,16 @@ idet pixi vdd pwl(0 0 6u 0 6.001u 0.5n 25u 0.5n 25.001u 0 31u 0 31.001u 2n 51u 2
 .tran 2n 52u 0 10n
 .control
 set num_threads=1
-save v(pulse) i(vsense) v(xch.trip) v(xch.resetbar) v(xch.xfront.gout) v(xch.xfront.vcm) v(xch.xfront.vth)
+save v(pulse) i(vsense) v(xch.trip) v(xch.resetbar) v(xch.reset) v(xch.xfront.gout) v(xch.xfront.vcm) v(xch.xfront.vth)
 run
 let trip = v(xch.trip)
 let resetbar = v(xch.resetbar)
+let reset = v(xch.reset)
 let gout = v(xch.xfront.gout)
 let vcm = v(xch.xfront.vcm)
 let vth = v(xch.xfront.vth)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(pulse) i(vsense) trip resetbar gout vcm vth
+wrdata wave.txt v(pulse) i(vsense) trip resetbar reset gout vcm vth
 .endc
 .end

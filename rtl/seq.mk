@@ -2,7 +2,8 @@
 # make -f rtl/seq.mk seq). Paths are relative to the project root.
 #   seq-cosim : $(BUILD)/seq/jestr_seq_cosim.so, the d_cosim view, Verilator through ngspice's vlnggen
 #   seq-synth : $(BUILD)/seq/jestr_seq_hd.spice, the Yosys netlist of sky130_fd_sc_hd cells as a SPICE subcircuit
-#   seq-test  : the Icarus bench with its mutants (pytest)
+#   seq-test  : the Icarus bench with its mutants, and the flow's report reader (pytest)
+#   seq-flow  : the stock OpenROAD flow in build/flow (flow/seq_flow.sh), printing its slacks and violations
 BUILD ?= build
 PDK_ROOT ?= /opt/pdk
 NGSPICE ?= ngspice
@@ -13,7 +14,7 @@ SEQ_RTL := rtl/jestr_seq.sv
 SEQ_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: seq seq-cosim seq-synth seq-test
+.PHONY: seq seq-cosim seq-synth seq-test seq-flow
 seq: seq-cosim seq-synth
 
 seq-cosim: $(SEQ_DIR)/jestr_seq_cosim.so
@@ -21,6 +22,8 @@ seq-synth: $(SEQ_DIR)/jestr_seq_hd.spice
 
 # vlnggen names the library after the first .v file and works in the current folder: run it in $(SEQ_DIR)
 # on copies of the sources (Verilator reads the .sv as SystemVerilog).
+# Channel simulations keep the installed library mapped while they run, so it is replaced by a rename
+# (a copy beside it, then mv), never rewritten in place.
 $(SEQ_DIR)/jestr_seq_cosim.so: $(SEQ_RTL) rtl/jestr_seq_cosim.v rtl/seq.mk
 	rm -rf $(SEQ_DIR)/cosim && mkdir -p $(SEQ_DIR)/cosim
 	cp rtl/jestr_seq_cosim.v $(SEQ_RTL) $(SEQ_DIR)/cosim/
@@ -28,13 +31,16 @@ $(SEQ_DIR)/jestr_seq_cosim.so: $(SEQ_RTL) rtl/jestr_seq_cosim.v rtl/seq.mk
 	    --top-module jestr_seq_cosim jestr_seq_cosim.v jestr_seq.sv > vlnggen.log 2>&1 \
 	    || (cat vlnggen.log; false)
 	test -f $(SEQ_DIR)/cosim/jestr_seq_cosim.so || (cat $(SEQ_DIR)/cosim/vlnggen.log; false)
-	cp $(SEQ_DIR)/cosim/jestr_seq_cosim.so $@
+	cp $(SEQ_DIR)/cosim/jestr_seq_cosim.so $@.tmp && mv -f $@.tmp $@
 
 $(SEQ_DIR)/jestr_seq_hd.spice: $(SEQ_RTL) rtl/seq_synth.tcl rtl/seq_netlist.py rtl/seq.mk
 	mkdir -p $(SEQ_DIR)
 	SEQ_RTL=$(SEQ_RTL) SEQ_LIB=$(SEQ_LIB) SEQ_OUT=$(SEQ_DIR)/jestr_seq_hd.v \
 	    $(YOSYS) -q -l $(SEQ_DIR)/synth.log -c rtl/seq_synth.tcl
-	$(PYTHON) rtl/seq_netlist.py $(SEQ_DIR)/jestr_seq_hd.v $(SEQ_CELLS_SPICE) $@
+	$(PYTHON) rtl/seq_netlist.py $(SEQ_DIR)/jestr_seq_hd.v $(SEQ_CELLS_SPICE) $@.tmp && mv -f $@.tmp $@
 
 seq-test:
-	$(PYTHON) -m pytest -q tests/test_seq.py
+	$(PYTHON) -m pytest -q tests/test_seq.py tests/test_flow.py
+
+seq-flow:
+	flow/seq_flow.sh

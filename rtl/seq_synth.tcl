@@ -7,7 +7,8 @@ set out $::env(SEQ_OUT)
 
 # the cells as black boxes with their pin directions (for check and the mapping)
 read_liberty -lib $lib
-read_slang $rtl --top jestr_seq
+# SYNTHESIS selects the kit's clock gate cell in place of its behavioural model
+read_slang -D SYNTHESIS $rtl --top jestr_seq
 hierarchy -check -top jestr_seq
 synth -top jestr_seq -flatten
 # flops to the kit's plain, async-reset and async-set flops (enables become logic), then the logic to its cells

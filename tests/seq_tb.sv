@@ -63,6 +63,28 @@ module seq_tb;
       $display("  PULSE high for %0.1f ns at %0t", $realtime - t_pulse_rise, $realtime);
     end
 
+  // a cycle that neither TRIP nor RST_N started is the watchdog's: exactly WD idle cycles after the last one
+  bit trip_since_rise = 0, rst_since_fall = 1;
+  int n_watchdog_bad = 0, n_watchdog_seen = 0;
+  realtime t_last_rise = 0;
+  always @(posedge TRIP) trip_since_rise = 1;
+  always @(negedge RST_N) rst_since_fall = 1;
+  always @(posedge RESETBAR) begin
+    trip_since_rise = 0;
+    t_last_rise = $realtime;
+  end
+  always @(negedge RESETBAR) if (armed && RST_N === 1'b1) begin
+    if (!trip_since_rise && !rst_since_fall) begin
+      n_watchdog_seen++;
+      if ($realtime - t_last_rise < WD * TCK - 1 || $realtime - t_last_rise > WD * TCK + 1) begin
+        n_watchdog_bad++;
+        $display("  watchdog cycle %0.1f clock periods after the last one at %0t", ($realtime - t_last_rise) / TCK,
+                 $realtime);
+      end
+    end
+    rst_since_fall = 0;
+  end
+
   // wait until a given phase after the next rising clock edge
   task automatic after_edge(input realtime dt);
     @(posedge CLK);
@@ -169,6 +191,9 @@ module seq_tb;
     t0 = $realtime;
     @(negedge RESETBAR);
     t0 = $realtime - t0;
+    // WD idle edges, then the three edges of the cycle itself
+    check("watchdog_period", t0 > (WD + 3) * TCK - 1 && t0 < (WD + 3) * TCK + 1,
+          $sformatf("watchdog cycles %0.1f clock periods apart", t0 / TCK));
     #(t0 - 60);
     clear_counts();
     TRIP = 1'b1;
@@ -195,6 +220,8 @@ module seq_tb;
     check("range_only_in_reset", n_range_bad == 0, $sformatf("%0d RANGE_Q moves with RESET low", n_range_bad));
     check("reset_width_always_2cyc", n_reset_width_bad == 0, $sformatf("%0d bad RESET widths", n_reset_width_bad));
     check("pulse_width_always_1cyc", n_pulse_width_bad == 0, $sformatf("%0d bad PULSE widths", n_pulse_width_bad));
+    check("watchdog_idle_cycles", n_watchdog_bad == 0 && n_watchdog_seen >= 2,
+          $sformatf("%0d of %0d watchdog cycles off WD idle cycles", n_watchdog_bad, n_watchdog_seen));
 
     $display("FAILURES = %0d", failures);
     $finish;

@@ -17,6 +17,7 @@ CHECKS = [
     "glitch_trip_one_cycle", "held_trip_waits", "range_applied_in_reset", "range_applied_again",
     "watchdog_cycle", "watchdog_no_pulse", "no_x_on_outputs", "range_only_in_reset",
     "reset_width_always_2cyc", "pulse_width_always_1cyc", "range_through_rst_n", "trip_at_watchdog_counted",
+    "watchdog_period", "watchdog_idle_cycles",
 ]
 
 
@@ -78,28 +79,34 @@ MUTANTS = [
      [("else if (clear)       trip_latch <= 1'b0;", "else if (clear || !TRIP) trip_latch <= 1'b0;")],
      ["glitch_trip_one_cycle"]),
     ("clear_without_trip_low",
-     [("assign clear = (state == ST_RELEASE) && !trip_sync && held;", "assign clear = (state == ST_RELEASE) && held;")],
+     [("assign clear = (state == ST_RELEASE) && !trip_sync && held && !late_trip;",
+       "assign clear = (state == ST_RELEASE) && held && !late_trip;")],
      ["held_trip_waits"]),
     ("pulse_on_every_cycle",
      [("PULSE          <= latch_sync;", "PULSE          <= 1'b1;")],
      ["poweron_no_pulse", "watchdog_no_pulse"]),
     ("range_applied_always",
-     [("      PULSE <= 1'b0;\n      case", "      PULSE <= 1'b0;\n      RANGE_Q <= range_sync;\n      case")],
+     [("    else if (state == ST_RESET1)  RANGE_Q <= range_sync;", "    else                          RANGE_Q <= range_sync;")],
      ["range_only_in_reset", "range_applied_in_reset"]),
     ("no_watchdog",
      [("watchdog_count <= watchdog_count + 1'b1;", "watchdog_count <= watchdog_count;")],
      ["watchdog_cycle"]),
     ("pulse_not_reset",
-     [("      PULSE          <= 1'b0;\n      RANGE_Q        <= 1'b0;", "      RANGE_Q        <= 1'b0;")],
+     [("      PULSE          <= 1'b0;\n      hold_count     <= '0;", "      hold_count     <= '0;")],
      ["no_x_on_outputs"]),
     ("no_poweron_cycle",
-     [("      watchdog_count <= watchdog_width'(WD_CYCLES - 1);", "      watchdog_count <= '0;")],
+     [("  localparam logic [watchdog_width-1:0] watchdog_initial = watchdog_last;",
+       "  localparam logic [watchdog_width-1:0] watchdog_initial = '0;")],
      ["poweron_cycle"]),
     ("range_cleared_in_reset",
      [("  always_ff @(posedge CLK) {range_sync, range_stage} <= {range_stage, RANGE};",
        "  always_ff @(posedge CLK or negedge rst_n_sync)\n    if (!rst_n_sync) {range_sync, range_stage} <= 2'b00;\n"
        "    else {range_sync, range_stage} <= {range_stage, RANGE};")],
      ["range_through_rst_n"]),
+    ("watchdog_gate_without_clear",
+     [("assign watchdog_enable = (state == ST_IDLE) && (start || watchdog_carry);",
+       "assign watchdog_enable = (state == ST_IDLE) && watchdog_carry;")],
+     ["watchdog_idle_cycles"]),
 ]
 
 

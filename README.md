@@ -85,14 +85,17 @@ and signoff/jestr_switches.toml each check DRC, LVS, the extracted netlist, thei
 
 ## Run it
 
-On a fresh machine of this project's kind (ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Yosys, Icarus and the SKY130 kit in
-`$PDK_ROOT`, as `.ci/run` checks and installs), from the project's root:
+On a fresh machine of this project's kind (ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Yosys, Icarus,
+OpenROAD with its flow scripts in `$FLOW_HOME` and the SKY130 kit in `$PDK_ROOT`, as `.ci/run` checks and installs),
+from the project's root:
 
     make demo    # the channel counting the three 40 fC cases at typical: prints the counts, writes doc/three_ways_tt.png
     make test    # the unit tests, then `signoff run` on every configuration in signoff/, then the open items
 
 `make sim-BENCH` runs one bench at typical (for example `make sim-quantum`); `make crossings` runs each block's
-shortest bench at the crossings of the specification's ranges (outside CI, recorded in doc/crossings.md).
+shortest bench at the crossings of the specification's ranges, and `make linearity` the model's count against
+charge from 0.05 to 8 nA on both ranges at each corner (both outside CI, recorded in doc/crossings.md and
+doc/linearity.md).
 
 ## Sign-off
 
@@ -109,10 +112,12 @@ and the project's own rows.
 | xschem/ | the five analog leaves (schematic and symbol each) and the xschem set-up |
 | spice/ | the levels above: jestr_front.spice (the five blocks), jestr_channel.spice (front and sequencer), the sequencer's d_cosim view |
 | rtl/ | the reset sequencer in SystemVerilog, its Verilator and Yosys rules (rtl/seq.mk) |
+| model/ | the loop's real-number model (jestr_loop.sv), its channel and benches in SystemVerilog, the sequencer's self-checking bench (seq_bench.sv), the block decks that give the model its parameters (model/decks/), and the configuration of the linearity record |
+| flow/ | the script around the kit's stock OpenROAD flow for the sequencer, its configuration and constraints |
 | benches/ | one ngspice deck a bench; benches/include/ holds the bench-only stimulus parts |
-| jestr/ | measure.py (counts, quantum, dark rate, interval error: the channel benches' post scripts), plot.py, crossings.py |
-| tests/ | pytest tests of the measurement and the sequencer; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults |
+| jestr/ | measure.py (counts, quantum, dark rate, interval error: the channel benches' post scripts), model.py (the model bench and the linearity sweep), seq_bench.py (the sequencer bench's runner), the record scripts crossings.py and linearity.py, and the plot scripts |
+| tests/ | pytest tests of the measurements, the model bench, the sequencer and the flow's figures; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits' copy and the open items |
 | crossings/ | the configuration of the crossings (not judged, not run in CI) |
 | layout/ | Magic Tcl scripts that draw jestr_preamp, jestr_schmitt and jestr_switches (`make layout`), the drawing procedures that the first two share (draw.tcl), and the picture script (`make pictures`) |
-| doc/ | the design, design notes (each design failure, its cause and fix), the review table, the crossings record, plots |
+| doc/ | the datasheet, the design, design notes (each design failure, its cause and fix), the review table, the crossings and linearity records, plots |

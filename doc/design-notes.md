@@ -100,7 +100,7 @@ simulations (`signoff sim signoff/jestr.toml BENCH --corner C --samples 0`) unle
 19. **In Verilator RESET was low for the first 50 ns.** Cause: a two-state start with no RST_N edge at t = 0.
     Fix: `--x-initial-edge`.
 20. **The sequencer draws 3.9 uA at 10 MHz against 2.0 uA** (7.0 uW; the channel still fits 40 uW). Cause: 33
-    flops clocked at 10 MHz, 16 of them the watchdog counter. Fix (open): a prescaled or gated watchdog.
+    flops clocked at 10 MHz, 16 of them the watchdog counter. Fix: clock gates, note 58.
 21. **Icarus's `$isunknown` on a concatenation of wires returned true on known outputs.** Fix: XOR-reduce the
     outputs and compare with `=== 1'bx`.
 22. **A2 railed during power-on, then a false trip.** RESETBAR is high during power-on, so RST2 was open and A2
@@ -438,3 +438,53 @@ with A2, its bias and comparator as schematics where a bench needs them.
     0.9 VDD in the quantum bench, whose currents are 0.5 nA and 2 nA. Cause: at the slowest slope the comparator has
     the least overdrive when RST2 ends the pulse. Each of these trips gave its PULSE through d_cosim; the kit-cell
     latch is not run at 0.25 nA. Open, listed in signoff/pending.
+
+## Sequencer clock power
+58. **The sequencer drew 4.17 uA at 10 MHz against 2.0 uA** (note 20; its kit-cell netlist alone at tt, no trip,
+    24 cycles averaged, in a scratch deck). Cause: all 36 flops saw every clock edge, and each flop's clock costs
+    0.09 to 0.10 uA at 10 MHz whether its data moves or not (dfrtp_1 0.092, dfstp_1 0.097, dfxtp_1 0.094 uA; an
+    idle dlclkp_1 gate 0.082 uA; ten cells each in a scratch deck). Fix: two of the kit's clock gates (dlclkp_1).
+    The watchdog's low three bits count at every edge, and its upper 13 bits are clocked only on their carry and at
+    a cycle's start, so the count and the period (WD_CYCLES + 3 cycles from start to start) are those of one
+    counter. The registers that hold through idle (the state, RESET, RESETBAR's hold, PULSE, the counted flag, the
+    reset and TRIP synchronisers) take a second gated clock, which runs in reset, during a cycle and at the edge
+    that starts one. Nine flops and the two gates now see every edge. The watchdog's gate alone gave 3.27 uA, and
+    both give 1.82 uA. The channel's idle power fell from 36.83 to 32.58 uW (`signoff sim signoff/jestr.toml power
+    --corner tt`). The outputs equal those of the previous RTL in a lockstep run of random trips, RANGE changes and
+    RST_N pulses (about 7 million comparisons each at WD_CYCLES 64, 100 and 37, in Icarus and Verilator, and in
+    Icarus on the Yosys netlist with the kit's cell models). seq_transistor still counts 3 at slow_cold and 4 at
+    fast_hot. The routed sequencer (seq_flow) has 17 clock-tree buffers that the power bench's Yosys netlist does
+    not, so a drawn sequencer would draw somewhat more than the bench shows.
+
+## Real-number model
+The figures below are from the model bench (`signoff sim signoff/jestr.toml model --corner C --samples 0`), the
+transistor quanta from the same command's fine ramp with the preamp, the comparator and the switches extracted.
+
+59. **The model's quantum 3% over the transistors' at tt, and its first trip 0.62 us late**, with one reset level
+    taken 1 us after a reset that followed a quantum (1.241 against 1.205 fC). Cause of the late start: the
+    power-on reset is long, A1 settles fully in it, and GOUT starts 59 mV lower after it than after a cycle's
+    200 ns reset (0.894 against 0.953 V at tt). Fix: the level after power-on is a parameter of its own (v_rest,
+    from the gain deck), taken after any reset of 1 us or more.
+60. **A reset level that grows with the charge on Cf1 did not carry over to periodic resets.** After rested resets
+    of 0.6, 1.2 and 1.8 fC, GOUT settled at 0.931, 0.953 and 0.975 V (tt), and a model with that slope reproduced
+    each single reset within 2 mV, but in the channel's steady cycle its GOUT ran 10 to 15 mV high, and its quantum
+    rose 2.7% from 0.5 to 1 nA against the transistors' -0.6%. Cause: A1 is not first order. AOUT's slope after a
+    current step still creeps 2 us later (1789 V/s at 0.4 us, 2756 V/s at 2.0 us), and GOUT's slope overshoots in
+    the first microsecond, so a first-order A1 with a lead in A2 is right on a steady ramp but not in the first
+    microsecond after ISO closes on the waiting charge. Fix: the reset deck runs the front through periodic resets
+    at a quantum's rate, and the model's own GOUT under the same cycles is set against it, as a level and one
+    exponential (tail, tau_tail); the gain deck's fit starts 1.2 us after the step (0.6 us gave a charge gain 1.7%
+    high).
+61. **A reset deck of fixed period missed by the charge that its period left on Cf1.** With a 2.4 us cycle the
+    slow_cold quantum came 3.0% low (1.337 against 1.379 fC; its quantum takes 2.76 us), and with the cycle 40%
+    longer than a quantum the tt quantum came 5.8% high (1.276 against 1.205 fC): each reset finds the charge that
+    the cycle let build, and A1's unfinished reset grows with it. Fix: every cycle of the reset deck ends a
+    comparator delay after GOUT reaches the threshold, its period repeated until it holds within 10 ns, and the fit
+    is pinned at that crossing. The model's fine quantum is then 1.209, 1.375 and 1.183 fC against the
+    transistors' 1.205, 1.379 and 1.187 fC at tt, slow_cold and fast_hot, and model_agreement is 1, 1 and 0 counts.
+    The two misses of one count fall at the 0.75 nA to 1 nA boundary, where a reset lies within a few ns of the
+    window's edge.
+62. **The comparator deck's VTH moved 57 mV** when VIN stayed under the threshold for microseconds: TRIP held high
+    draws the hysteresis current into VTH, whose source resistance is about 245 kohm (note 15). Fix: each fall ends
+    0.01 VDD under VTH, rises back in 20 ns as RST2 restores GOUT, and the next waits until VTH has recovered; VTH
+    then stays within 0.3 mV of its quiet level at every trip.

@@ -36,7 +36,7 @@ are 10.34 um squares; the drawn preamp adds about 20 fF of wiring to Cf1.
 | jestr_schmitt | VIN VTH INTEG TRIP IBIAS VDD VSS | NMOS pair with diode and cross-coupled loads, mirror output stage, output inverter; hysteresis resistor R1 shorted while INTEG is high | 2.3 uA |
 | jestr_switches | PIX AIN AOUT GSUM GOUT GMID RESET RESETBAR VDD VSS | ISO, RST1 and RST2 as transmission gates between half-size dummies; RST2's second gate shorts RZ (GMID to GOUT) in reset; the gate drivers: a chain of four inverters on RESETBAR (ISO), two on RESET (RST1), and for RST2 a NAND of RESETBAR and NOT RESET with its own RESET inverter, so that RST2 opens before ISO closes; a counting-direction leak on AIN | none |
 | jestr_bias | IB_PRE IB_GAIN IB_SCH VCM VTH VDD VSS | weak-inversion beta-multiplier reference with capacitive start-up, VCM and VTH strings of res_high_po, MIM-decoupled | 2.5 uA |
-| jestr_seq | CLK RST_N TRIP RANGE RESET RESETBAR PULSE RANGE_Q | reset sequencer (rtl/jestr_seq.sv), in d_cosim for the channel benches and as its kit-cell netlist for the power and seq_transistor benches | 3.9 uA |
+| jestr_seq | CLK RST_N TRIP RANGE RESET RESETBAR PULSE RANGE_Q | reset sequencer (rtl/jestr_seq.sv), in d_cosim for the channel benches, as its kit-cell netlist for the power and seq_transistor benches, and in Icarus around the model; the watchdog's upper bits and the registers that hold through idle run on gated clocks | 1.8 uA |
 
 CFB and GFB are the feedback plates of Cf1 and Cf2, tied to AOUT and GOUT in the front; they exist so that the loop
 benches can break each loop. spice/jestr_front.spice joins the five analog blocks and spice/jestr_channel.spice
@@ -59,6 +59,58 @@ adds the sequencer.
 While RST_N is low, RESET and RESETBAR are both high: ISO, RST1 and RST2 are closed and the pixel is held at A1's
 operating point. RST_N must stay low for at least 5 us after the supply is up (design notes 37). When it rises, the sequencer runs
 one cycle without a PULSE. A watchdog runs the same cycle after 2^16 clock cycles without a trip.
+
+## Sequencer
+
+The sequencer is synchronous to CLK except for the trip latch, which TRIP sets directly and which drops RESETBAR
+through combinational logic. Two of the kit's clock gates (dlclkp_1) stop the clock of the registers that hold
+through idle and of the watchdog's upper 13 bits, which are clocked only on the carry of the low three bits and at
+a cycle's start. The count and the watchdog period are those of one 16-bit counter. In Icarus and Verilator the
+gate is a latch and an AND; synthesis (rtl/seq_synth.tcl, `SYNTHESIS` defined) takes the kit's cell.
+
+flow/seq_flow.sh takes rtl/jestr_seq.sv through the kit's stock OpenROAD flow (ORFS, sky130hd) in build/flow and
+times the routed design in one OpenSTA session for each corner: ss at 1.60 V and -40 C (the slowest ss view at or
+below 1.7 V) and ff at 1.95 V and -40 C, with a 5% derate (flow/constraint.sdc). TRIP to RESETBAR is a
+combinational path through the latch's set arc and has a 3 ns bound. TRIP, RST_N and RANGE are asynchronous inputs
+into synchronisers and are bounded at 10 ns with no hold check. The outputs must settle within 10 ns of the clock
+edge. The script prints the worst setup and hold slack over both corners and the router's violations.
+
+## Model
+
+model/jestr_loop.sv is a real-number model of the loop from PIX to TRIP, in SystemVerilog. It is event-driven:
+its state changes only at the detector current's steps, at the switches' edges (from RESET and RESETBAR, a driver
+delay behind) and at the comparator's decisions, and between them it is solved in closed form. Its state is the
+charge on Cf1 since RST2 opened, the input node's charge that A1 has not yet moved onto Cf1, and the charge held on
+PIX while ISO is open. Its equations are
+
+    dq_cf1/dt = q_node / tau_a1                        (A1, first order; tau scales with the node's capacitance)
+    dq_node/dt = i_pix + i_leak - dq_cf1/dt             (ISO closed: PIX and AIN together, c_pix + c_ain)
+    GOUT = v_start(t) - a2_gain (q_cf1 + lead_a2 dq_cf1/dt) / cf1    (A2 with its phase advance)
+
+TRIP rises a comparator delay (interpolated in GOUT's slope) after GOUT reaches v_trip, and falls a release delay
+after RST2 has restored GOUT. When ISO opens, PIX keeps its share c_pix / (c_pix + c_ain) of the node's charge and
+every further charge from the detector, and hands it back when ISO closes; RST1 empties Cf1 and AIN. v_start is
+GOUT's level when RST2 opens: v_rest after a reset of 1 us or more (power-on), otherwise v_start plus a tail that
+settles with tau_tail. model/jestr_model_channel.sv joins the loop to rtl/jestr_seq.sv with the d_cosim bridges'
+delays.
+
+The model bench (`python3 -m jestr.model fine_ramp`, bench model) takes every parameter at the corner from block
+decks in model/decks/, through the netlists that signoff supplies:
+
+| deck | blocks | parameters |
+|---|---|---|
+| gain.sp | the front in integration after a power-on reset, a 0.5 nA (fine) or 2 nA (coarse) step | cf1 (the current over AOUT's slope), a2_gain (GOUT's slope over AOUT's), tau_a1 (AOUT's lag), lead_a2 (GOUT's line ahead of AOUT's), c_ain (the node's charge over AIN's drop, less the pixel's 0.5 pF), v_rest, 1.2 to 2.1 us after the step |
+| comparator.sp | bias and comparator, VIN falling at 5 mV/us and at the GOUT slopes of 0.25, 1 and 4 nA fine | v_trip (the threshold with the comparator's offset), delay_1..3, release_delay |
+| leak.sp | the front with no input, 20 us | i_leak (GOUT's drift over the charge gain) |
+| switches.sp | jestr_switches with its terminals at their levels | iso_open, iso_close, rst2_close, rst2_open, rst1_close, rst1_open |
+| reset.sp | the front through periodic resets at the current of gain.sp, each cycle ending a comparator delay after GOUT reaches v_trip | v_start and its tail: the model's own GOUT under the same cycles (model/jestr_reset_tb.sv) is set against the deck's from the restore to the threshold |
+
+It then runs the model and the transistors on the fine_ramp bench's stimulus and prints each step's count from
+both and their difference (count_error, row model_agreement). The parameters that it took are printed beside them.
+`make linearity` runs the same decks at each corner and the model alone from 0.05 to 8 nA on both ranges
+(model/linearity.toml); doc/linearity.md holds the record.
+
+The sequencer's own bench, seq_bench (`python3 -m jestr.seq_bench`), runs the loop model and the RTL in Icarus.
 
 ## Levels
 
