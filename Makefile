@@ -38,16 +38,32 @@ include rtl/seq.mk
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations run first, one after another, because their faults copy the project. Then
+# signoff/jestr.toml runs on all eight cores beside signoff/jestr_kit_cells.toml on two, whose one bench is the
+# longest and would otherwise wait for the channel's rows. Each run's output is printed when all have ended.
+PAIRED := signoff/jestr.toml signoff/jestr_kit_cells.toml
 signoff: all
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p $(BUILD)/logs; \
+	for c in $(filter-out $(PAIRED),$(CONFIGS)); do n=$$(basename $$c .toml); \
+	    signoff run -j 2 $$c > $(BUILD)/logs/signoff-$$n.txt 2>&1; echo $$? > $(BUILD)/logs/signoff-$$n.rc; \
+	done; \
+	for c in $(PAIRED); do n=$$(basename $$c .toml); j=2; [ $$n = jestr ] && j=8; \
+	    { signoff run -j $$j $$c > $(BUILD)/logs/signoff-$$n.txt 2>&1; echo $$? > $(BUILD)/logs/signoff-$$n.rc; } & \
+	done; wait; status=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat $(BUILD)/logs/signoff-$$n.txt; \
+	    [ "$$(cat $(BUILD)/logs/signoff-$$n.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$c exited non-zero"; status=1; }; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending (open items, printed by CI)"; cat signoff/pending
 
+# the unit tests run beside the sign-off and print first
 test: all
-	@set -o pipefail; status=0; \
-	$(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	@mkdir -p $(BUILD)/logs; status=0; \
+	{ $(MAKE) --no-print-directory unit > $(BUILD)/logs/unit.txt 2>&1; echo $$? > $(BUILD)/logs/unit.rc; } & \
+	$(MAKE) --no-print-directory signoff > $(BUILD)/logs/signoff.txt 2>&1 || status=1; wait; \
+	echo "== unit tests"; cat $(BUILD)/logs/unit.txt; [ "$$(cat $(BUILD)/logs/unit.rc)" = 0 ] || status=1; \
+	cat $(BUILD)/logs/signoff.txt; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -81,7 +81,8 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
      - An unlatched TRIP can chatter RESETBAR.
      - major
      - TRIP sets an asynchronous latch that clears only at the end of the cycle.
-     - tests/test_seq.py glitch_trip_one_cycle, short_trip_one_cycle, held_trip_waits, each with a mutant.
+     - tests/test_seq.py glitch_trip_one_cycle, short_trip_one_cycle, held_trip_waits, each with a mutant;
+       seq_bench glitch_trip_quiet, glitch_trip_after_model, held_trip_waits, row seq_bench, CI.
    * - R14
      - d_cosim bridges at their default levels misread TRIP at 1.7 and 1.9 V.
      - major
@@ -171,9 +172,18 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
      - A trip latched up to 200 ns before a watchdog cycle began was cleared by that cycle with no PULSE.
      - minor
      - The cycle gives the PULSE once the synchronised latch rises during its RESET.
-     - tests/test_seq.py trip_at_watchdog_counted with its mutant.
+     - tests/test_seq.py trip_at_watchdog_counted with its mutant; seq_bench watchdog_trip_latched_before.
    * - V5
      - reset_step could not run: its A2 instance lacked the RANGE_Q port.
      - minor
      - RANGE_Q tied low in the bench.
      - reset_step, CI.
+   * - M1
+     - A trip whose GOUT crossing came just before a watchdog cycle's starting edge reached the latch a comparator
+       delay after it, was synchronised only in the release state, and was cleared there with no PULSE, while
+       that cycle's RST1 discarded its quantum.
+     - minor
+     - The release state gives the PULSE of a trip that the cycle has not counted, and the clearing edge waits one
+       cycle for it, since the gated clock stops in idle.
+     - seq_bench watchdog_trip_in_flight with its mutant late_trip_not_counted, row seq_bench, CI.
+

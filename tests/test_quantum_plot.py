@@ -27,11 +27,14 @@ def test_crossing_quanta_garbled_or_empty(tmp_path):
         Q.crossing_quanta(str(f))
 
 
-def test_row_values(tmp_path):
-    f = tmp_path / "values.csv"
-    f.write_text("row,where,value,unit,netlist\nquantum_fine,tt,1.2,fC,s\nquantum_fine,fast_hot,1.19,fC,s\n"
-                 "quantum_fine_mismatch,tt,1.21,fC,s\nquantum_fine_mismatch,tt,1.18,fC,s\n")
-    assert Q.row_values(str(f), "quantum_fine") == {"tt": [1.2], "fast_hot": [1.19]}
-    assert Q.row_values(str(f), "quantum_fine_mismatch") == {"tt": [1.21, 1.18]}
+def test_run_quanta(tmp_path):
+    for run, fine, coarse in (("tt", "1.2047", "5.2706"), ("tt_sample_1", "1.19", "5.2")):
+        (tmp_path / run).mkdir()
+        (tmp_path / run / "post.log").write_text(f"fine_fc = {fine}\nvcm_step_mv = 0.1\ncoarse_fc = {coarse}\n")
+    assert Q.run_quanta(str(tmp_path)) == {"tt": (1.2047, 5.2706), "tt_sample_1": (1.19, 5.2)}
+    (tmp_path / "fast_hot").mkdir()
+    (tmp_path / "fast_hot" / "post.log").write_text("jestr.measure quantum: only 2 complete reset cycles\n")
     with pytest.raises(Q.PlotError):
-        Q.row_values(str(f), "quantum_coarse")
+        Q.run_quanta(str(tmp_path))
+    with pytest.raises(Q.PlotError):
+        Q.run_quanta(str(tmp_path / "none"))

@@ -34,19 +34,19 @@ def case(name):
 # reading
 
 def test_known_log():
-    failures, verdicts = B.read_log(case("seq_bench_known.log"))
+    failures, verdicts = B.read_log(case("seq_bench_known.txt"))
     assert failures == 2
     assert verdicts == {"reset_outputs_known": True, "poweron_cycle": True, "trip_one_pulse": False,
                         "watchdog_period": False, "cycle_limit": True}
 
 
 def test_known_log_with_every_check_passing():
-    text = case("seq_bench_known.log").replace(" FAIL ", " PASS ").replace("FAILURES = 2", "FAILURES = 0")
+    text = case("seq_bench_known.txt").replace(" FAIL ", " PASS ").replace("FAILURES = 2", "FAILURES = 0")
     assert B.read_log(text)[0] == 0
 
 
-@pytest.mark.parametrize("name", ["seq_bench_no_failures.log", "seq_bench_garbled.log",
-                                  "seq_bench_missing_check.log"])
+@pytest.mark.parametrize("name", ["seq_bench_no_failures.txt", "seq_bench_garbled.txt",
+                                  "seq_bench_missing_check.txt"])
 def test_bad_logs_fail(name):
     with pytest.raises(B.BenchError):
         B.read_log(case(name))
@@ -54,7 +54,7 @@ def test_bad_logs_fail(name):
 
 def test_missing_check_is_named():
     with pytest.raises(B.BenchError, match="poweron_cycle"):
-        B.read_log(case("seq_bench_missing_check.log"))
+        B.read_log(case("seq_bench_missing_check.txt"))
 
 
 @pytest.mark.parametrize("old,new", [
@@ -74,14 +74,14 @@ def test_missing_check_is_named():
     ("FAILURES = 2", "FAILURES = 2\nCHECK cycle_limit PASS"),
 ])
 def test_edited_logs_fail(old, new):
-    text = case("seq_bench_known.log")
+    text = case("seq_bench_known.txt")
     assert text.count(old) == 1
     with pytest.raises(B.BenchError):
         B.read_log(text.replace(old, new))
 
 
 def test_same_verdict_twice_is_read_once():
-    text = case("seq_bench_known.log").replace("CHECK cycle_limit PASS",
+    text = case("seq_bench_known.txt").replace("CHECK cycle_limit PASS",
                                                 "CHECK trip_one_pulse FAIL again\nCHECK cycle_limit PASS")
     assert B.read_log(text)[0] == 2
 

@@ -44,12 +44,13 @@ doc/design_review.rst.
 
 ## Results
 
-Figures from `signoff run signoff/jestr.toml` in CI (`.ci/run` on a fresh clone of commit 6510ef3, 2026-12-23).
-jestr_preamp, jestr_schmitt and jestr_switches are simulated from their extracted layouts (capacitance only);
-jestr_gain and jestr_bias from their schematics. signoff labels every row "on the schematic" whatever the blocks
-(listed in signoff/pending). The sequencer runs in d_cosim, and as its kit-cell netlist in the power and
-seq_transistor benches. No figure is from the model, which is not built. The verdict is SIGNOFF OPEN: what is
-missed or not measured is listed with its reason in signoff/pending.
+Figures from `signoff run` in CI (`.ci/run` on a fresh clone of commit COMMIT, 2026-12-23; the whole record is in
+doc/datasheet.md). Every channel row simulates jestr_preamp, jestr_schmitt and jestr_switches from their extracted
+layouts (capacitance only) and jestr_gain and jestr_bias from their schematics, which is why signoff reports them
+"on the schematic": a row is labelled by the least-drawn cell of its bench. The sequencer runs in d_cosim, and as
+its kit-cell netlist in the power and seq_transistor benches. The model rows compare the real-number model, with
+its parameters from block simulations at the same corner, against the transistors. The verdict of
+signoff/jestr.toml is SIGNOFF OPEN: what is missed is listed with its reason in signoff/pending.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
@@ -62,22 +63,28 @@ missed or not measured is listed with its reason in signoff/pending.
 | dark count rate | at most 4 kHz | 1.13 (fast_hot) | met |
 | ENC, fine range, .noise estimate | at most 800 e rms | 691 (tt) | met |
 | A1 phase margin, both ranges | at least 55 deg | 89.4 (fast_hot, coarse) | met |
-| supply power, no input | at most 40 uW | 36.8 (tt) | met |
+| supply power, no input | at most 40 uW | 32.5 (tt) | met |
 | 40 fC three ways, count spread | at most 1 | 0 (tt) | met |
 | A2 phase margin | at least 55 deg | 58.9 (tt) | met |
 | reference start-up | at most 20 us | 2.67 (slow_cold, 100 us ramp) | met |
-| model against transistors, sequencer bench and flow | | | not built |
+| model against transistors, fine ramp, count difference | at most 1 | 1 (tt, slow_cold) | met |
+| sequencer bench around the model, failures | 0 | 0 | met |
+| sequencer after the stock OpenROAD flow, setup slack | at least 0 ns | 0.966 | met |
+| sequencer after the stock OpenROAD flow, hold slack | at least 0 ns | 0.180 | met |
+| sequencer after the stock OpenROAD flow, routing violations | 0 | 0 | met |
 | dark count rate at 27 C (stretch) | at most 1 kHz | 0.10 (tt) | met |
 | coarse 6 nA step (stretch) | at most 1 | 1.94 (fast_hot) | missed |
 
 The project's own rows in the same run: met are AIN's leakage direction (0.13 pA at tt), VCM's movement at a trip
 (0.14 mV), A1's headroom (292 mV), the comparator delay (15.9 ns at slow_cold), the switches' on-resistances (ISO
 31.5, RST1 27.6, RST2 18.8 kohm at slow_cold), range_change (0.84 at fast_hot), seq_transistor (equal counts at
-slow_cold and fast_hot), the dark rate at every corner, A2's coarse margin (59.5 deg) and TRIP's peak (0.936 VDD at
-slow_cold, 0.953 VDD over the mismatch samples). Missed are RST2's pedestal (-3.0% at fast_hot) and the supply step
-(0.67 quanta and one false count). The block configurations signoff/jestr_preamp.toml, signoff/jestr_schmitt.toml
-and signoff/jestr_switches.toml each check DRC, LVS, the extracted netlist, their own rows and a planted fault
-(two layout faults, one circuit fault); all three gave SIGNOFF PASS.
+slow_cold and fast_hot, signoff/jestr_kit_cells.toml), the dark rate at every corner, A2's coarse margin (59.5 deg)
+and TRIP's peak (0.936 VDD at slow_cold, 0.953 VDD over the mismatch samples). Missed are RST2's pedestal (-3.0% at
+fast_hot) and the supply step (0.67 quanta and one false count). Two planted faults in signoff/jestr.toml (CF0 drawn
+at the coarse size in schematic and layout alike, which moves the model's cf1_fine and the fine quantum; RESETBAR's
+hold dropped in the sequencer) each fail their row. The block configurations signoff/jestr_preamp.toml,
+signoff/jestr_schmitt.toml and signoff/jestr_switches.toml each check DRC, LVS, the extracted netlist, their own
+rows and a planted fault (two layout faults, one circuit fault); all three gave SIGNOFF PASS.
 
 ![jestr_preamp as drawn](doc/jestr_preamp_layout.png)
 ![jestr_schmitt as drawn](doc/jestr_schmitt_layout.png)
@@ -90,7 +97,7 @@ OpenROAD with its flow scripts in `$FLOW_HOME` and the SKY130 kit in `$PDK_ROOT`
 from the project's root:
 
     make demo    # the channel counting the three 40 fC cases at typical: prints the counts, writes doc/three_ways_tt.png
-    make test    # the unit tests, then `signoff run` on every configuration in signoff/, then the open items
+    make test    # the unit tests and `signoff run` on every configuration in signoff/, side by side, then the open items
 
 `make sim-BENCH` runs one bench at typical (for example `make sim-quantum`); `make crossings` runs each block's
 shortest bench at the crossings of the specification's ranges, and `make linearity` the model's count against

@@ -488,3 +488,13 @@ transistor quanta from the same command's fine ramp with the preamp, the compara
     draws the hysteresis current into VTH, whose source resistance is about 245 kohm (note 15). Fix: each fall ends
     0.01 VDD under VTH, rises back in 20 ns as RST2 restores GOUT, and the next waits until VTH has recovered; VTH
     then stays within 0.3 mV of its quiet level at every trip.
+
+## Sequencer bench
+63. **A trip in flight at a watchdog cycle's start gave no PULSE** (seq_bench, watchdog_trip_in_flight: TRIP 3 and
+    8 ns after the starting edge, GOUT having crossed 10.6 and 5.6 ns before RESETBAR fell). Cause: the latch, set
+    after the starting edge, reached the synchronised latch only at the edge into the release state, which the
+    RESET states' counting no longer sees, and the clearing edge cleared it; the cycle's RST1 had discarded the
+    quantum. Fix: the release state gives the PULSE of a trip that the cycle has not counted, and the clearing edge
+    waits one cycle for it (PULSE is on the gated clock, which stops in idle, so a PULSE raised at the clearing
+    edge stayed high until the next cycle). The PULSE then comes after RESET has fallen, inside the cycle, and
+    seq_bench's one_pulse_per_reset takes the cycle up to RESETBAR's rise.
