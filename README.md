@@ -44,13 +44,14 @@ doc/design_review.rst.
 
 ## Results
 
-Figures from `signoff run` in CI (`.ci/run` on a fresh clone of commit COMMIT, 2026-12-23; the whole record is in
-doc/datasheet.md). Every channel row simulates jestr_preamp, jestr_schmitt and jestr_switches from their extracted
+Figures from `signoff run` in CI (`.ci/run` on a fresh clone of commit 7eb6402, 2026-12-23, 27.5 minutes on
+8 cores; the whole record is in doc/datasheet.md). Every channel row simulates jestr_preamp, jestr_schmitt and jestr_switches from their extracted
 layouts (capacitance only) and jestr_gain and jestr_bias from their schematics, which is why signoff reports them
 "on the schematic": a row is labelled by the least-drawn cell of its bench. The sequencer runs in d_cosim, and as
 its kit-cell netlist in the power and seq_transistor benches. The model rows compare the real-number model, with
 its parameters from block simulations at the same corner, against the transistors. The verdict of
-signoff/jestr.toml is SIGNOFF OPEN: what is missed is listed with its reason in signoff/pending.
+signoff/jestr.toml is SIGNOFF OPEN: what is missed is listed with its reason in signoff/pending; the other four
+configurations gave SIGNOFF PASS.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
@@ -110,7 +111,8 @@ The project needs the `signoff` tool (`signoff help`), which CI runs on every co
 building everything from source. Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that all that failed is on the list of open items, `signoff/pending`, which CI prints with its reasons.
 `signoff/jestr.limits.toml` is an equal copy of the locked limits; `signoff/jestr.toml` adds the leaves, the benches
-and the project's own rows.
+and the project's own rows, and `signoff/jestr_kit_cells.toml` holds the one bench with the sequencer's kit-cell
+netlist beside its d_cosim view, which `make test` runs beside it.
 
 ## Layout of the repository
 
@@ -124,7 +126,7 @@ and the project's own rows.
 | benches/ | one ngspice deck a bench; benches/include/ holds the bench-only stimulus parts |
 | jestr/ | measure.py (counts, quantum, dark rate, interval error: the channel benches' post scripts), model.py (the model bench and the linearity sweep), seq_bench.py (the sequencer bench's runner), the record scripts crossings.py and linearity.py, and the plot scripts |
 | tests/ | pytest tests of the measurements, the model bench, the sequencer and the flow's figures; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults |
-| signoff/ | the sign-off configuration, the locked limits' copy and the open items |
+| signoff/ | the sign-off configurations (the channel, the kit-cell sequencer bench, the three drawn blocks), the locked limits' copy and the open items |
 | crossings/ | the configuration of the crossings (not judged, not run in CI) |
 | layout/ | Magic Tcl scripts that draw jestr_preamp, jestr_schmitt and jestr_switches (`make layout`), the drawing procedures that the first two share (draw.tcl), and the picture script (`make pictures`) |
 | doc/ | the datasheet, the design, design notes (each design failure, its cause and fix), the review table, the crossings and linearity records, plots |

@@ -55,9 +55,9 @@ gate-source voltage, so a detector returned to VSS turns each millivolt on VDD i
 
 ![One reset cycle on transistors](reset_cycle_tt.png)
 
-The figure is one cycle of the quantum bench at tt (fine range, 0.5 nA; preamp, comparator and switches from
-their extracted layouts, A2 and the bias as schematics), drawn by `python3 -m jestr.cycle_plot` from that bench's
-waveform. Times are from TRIP's rise.
+The figure is one cycle of the quantum bench at tt (`signoff sim signoff/jestr.toml quantum --corner tt`; fine
+range, 0.5 nA; extracted core), drawn by `python3 -m jestr.cycle_plot` from that run's waveform. Times are from
+TRIP's rise.
 
 | step | timing |
 |---|---|
@@ -83,7 +83,7 @@ falls behind the charge above a knee near 2 nA on the fine range and 6 nA on the
 ## Electrical characteristics
 
 Each figure names the run that made it and whether it comes from the model, a schematic or an extracted layout.
-"CI" is `signoff run signoff/jestr.toml` as `.ci/run` runs it (on a fresh clone of commit COMMIT). "Extracted core"
+"CI" is `signoff run signoff/jestr.toml` as `.ci/run` runs it (on a fresh clone of commit 7eb6402). "Extracted core"
 means jestr_preamp, jestr_schmitt and jestr_switches simulated from their extracted layouts (capacitance only) with
 jestr_gain and jestr_bias from their schematics. Min, typ and max are the least, the typical corner's and the
 greatest figure of the three corners (tt; ss, 1.7 V, -40 C, passives high; ff, 1.9 V, 60 C, passives low) unless
@@ -133,7 +133,8 @@ where the charge that waits through a dead time exceeds a quantum.
 ![Quantum over crossings, corners and mismatch](quantum_corners.png)
 
 The fine and coarse quantum at the sixteen crossings of process, supply, temperature and passives (doc/crossings.md),
-at the three corners and over 30 mismatch samples at tt (CI), drawn by `python3 -m jestr.quantum_plot`.
+at the three corners and over 30 mismatch samples at tt (CI, extracted core), drawn by `python3 -m jestr.quantum_plot`
+from the CI run's quantum folders.
 
 ![jestr_preamp as drawn](jestr_preamp_layout.png)
 ![jestr_schmitt as drawn](jestr_schmitt_layout.png)
