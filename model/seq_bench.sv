@@ -601,6 +601,14 @@ module seq_bench;
     channel.forced_trip = 1'b0;
   endtask
 
+  // five 3 ns glitches, 20 ns apart
+  task automatic glitches();
+    repeat (5) begin
+      force_trip(3.0);
+      #17;
+    end
+  endtask
+
   task automatic main_sequence();
     realtime t, t_begin, t_end, t_change, rise, fall, trip_at, reset_fall, glitch_at;
     realtime first_begin, first_end, coarse_begin, coarse_end;
@@ -683,10 +691,7 @@ module seq_bench;
     // glitches after a model trip
     channel.wait_for(MODEL_TRIP, 2 * WATCHDOG_SHORT, trip_at);
     #10;
-    repeat (5) begin
-      force_trip(3.0);
-      #17;
-    end
+    glitches();
     channel.wait_for(RESETBAR_RISE, 20, rise);
     channel.single_cycle(trip_at, ok, detail);
     check("glitch_trip_after_model", ok, detail);
@@ -729,10 +734,7 @@ module seq_bench;
     @(posedge CLK);
     #70;
     glitch_at = $realtime;
-    repeat (5) begin
-      force_trip(3.0);
-      #17;
-    end
+    glitches();
     channel.wait_for(RESETBAR_RISE, 20, rise);
     channel.single_cycle(glitch_at, ok, detail);
     check("glitch_trip_quiet", ok, detail);

@@ -7,6 +7,8 @@ import subprocess
 
 import pytest
 
+from seq_mutants import mutate
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "jestr_seq.sv"
 TB = ROOT / "tests" / "seq_tb.sv"
@@ -60,63 +62,27 @@ def test_no_failures_and_no_unknown_checks(clean):
     assert set(results) == set(CHECKS), f"checks printed {sorted(results)}"
 
 
-# one slip per check family: (name, [(old, new), ...], checks that must fail)
+# one slip per check family (tests/seq_mutants.py) and the checks that it must fail
 MUTANTS = [
-    ("watchdog_trip_lost",
-     [("            counted        <= latch_sync;", "            counted        <= 1'b1;")],
-     ["trip_at_watchdog_counted"]),
-    ("start_on_synced_trip",
-     [("(latch_sync || watchdog_done)", "(trip_sync || watchdog_done)"), ("PULSE          <= latch_sync;", "PULSE          <= trip_sync;")],
-     ["short_trip_one_cycle"]),
-    ("resetbar_from_synchroniser",
-     [("assign RESETBAR = !((trip_latch & rst_n_sync) | resetbar_low);", "assign RESETBAR = !((latch_sync & rst_n_sync) | resetbar_low);")],
-     ["short_trip_resetbar_at_once"]),
-    ("reset_three_cycles",
-     [("          state      <= ST_RELEASE;\n          RESET      <= 1'b0;", "          state      <= ST_RELEASE;"),
-      ("        ST_RELEASE: begin\n", "        ST_RELEASE: begin\n          RESET <= 1'b0;\n")],
-     ["short_trip_reset_2cyc", "reset_width_always_2cyc"]),
-    ("latch_follows_trip",
-     [("else if (clear)       trip_latch <= 1'b0;", "else if (clear || !TRIP) trip_latch <= 1'b0;")],
-     ["glitch_trip_one_cycle"]),
-    ("clear_without_trip_low",
-     [("assign clear = (state == ST_RELEASE) && !trip_sync && held && !late_trip;",
-       "assign clear = (state == ST_RELEASE) && held && !late_trip;")],
-     ["held_trip_waits"]),
-    ("pulse_on_every_cycle",
-     [("PULSE          <= latch_sync;", "PULSE          <= 1'b1;")],
-     ["poweron_no_pulse", "watchdog_no_pulse"]),
-    ("range_applied_always",
-     [("    else if (state == ST_RESET1)  RANGE_Q <= range_sync;", "    else                          RANGE_Q <= range_sync;")],
-     ["range_only_in_reset", "range_applied_in_reset"]),
-    ("no_watchdog",
-     [("watchdog_count <= watchdog_count + 1'b1;", "watchdog_count <= watchdog_count;")],
-     ["watchdog_cycle"]),
-    ("pulse_not_reset",
-     [("      PULSE          <= 1'b0;\n      hold_count     <= '0;", "      hold_count     <= '0;")],
-     ["no_x_on_outputs"]),
-    ("no_poweron_cycle",
-     [("  localparam logic [watchdog_width-1:0] watchdog_initial = watchdog_last;",
-       "  localparam logic [watchdog_width-1:0] watchdog_initial = '0;")],
-     ["poweron_cycle"]),
-    ("range_cleared_in_reset",
-     [("  always_ff @(posedge CLK) {range_sync, range_stage} <= {range_stage, RANGE};",
-       "  always_ff @(posedge CLK or negedge rst_n_sync)\n    if (!rst_n_sync) {range_sync, range_stage} <= 2'b00;\n"
-       "    else {range_sync, range_stage} <= {range_stage, RANGE};")],
-     ["range_through_rst_n"]),
-    ("watchdog_gate_without_clear",
-     [("assign watchdog_enable = (state == ST_IDLE) && (start || watchdog_carry);",
-       "assign watchdog_enable = (state == ST_IDLE) && watchdog_carry;")],
-     ["watchdog_idle_cycles"]),
+    ("watchdog_trip_lost", ["trip_at_watchdog_counted"]),
+    ("start_on_synced_trip", ["short_trip_one_cycle"]),
+    ("resetbar_from_synchroniser", ["short_trip_resetbar_at_once"]),
+    ("reset_three_cycles", ["short_trip_reset_2cyc", "reset_width_always_2cyc"]),
+    ("latch_follows_trip", ["glitch_trip_one_cycle"]),
+    ("clear_without_trip_low", ["held_trip_waits"]),
+    ("pulse_on_every_cycle", ["poweron_no_pulse", "watchdog_no_pulse"]),
+    ("range_applied_always", ["range_only_in_reset", "range_applied_in_reset"]),
+    ("no_watchdog", ["watchdog_cycle"]),
+    ("pulse_not_reset", ["no_x_on_outputs"]),
+    ("no_poweron_cycle", ["poweron_cycle"]),
+    ("range_cleared_in_reset", ["range_through_rst_n"]),
+    ("watchdog_gate_without_clear", ["watchdog_idle_cycles"]),
 ]
 
 
-@pytest.mark.parametrize("name,edits,must_fail", MUTANTS, ids=[m[0] for m in MUTANTS])
-def test_mutant(tmp_path, name, edits, must_fail):
-    text = RTL.read_text()
-    for old, new in edits:
-        assert text.count(old) == 1, f"mutant {name}: the text to replace is not found once: {old!r}"
-        text = text.replace(old, new)
-    results, failures, log = run_bench(text, tmp_path)
+@pytest.mark.parametrize("name,must_fail", MUTANTS, ids=[m[0] for m in MUTANTS])
+def test_mutant(tmp_path, name, must_fail):
+    results, failures, log = run_bench(mutate(RTL.read_text(), name), tmp_path)
     assert failures > 0, f"mutant {name} passed every check:\n{log}"
     for check in must_fail:
         assert results.get(check) is False, f"mutant {name}: check {check} did not fail:\n{log}"

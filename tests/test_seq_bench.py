@@ -8,6 +8,7 @@ import stat
 import pytest
 
 from jestr import seq_bench as B
+from seq_mutants import mutate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -165,72 +166,30 @@ def test_clean_no_failures(clean):
     assert failures == 0
 
 
-# one slip per family of checks: (name, [(old, new), ...], checks that must fail)
+# one slip per family of checks (tests/seq_mutants.py) and the checks that it must fail
 MUTANTS = [
-    ("resetbar_from_synchroniser",
-     [("assign RESETBAR = !((trip_latch & rst_n_sync) | resetbar_low);",
-       "assign RESETBAR = !((latch_sync & rst_n_sync) | resetbar_low);")],
-     ["trip_resetbar_at_once", "glitch_trip_quiet"]),
-    ("latch_follows_trip",
-     [("else if (clear)       trip_latch <= 1'b0;", "else if (clear || !TRIP) trip_latch <= 1'b0;")],
-     ["glitch_trip_quiet", "glitch_trip_after_model"]),
-    ("clear_wins_over_trip",
-     [("    if (latch_set)        trip_latch <= 1'b1;", "    if (latch_set && !clear) trip_latch <= 1'b1;")],
-     ["hold_trip_over_clear"]),
-    ("clear_without_trip_low",
-     [("assign clear = (state == ST_RELEASE) && !trip_sync && held && !late_trip;",
-       "assign clear = (state == ST_RELEASE) && held && !late_trip;")],
-     ["held_trip_waits"]),
-    ("late_trip_not_counted",
-     [("          if (late_trip) begin\n            PULSE   <= 1'b1;", "          if (1'b0) begin\n            PULSE   <= 1'b1;")],
-     ["watchdog_trip_in_flight"]),
-    ("reset_three_cycles",
-     [("          state      <= ST_RELEASE;\n          RESET      <= 1'b0;", "          state      <= ST_RELEASE;"),
-      ("        ST_RELEASE: begin\n", "        ST_RELEASE: begin\n          RESET <= 1'b0;\n")],
-     ["trip_reset_two_periods", "reset_always_two_periods"]),
-    ("pulse_again_at_reset_end",
-     [("          hold_count <= '0;\n          if (!counted && latch_sync) begin",
-       "          hold_count <= '0;\n          if (latch_sync) begin")],
-     ["trip_one_pulse", "one_pulse_per_reset"]),
-    ("pulse_from_trip_sync",
-     [("            PULSE          <= latch_sync;", "            PULSE          <= trip_sync;")],
-     ["count_fine_1na", "count_coarse_4na"]),
-    ("pulse_on_every_cycle",
-     [("            PULSE          <= latch_sync;", "            PULSE          <= 1'b1;")],
-     ["no_pulse_without_trip", "watchdog_uncounted", "poweron_cycle"]),
-    ("range_applied_always",
-     [("    else if (state == ST_RESET1)  RANGE_Q <= range_sync;",
-       "    else                          RANGE_Q <= range_sync;")],
-     ["range_q_only_in_reset", "range_to_coarse"]),
-    ("range_cleared_in_reset",
-     [("  always_ff @(posedge CLK) {range_sync, range_stage} <= {range_stage, RANGE};",
-       "  always_ff @(posedge CLK or negedge rst_n_sync)\n    if (!rst_n_sync) {range_sync, range_stage} <= 2'b00;\n"
-       "    else {range_sync, range_stage} <= {range_stage, RANGE};")],
-     ["range_through_rst_n"]),
-    ("latch_not_gated_by_reset",
-     [("assign RESETBAR = !((trip_latch & rst_n_sync) | resetbar_low);",
-       "assign RESETBAR = !(trip_latch | resetbar_low);")],
-     ["rstn_in_reset", "rstn_in_hold"]),
-    ("pulse_not_reset",
-     [("      PULSE          <= 1'b0;\n      hold_count     <= '0;", "      hold_count     <= '0;")],
-     ["reset_outputs_known"]),
-    ("watchdog_one_short",
-     [("watchdog_last = watchdog_width'(WD_CYCLES - 1);", "watchdog_last = watchdog_width'(WD_CYCLES - 2);")],
-     ["watchdog_period", "watchdog_product"]),
-    ("watchdog_trip_lost",
-     [("            counted        <= latch_sync;", "            counted        <= 1'b1;")],
-     ["watchdog_trip_latched_before"]),
+    ("resetbar_from_synchroniser", ["trip_resetbar_at_once", "glitch_trip_quiet"]),
+    ("latch_follows_trip", ["glitch_trip_quiet", "glitch_trip_after_model"]),
+    ("clear_wins_over_trip", ["hold_trip_over_clear"]),
+    ("clear_without_trip_low", ["held_trip_waits"]),
+    ("late_trip_not_counted", ["watchdog_trip_in_flight"]),
+    ("reset_three_cycles", ["trip_reset_two_periods", "reset_always_two_periods"]),
+    ("pulse_again_at_reset_end", ["trip_one_pulse", "one_pulse_per_reset"]),
+    ("pulse_from_trip_sync", ["count_fine_1na", "count_coarse_4na"]),
+    ("pulse_on_every_cycle", ["no_pulse_without_trip", "watchdog_uncounted", "poweron_cycle"]),
+    ("range_applied_always", ["range_q_only_in_reset", "range_to_coarse"]),
+    ("range_cleared_in_reset", ["range_through_rst_n"]),
+    ("latch_not_gated_by_reset", ["rstn_in_reset", "rstn_in_hold"]),
+    ("pulse_not_reset", ["reset_outputs_known"]),
+    ("watchdog_one_short", ["watchdog_period", "watchdog_product"]),
+    ("watchdog_trip_lost", ["watchdog_trip_latched_before"]),
 ]
 
 
-@pytest.mark.parametrize("name,edits,must_fail", MUTANTS, ids=[m[0] for m in MUTANTS])
-def test_mutant(tmp_path, name, edits, must_fail):
-    text = RTL.read_text()
-    for old, new in edits:
-        assert text.count(old) == 1, f"mutant {name}: the text to replace is not found once: {old!r}"
-        text = text.replace(old, new)
+@pytest.mark.parametrize("name,must_fail", MUTANTS, ids=[m[0] for m in MUTANTS])
+def test_mutant(tmp_path, name, must_fail):
     rtl = tmp_path / "jestr_seq.sv"
-    rtl.write_text(text)
+    rtl.write_text(mutate(RTL.read_text(), name))
     failures, verdicts, log = B.run(str(tmp_path), str(rtl))
     assert failures > 0, f"mutant {name} passed every check"
     for check in must_fail:

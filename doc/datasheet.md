@@ -56,7 +56,7 @@ gate-source voltage, so a detector returned to VSS turns each millivolt on VDD i
 ![One reset cycle on transistors](reset_cycle_tt.png)
 
 The figure is one cycle of the quantum bench at tt (`signoff sim signoff/jestr.toml quantum --corner tt`; fine
-range, 0.5 nA; extracted core), drawn by `python3 -m jestr.cycle_plot` from that run's waveform. Times are from
+range, 0.5 nA; extracted core), drawn by `python3 -m jestr.plot --cycle 4` from that run's waveform. Times are from
 TRIP's rise.
 
 | step | timing |

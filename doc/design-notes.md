@@ -498,3 +498,16 @@ transistor quanta from the same command's fine ramp with the preamp, the compara
     waits one cycle for it (PULSE is on the gated clock, which stops in idle, so a PULSE raised at the clearing
     edge stayed high until the next cycle). The PULSE then comes after RESET has fallen, inside the cycle, and
     seq_bench's one_pulse_per_reset takes the cycle up to RESETBAR's rise.
+
+## CI
+64. **The first fresh-clone CI of the model and sequencer bench failed 17 unit tests** (FileNotFoundError on
+    tests/cases/seq_bench_known.log and its siblings). Cause: .gitignore drops *.log, so the bench runner's test
+    logs never reached the repository. Fix: the test inputs are .txt files.
+65. **CI took 42.6 minutes on 8 cores once the model bench, seq_flow and the cf0 fault were added** (`.ci/run` on a
+    fresh clone of 6ee83f2; signoff/jestr.toml's spec 2250 s). Cause: signoff takes rows in order, so
+    seq_transistor, an own row after every locked row, started 17.6 minutes in and ran 20 minutes at slow_cold with
+    two channels at a 1 ns step, while the other seven cores had nothing left; the four configurations then ran
+    one after another. Fix: seq_transistor has a configuration of its own, signoff/jestr_kit_cells.toml, which
+    `make signoff` runs beside signoff/jestr.toml from the start, after the three block configurations (whose
+    faults copy the project); the unit tests run beside the sign-off. CI then took 27.5 minutes on 7eb6402.
+    A shorter seq_transistor segment is not built.
