@@ -186,4 +186,9 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
      - The release state gives the PULSE of a trip that the cycle has not counted, and the clearing edge waits one
        cycle for it, since the gated clock stops in idle.
      - seq_bench watchdog_trip_in_flight with its mutant late_trip_not_counted, row seq_bench, CI.
-
+   * - M2
+     - The power bench simulated the sequencer before clock-tree synthesis on plain cell netlists. As routed, ten
+       clkbuf_16 on CLK took the channel to 60.6 uW.
+     - major
+     - No tree on CLK, clkbuf_1 trees on the gated clocks (CTS_ARGS).
+     - power, routed sequencer on extracted kit cells, CI at tt.

@@ -23,6 +23,13 @@ export FAST_LIB_FILES = $(liberty_dir)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # floorplan
 export CORE_UTILIZATION = 30
 
+# clock trees
+# The free-running CLK has eleven sinks (nine flops and the two clock gates) within about 30 um, so it gets no
+# tree and drives them from its pin. The stock settings gave it a tree of ten clkbuf_16 with delay buffers to
+# balance it against the gated clocks, all switching at 10 MHz. The gated clocks get trees of clkbuf_1.
+export CTS_ARGS = -clk_nets {watchdog_clock sequence_clock} -buf_list sky130_fd_sc_hd__clkbuf_1 \
+  -root_buf sky130_fd_sc_hd__clkbuf_1 -no_insertion_delay -dont_use_dummy_load
+
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1

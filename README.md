@@ -47,8 +47,10 @@ doc/design_review.rst.
 Figures from `signoff run` in CI (`.ci/run` on a fresh clone of commit 7eb6402, 2026-12-23, 27.5 minutes on
 8 cores; the whole record is in doc/datasheet.md). Every channel row simulates jestr_preamp, jestr_schmitt and jestr_switches from their extracted
 layouts (capacitance only) and jestr_gain and jestr_bias from their schematics, which is why signoff reports them
-"on the schematic": a row is labelled by the least-drawn cell of its bench. The sequencer runs in d_cosim, and as
-its kit-cell netlist in the power and seq_transistor benches. The model rows compare the real-number model, with
+"on the schematic": a row is labelled by the least-drawn cell of its bench. The sequencer runs in d_cosim in the
+channel benches. The power bench simulates it as the stock OpenROAD flow routes it, clock tree included, with each
+routed net's capacitance and every kit cell extracted from the kit's layout; seq_transistor simulates its Yosys
+netlist on the kit's plain cell netlists. The model rows compare the real-number model, with
 its parameters from block simulations at the same corner, against the transistors. The verdict of
 signoff/jestr.toml is SIGNOFF OPEN: what is missed is listed with its reason in signoff/pending; the other four
 configurations gave SIGNOFF PASS.
@@ -64,14 +66,14 @@ configurations gave SIGNOFF PASS.
 | dark count rate | at most 4 kHz | 1.13 (fast_hot) | met |
 | ENC, fine range, .noise estimate | at most 800 e rms | 691 (tt) | met |
 | A1 phase margin, both ranges | at least 55 deg | 89.4 (fast_hot, coarse) | met |
-| supply power, no input | at most 40 uW | 32.5 (tt) | met |
+| supply power, no input | at most 40 uW | 38.3 (tt) | met |
 | 40 fC three ways, count spread | at most 1 | 0 (tt) | met |
 | A2 phase margin | at least 55 deg | 58.9 (tt) | met |
 | reference start-up | at most 20 us | 2.67 (slow_cold, 100 us ramp) | met |
 | model against transistors, fine ramp, count difference | at most 1 | 1 (tt, slow_cold) | met |
 | sequencer bench around the model, failures | 0 | 0 | met |
-| sequencer after the stock OpenROAD flow, setup slack | at least 0 ns | 0.966 | met |
-| sequencer after the stock OpenROAD flow, hold slack | at least 0 ns | 0.180 | met |
+| sequencer after the stock OpenROAD flow, setup slack | at least 0 ns | 0.974 | met |
+| sequencer after the stock OpenROAD flow, hold slack | at least 0 ns | 0.174 | met |
 | sequencer after the stock OpenROAD flow, routing violations | 0 | 0 | met |
 | dark count rate at 27 C (stretch) | at most 1 kHz | 0.10 (tt) | met |
 | coarse 6 nA step (stretch) | at most 1 | 1.94 (fast_hot) | missed |
@@ -120,7 +122,7 @@ netlist beside its d_cosim view, which `make test` runs beside it.
 |---|---|
 | xschem/ | the five analog leaves (schematic and symbol each) and the xschem set-up |
 | spice/ | the levels above: jestr_front.spice (the five blocks), jestr_channel.spice (front and sequencer), the sequencer's d_cosim view |
-| rtl/ | the reset sequencer in SystemVerilog, its Verilator and Yosys rules (rtl/seq.mk) |
+| rtl/ | the reset sequencer in SystemVerilog, its Verilator, Yosys and routed-netlist rules (rtl/seq.mk) |
 | model/ | the loop's real-number model (jestr_loop.sv), its channel and benches in SystemVerilog, the sequencer's self-checking bench (seq_bench.sv), the block decks that give the model its parameters (model/decks/), and the configuration of the linearity record |
 | flow/ | the script around the kit's stock OpenROAD flow for the sequencer, its configuration and constraints |
 | benches/ | one ngspice deck a bench; benches/include/ holds the bench-only stimulus parts |

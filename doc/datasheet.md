@@ -3,8 +3,8 @@
 Jestr is one channel of a self-resetting charge-counting front end for a pixelated liquid-argon time projection
 chamber, on SKY130 with 1.8 V core devices. It integrates the charge that its pixel collects, resets itself each
 time one quantum has arrived, and gives one PULSE per reset. The quantum is 1.32 fC on the fine range and 5.28 fC
-on the coarse range, selected by RANGE, so the pixel's current is the quantum over the time between PULSEs. The
-channel draws about 33 uW at typical.
+on the coarse range, selected by RANGE, so the pixel's current is the quantum over the time between PULSEs. With no
+input the channel draws 38.3 uW at typical, its sequencer and clock included.
 
 ## Function
 
@@ -115,12 +115,12 @@ figure at a corner is the worst of its steps there.
 | A2 phase margin | coarse | 59.5 | 61.2 | 62.5 | deg | CI gain_loop, A2 schematic |
 | comparator delay | threshold crossing to TRIP at the 1 nA fine slope | 2.7 | 7.4 | 15.9 | ns | CI schmitt_levels, extracted comparator |
 | reference start-up | from 90% of VDD, 1 us and 100 us supply ramps | 0 | 0.91 | 2.67 | us | CI startup, bias schematic |
-| supply power | no input, 10 MHz clock, kit-cell sequencer | | 32.5 | | uW | CI power, tt, extracted core |
+| supply power | no input, 10 MHz clock; VDD and the charge that CLK, RST_N and RANGE draw | | 38.3 | | uW | sim power, tt, extracted core, routed sequencer on extracted kit cells |
 | signal moved by a 10 mV VDD step | 1 us edges, during integration | 0.481 | 0.580 | 0.669 | quanta | CI vdd_step, extracted core |
 | false counts around that step | | 1 | 1 | 1 | counts | CI vdd_step, extracted core |
-| sequencer setup slack | routed, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | 0.966 | | | ns | CI seq_flow (stock OpenROAD flow) |
-| sequencer hold slack | the same | 0.180 | | | ns | CI seq_flow |
-| sequencer supply current | 10 MHz, no input | | 1.8 | | uA | kit-cell netlist at tt (design note 58) |
+| sequencer setup slack | routed, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | 0.974 | | | ns | CI seq_flow (stock OpenROAD flow) |
+| sequencer hold slack | the same | 0.174 | | | ns | CI seq_flow |
+| sequencer supply current | 10 MHz, no input | | 4.13 | | uA | sim power, tt, routed sequencer on extracted kit cells |
 
 ## Curves
 

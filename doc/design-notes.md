@@ -511,3 +511,18 @@ transistor quanta from the same command's fine ramp with the preamp, the compara
     `make signoff` runs beside signoff/jestr.toml from the start, after the three block configurations (whose
     faults copy the project); the unit tests run beside the sign-off. CI then took 27.5 minutes on 7eb6402.
     A shorter seq_transistor segment is not built.
+
+## Sequencer clock tree
+66. **The channel drew 60.6 uW at tt once the power bench simulated the sequencer as the stock flow routes it**
+    (limit 40; the sequencer alone 16.9 uA). The bench had simulated the Yosys netlist from before clock-tree
+    synthesis on the kit's plain cell netlists, which carry no junction areas, and gave 32.5 uW. With the flow's
+    final netlist (138 cells), each routed net's capacitance from its SPEF, and every kit cell extracted from the
+    kit's layout, it gave 60.6 uW (`signoff sim signoff/jestr.toml power --corner tt` in a copy whose bench limit
+    was raised to 120 minutes, since the run took 50). Cause: the flow's clock-tree synthesis built a tree of
+    clkbuf_16 for the free-running CLK's nine flops and two clock gates, with three delay buffers to balance the
+    gated clocks and a dummy load, ten clkbuf_16 switching at 10 MHz, and four more on the watchdog's gated clock,
+    which runs at an eighth of that. Fix: CTS_ARGS in flow/config.mk. CLK gets no tree and drives its eleven sinks
+    from its pin; the two gated clocks get trees of clkbuf_1, with no insertion delay and no dummy load. The slack
+    stays at 0.974 ns (setup) and 0.174 ns (hold) over the slow and fast corners with no routing violation
+    (seq_flow). The channel then draws 38.3 uW at tt, 36.7 uW from VDD and 1.6 uW that CLK, RST_N and RANGE draw
+    from their drivers, and the sequencer 4.13 uA (same command, in the project). The power bench takes 16 minutes.

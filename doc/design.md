@@ -36,7 +36,7 @@ are 10.34 um squares; the drawn preamp adds about 20 fF of wiring to Cf1.
 | jestr_schmitt | VIN VTH INTEG TRIP IBIAS VDD VSS | NMOS pair with diode and cross-coupled loads, mirror output stage, output inverter; hysteresis resistor R1 shorted while INTEG is high | 2.3 uA |
 | jestr_switches | PIX AIN AOUT GSUM GOUT GMID RESET RESETBAR VDD VSS | ISO, RST1 and RST2 as transmission gates between half-size dummies; RST2's second gate shorts RZ (GMID to GOUT) in reset; the gate drivers: a chain of four inverters on RESETBAR (ISO), two on RESET (RST1), and for RST2 a NAND of RESETBAR and NOT RESET with its own RESET inverter, so that RST2 opens before ISO closes; a counting-direction leak on AIN | none |
 | jestr_bias | IB_PRE IB_GAIN IB_SCH VCM VTH VDD VSS | weak-inversion beta-multiplier reference with capacitive start-up, VCM and VTH strings of res_high_po, MIM-decoupled | 2.5 uA |
-| jestr_seq | CLK RST_N TRIP RANGE RESET RESETBAR PULSE RANGE_Q | reset sequencer (rtl/jestr_seq.sv), in d_cosim for the channel benches, as its kit-cell netlist for the power and seq_transistor benches, and in Icarus around the model; the watchdog's upper bits and the registers that hold through idle run on gated clocks | 1.8 uA |
+| jestr_seq | CLK RST_N TRIP RANGE RESET RESETBAR PULSE RANGE_Q | reset sequencer (rtl/jestr_seq.sv), in d_cosim for the channel benches, as the stock flow routes it for the power bench, as its Yosys netlist for seq_transistor, and in Icarus around the model; the watchdog's upper bits and the registers that hold through idle run on gated clocks | 4.1 uA |
 
 CFB and GFB are the feedback plates of Cf1 and Cf2, tied to AOUT and GOUT in the front; they exist so that the loop
 benches can break each loop. spice/jestr_front.spice joins the five analog blocks and spice/jestr_channel.spice
@@ -74,6 +74,13 @@ below 1.7 V) and ff at 1.95 V and -40 C, with a 5% derate (flow/constraint.sdc).
 combinational path through the latch's set arc and has a 3 ns bound. TRIP, RST_N and RANGE are asynchronous inputs
 into synchronisers and are bounded at 10 ns with no hold check. The outputs must settle within 10 ns of the clock
 edge. The script prints the worst setup and hold slack over both corners and the router's violations.
+CLK has no clock tree and drives its eleven sinks (nine flops and the two clock gates) from its pin, and each gated
+clock has a tree of clkbuf_1 (CTS_ARGS in flow/config.mk). The build runs the same script in build/seq/flow, and
+rtl/seq_netlist.py turns its final netlist into build/seq/jestr_seq_routed.spice with each routed net's capacitance
+from the SPEF as a capacitor to ground. The power bench simulates that netlist, and signoff simulates each of its
+kit cells from the kit's layout, since signoff/jestr.toml lists them with their parasitics. With no input the
+channel draws 38.3 uW at tt (36.7 uW from VDD and 1.6 uW that the input pins draw from their drivers), of which
+the sequencer draws 4.13 uA (`signoff sim signoff/jestr.toml power --corner tt`).
 
 ## Model
 
