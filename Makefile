@@ -39,9 +39,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' configurations run first, one after another, because their faults copy the project. Then
-# signoff/jestr.toml runs on all eight cores beside signoff/jestr_kit_cells.toml on two, whose one bench is the
-# longest and would otherwise wait for the channel's rows. Each run's output is printed when all have ended.
-PAIRED := signoff/jestr.toml signoff/jestr_kit_cells.toml
+# signoff/jestr.toml runs on all eight cores beside signoff/jestr_kit_cells.toml and signoff/jestr_fast_cold.toml
+# on two each, whose single benches would otherwise wait for the channel's rows. Each run's output is printed when
+# all have ended.
+PAIRED := signoff/jestr.toml signoff/jestr_kit_cells.toml signoff/jestr_fast_cold.toml
 signoff: all
 	@mkdir -p $(BUILD)/logs; \
 	for c in $(filter-out $(PAIRED),$(CONFIGS)); do n=$$(basename $$c .toml); \

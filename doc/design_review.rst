@@ -192,3 +192,9 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
      - major
      - No tree on CLK, clkbuf_1 trees on the gated clocks (CTS_ARGS).
      - power, routed sequencer on extracted kit cells, CI at tt.
+   * - M3
+     - At ff, 1.9 V, -40 C with low passives the coarse quantum rose 2.9% from 2 to 4 nA, and the 4 nA step
+       counted 12 against 13.15.
+     - major
+     - RZB 2.1 Mohm, RZA 1.1 Mohm: the coarse range's phase advance cancels more of the latency.
+     - Own row coarse_ramp_fast_cold (signoff/jestr_fast_cold.toml), CI; ramps at the crossings, make crossings.

@@ -1,5 +1,5 @@
-"""Run the quantum bench at every crossing and each block's shortest bench at the named ones, and record what
-they print in doc/crossings.md."""
+"""Run the quantum bench at every crossing, each block's shortest bench at the named ones and the ramps where the
+passives follow the transistors, and record what they print in doc/crossings.md."""
 
 from __future__ import annotations
 
@@ -14,6 +14,10 @@ BLOCK_BENCHES = ["preamp_loop", "gain_loop", "startup", "switch_ron", "schmitt_l
 NAMED = ["ss_1v7_m40c_low", "ff_1v7_60c_low", "ff_1v9_60c_high"]
 ALL = [f"{p}_{v}_{t}_{x}" for p in ("ss", "ff") for v in ("1v7", "1v9") for t in ("m40c", "60c")
        for x in ("low", "high")]
+# the passives follow the transistors: typical with tt, high with ss, low with ff
+FOLLOWING = [f"{p}_{v}_{t}{x}" for p, x in (("tt", ""), ("ss", "_high"), ("ff", "_low")) for v in ("1v7", "1v9")
+             for t in ("m40c", "60c")]
+RAMPS = ["fine_ramp", "coarse_ramp"]
 RECORD = "doc/crossings.md"
 
 
@@ -35,14 +39,17 @@ def main() -> int:
     rows = [("quantum", c, s) for c, s in run("quantum", ALL, jobs).items()]
     for bench in BLOCK_BENCHES:
         rows += [(bench, c, s) for c, s in run(bench, NAMED, jobs).items()]
+    for bench in RAMPS:
+        rows += [(bench, c, s) for c, s in run(bench, FOLLOWING, jobs).items()]
     with open(RECORD, "w") as f:
         f.write("# Crossings record\n\n")
         f.write(f"Written by `make crossings` (jestr/crossings.py) on {datetime.date.today()} with `signoff sim "
                 f"{CONFIG} BENCH --corner ... --samples 0`, jestr_preamp, jestr_schmitt and jestr_switches from their "
                 "extracted layouts (capacitance only), jestr_gain and jestr_bias from their schematics. Corner names "
                 "give the process, the supply, the temperature and the passives' corner (res and cap together). The "
-                "quantum bench runs at every crossing and the block benches at the three that the specification "
-                "names. Nothing here is judged.\n\n")
+                "quantum bench runs at every crossing, the block benches at the three that the specification "
+                "names, and the fine and coarse ramps at the twelve where the passives follow the transistors "
+                "(typical with tt). Nothing here is judged.\n\n")
         f.write("| bench | corner | figures printed |\n|---|---|---|\n")
         for b, c, s in rows:
             f.write(f"| {b} | {c} | {s} |\n")

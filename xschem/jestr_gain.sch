@@ -110,11 +110,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 0 0 {name=CF2 model=cap_mim_m3_1 W=5 L
 C {lab_pin.sym} 200 -70 0 0 {name=l59 lab=GSUM}
 C {lab_pin.sym} 200 -10 0 0 {name=l60 lab=GMID}
 T {CF2: Cf2: one unit W=5 L=5, bottom plate on GMID (through RZ to GFB = GOUT)} 270 -100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZB W=0.35 L=1900 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3700 -260 0 0 {name=RZB W=0.35 L=2100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3700 -290 0 0 {name=l89 lab=GMID}
 C {lab_pin.sym} 3700 -230 0 0 {name=l90 lab=RZM}
 C {lab_pin.sym} 3680 -260 0 0 {name=l91 lab=VSS}
-T {RZB: W=0.35 L=1900, about 1.9 Mohm: with RZA, RZ x Cf2 cancels the loop latency; minimum W keeps the substrate capacitance per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
+T {RZB: W=0.35 L=2100, about 2.1 Mohm: the coarse range's RZ; RZ x Cf2 cancels the loop latency up to 3 nA, and a longer RZB over-cancels at 4 nA, where the parked charge is 40% of a quantum; minimum W keeps the substrate capacitance per ohm lowest} 3770 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -40 0 0 {name=CZ model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -70 0 0 {name=l92 lab=GMID}
 C {lab_pin.sym} 3700 -10 0 0 {name=l93 lab=GFB}
@@ -164,11 +164,11 @@ C {lab_pin.sym} 2300 430 0 0 {name=l86 lab=VSS}
 C {capa.sym} 3000 400 0 0 {name=CW14 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3000 370 0 0 {name=l87 lab=VBP}
 C {lab_pin.sym} 3000 430 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4400 -260 0 0 {name=RZA W=0.35 L=1300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4400 -260 0 0 {name=RZA W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4400 -290 0 0 {name=lz1 lab=RZM}
 C {lab_pin.sym} 4400 -230 0 0 {name=lz2 lab=GFB}
 C {lab_pin.sym} 4380 -260 0 0 {name=lz3 lab=VSS}
-T {RZA: W=0.35 L=1300: the fine range's share of RZ, shorted on coarse, where A1's larger feedback factor leaves less latency to cancel} 4470 -320 0 0 0.15 0.15 {}
+T {RZA: W=0.35 L=1100: the fine range's share of RZ (3.2 Mohm with RZB), shorted on coarse, where A1's larger feedback factor leaves less latency to cancel} 4470 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -40 0 0 {name=MSN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 -70 0 1 {name=lz6 lab=RZM}
 C {lab_pin.sym} 4380 -40 0 0 {name=lz7 lab=RANGE_Q}

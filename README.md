@@ -103,7 +103,8 @@ from the project's root:
     make test    # the unit tests and `signoff run` on every configuration in signoff/, side by side, then the open items
 
 `make sim-BENCH` runs one bench at typical (for example `make sim-quantum`); `make crossings` runs each block's
-shortest bench at the crossings of the specification's ranges, and `make linearity` the model's count against
+shortest bench at the crossings of the specification's ranges and the two ramps where the passives follow the
+transistors, and `make linearity` the model's count against
 charge from 0.05 to 8 nA on both ranges at each corner (both outside CI, recorded in doc/crossings.md and
 doc/linearity.md).
 
@@ -113,8 +114,9 @@ The project needs the `signoff` tool (`signoff help`), which CI runs on every co
 building everything from source. Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that all that failed is on the list of open items, `signoff/pending`, which CI prints with its reasons.
 `signoff/jestr.limits.toml` is an equal copy of the locked limits; `signoff/jestr.toml` adds the leaves, the benches
-and the project's own rows, and `signoff/jestr_kit_cells.toml` holds the one bench with the sequencer's kit-cell
-netlist beside its d_cosim view, which `make test` runs beside it.
+and the project's own rows. `signoff/jestr_kit_cells.toml` holds the one bench with the sequencer's kit-cell
+netlist beside its d_cosim view, and `signoff/jestr_fast_cold.toml` the coarse ramp after a 10 us power-on hold at
+ff, 1.9 V and -40 C with the passives low; `make test` runs both beside signoff/jestr.toml.
 
 ## Layout of the repository
 
@@ -128,7 +130,7 @@ netlist beside its d_cosim view, which `make test` runs beside it.
 | benches/ | one ngspice deck a bench; benches/include/ holds the bench-only stimulus parts |
 | jestr/ | measure.py (counts, quantum, dark rate, interval error: the channel benches' post scripts), model.py (the model bench and the linearity sweep), seq_bench.py (the sequencer bench's runner), the record scripts crossings.py and linearity.py, and the plot scripts |
 | tests/ | pytest tests of the measurements, the model bench, the sequencer and the flow's figures; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults |
-| signoff/ | the sign-off configurations (the channel, the kit-cell sequencer bench, the three drawn blocks), the locked limits' copy and the open items |
+| signoff/ | the sign-off configurations (the channel, the kit-cell sequencer bench, the coarse ramp at the cold fast crossing, the three drawn blocks), the locked limits' copy and the open items |
 | crossings/ | the configuration of the crossings (not judged, not run in CI) |
 | layout/ | Magic Tcl scripts that draw jestr_preamp, jestr_schmitt and jestr_switches (`make layout`), the drawing procedures that the first two share (draw.tcl), and the picture script (`make pictures`) |
 | doc/ | the datasheet, the design, design notes (each design failure, its cause and fix), the review table, the crossings and linearity records, plots |

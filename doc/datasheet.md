@@ -95,10 +95,10 @@ figure at a corner is the worst of its steps there.
 |---|---|---|---|---|---|---|
 | fine quantum | 0.5 nA, charge per reset | 1.188 | 1.205 | 1.377 | fC | CI quantum, extracted core |
 | fine quantum, mismatch | tt, 30 seeds | 1.105 | 1.206 (mean) | 1.296 | fC | CI quantum, extracted core; sigma/mean 0.039 |
-| fine quantum, crossings | 16 crossings | 0.920 | | 1.766 | fC | make crossings, extracted core |
+| fine quantum, crossings | 16 crossings | 0.920 | | 1.775 | fC | make crossings, extracted core |
 | coarse quantum | 2 nA, charge per reset | 5.066 | 5.271 | 5.749 | fC | CI quantum, extracted core |
 | coarse quantum, mismatch | tt, 30 seeds | 4.846 | 5.242 (mean) | 5.426 | fC | CI quantum, extracted core; sigma/mean 0.027 |
-| coarse quantum, crossings | 16 crossings | 4.172 | | 7.039 | fC | make crossings, extracted core |
+| coarse quantum, crossings | 16 crossings | 4.135 | | 6.974 | fC | make crossings, extracted core |
 | fine ramp count error | 0.25, 0.5, 0.75, 1 nA, 16 us each | 0.362 | 0.362 | 0.601 | counts | CI fine_ramp, extracted core |
 | coarse ramp count error | 1, 2, 3, 4 nA, 16 us each | 0.155 | 0.155 | 0.843 | counts | CI coarse_ramp, extracted core |
 | coarse count error at 6 nA | 16 us | 0.727 | 1.232 | 1.944 | counts | CI coarse_ramp, extracted core |
@@ -149,8 +149,10 @@ These figures miss a limit or a goal. Each stands in signoff/pending with its ca
   and steps well under a millivolt within a quantum's time.
 - **RST2's pedestal** is -3.0% of VCM - VTH at fast_hot (own limit 2%); it is within the limit at tt and slow_cold.
 - **Crossings.** The quantum follows Cf1's absolute value and VDD by design, so it leaves the 15% window at most
-  crossings where the passives' corner and the supply move it the same way (0.92 to 1.77 fC fine). Trim is the
-  product's answer and is not built.
+  crossings where the passives' corner and the supply move it the same way (0.92 to 1.78 fC fine). Trim is the
+  product's answer and is not built. The fine ramp misses by 1.05 counts at ff, 1.7 V, -40 C with the passives
+  low (its 1 nA step); every other step of both ramps is within 0.96 at the twelve crossings where the passives
+  follow the transistors.
 - **Coarse range at 6 nA** counts 1.94 off at fast_hot (a stretch goal of 1).
 - **Bursts.** RESETBAR is low for 500 to 600 ns a cycle, and the charge that waits through it lands at once, so the
   fine range counts within one count only up to about 2 nA (1.5 nA at fast_hot) and the coarse range up to 4 to

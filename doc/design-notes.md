@@ -526,3 +526,27 @@ transistor quanta from the same command's fine ramp with the preamp, the compara
     stays at 0.974 ns (setup) and 0.174 ns (hold) over the slow and fast corners with no routing violation
     (seq_flow). The channel then draws 38.3 uW at tt, 36.7 uW from VDD and 1.6 uW that CLK, RST_N and RANGE draw
     from their drivers, and the sequencer 4.13 uA (same command, in the project). The power bench takes 16 minutes.
+
+## Coarse quantum against current at the cold fast crossing
+67. **The coarse ramp after a 10 us power-on hold missed by 1.15 counts at ff, 1.9 V, -40 C with the passives low**
+    (4 nA step, 12 counts against 13.15; `signoff sim signoff/jestr_fast_cold.toml coarse_ramp_hold --corner
+    fast_cold`). The ramp bench itself, whose RST_N rises at 3 us, gave 0.714 there, since a step fails only for
+    some start phases. Cause: the coarse quantum rose with the current. The interval error of the 1, 2, 3 and
+    4 nA steps against the 2 nA quantum was -2.66, -0.10, +2.40 and +2.81% (coarse_ramp_hold), against -1.82,
+    +0.08, +1.85 and +0.74% at tt (coarse_ramp). A 4 nA step whose quantum is more than about 1% above the
+    reference can count 12 where the charge is 13.15 quanta. At this crossing A2's phase advance on the coarse
+    range leads GOUT by 3.9 ns where it leads by 22.7 ns at fast_hot, while A1 lags by 150 ns against 133 ns (the
+    model's gain deck, coarse, 2 nA). Attempts, each with the fine range's RZ kept at 3.2 Mohm (`signoff sim
+    BENCH coarse_ramp` at the four corners):
+    - RZB 2.3 Mohm: the 4 nA step's interval error fell to -1.03% at this crossing but to -2.00% at fast_hot, which
+      then missed by 1.195 counts, and to -4.08% at tt;
+    - RZB 2.7 Mohm: -5.5 to -8.0% at 4 nA at every corner, and a miss of 1.21 counts at slow_cold.
+    The phase advance over-cancels at 4 nA, where the charge parked through a reset is 40% of a quantum, much
+    faster than it cancels the rise from 1 to 3 nA. Fix: RZB 2.1 Mohm and RZA 1.1 Mohm. The hold bench then
+    misses by at most 0.684 counts at this crossing (interval errors -2.22, +0.08, +2.12, +0.97%), and the ramp
+    bench by 0.955 here, 0.761 at tt, 0.635 at slow_cold and 0.816 at fast_hot. A2's margin on the coarse range
+    is 59.3 to 61.7 deg (gain_loop). The rise from 1 to 3 nA is still 3 to 4% at every corner, so the 3 nA step
+    here keeps little margin. At the twelve crossings where the passives follow the transistors (`make
+    crossings`) every coarse step is within 0.955 counts. Every fine step is within 0.935 except the 1 nA step at
+    ff, 1.7 V, -40 C with the passives low, which misses by 1.046 (interval error +3.47%); the design with RZB at
+    1.9 Mohm gave the same there, and it is listed in signoff/pending.

@@ -32,7 +32,7 @@ are 10.34 um squares; the drawn preamp adds about 20 fF of wiring to Cf1.
 | block | ports | function | current at tt |
 |---|---|---|---|
 | jestr_preamp | AIN AOUT CFB RANGE_Q IBIAS VDD VSS | A1: weak-inversion PMOS common source with a guarded input device, PMOS then NMOS source follower (NMOS body on its source), compensation RZ and CX; Cf1 bank from AIN to CFB, extra coarse units on T-switches | 5.0 uA |
-| jestr_gain | VIN GSUM GOUT GFB GMID VCM RANGE_Q IBIAS VDD VSS | A2: telescopic NMOS-input OTA, Cc from VIN to GSUM, Cf2 from GSUM to GMID, phase advance RZ (3.2 Mohm fine, 1.9 Mohm coarse, part of it shorted on RANGE_Q) with CZ (a 4 um MIM square) from GMID to GFB | 7.1 uA |
+| jestr_gain | VIN GSUM GOUT GFB GMID VCM RANGE_Q IBIAS VDD VSS | A2: telescopic NMOS-input OTA, Cc from VIN to GSUM, Cf2 from GSUM to GMID, phase advance RZ (3.2 Mohm fine, 2.1 Mohm coarse, part of it shorted on RANGE_Q) with CZ (a 4 um MIM square) from GMID to GFB | 7.1 uA |
 | jestr_schmitt | VIN VTH INTEG TRIP IBIAS VDD VSS | NMOS pair with diode and cross-coupled loads, mirror output stage, output inverter; hysteresis resistor R1 shorted while INTEG is high | 2.3 uA |
 | jestr_switches | PIX AIN AOUT GSUM GOUT GMID RESET RESETBAR VDD VSS | ISO, RST1 and RST2 as transmission gates between half-size dummies; RST2's second gate shorts RZ (GMID to GOUT) in reset; the gate drivers: a chain of four inverters on RESETBAR (ISO), two on RESET (RST1), and for RST2 a NAND of RESETBAR and NOT RESET with its own RESET inverter, so that RST2 opens before ISO closes; a counting-direction leak on AIN | none |
 | jestr_bias | IB_PRE IB_GAIN IB_SCH VCM VTH VDD VSS | weak-inversion beta-multiplier reference with capacitive start-up, VCM and VTH strings of res_high_po, MIM-decoupled | 2.5 uA |
