@@ -198,3 +198,9 @@ unless a row says "extracted". "CI" is ``signoff run signoff/jestr.toml`` as ``m
      - major
      - RZB 2.1 Mohm, RZA 1.1 Mohm: the coarse range's phase advance cancels more of the latency.
      - Own row coarse_ramp_fast_cold (signoff/jestr_fast_cold.toml), CI; ramps at the crossings, make crossings.
+   * - M4
+     - The design document asked for RST_N low 5 us after the supply. At slow_cold, released then, A1 was still
+       settling, A2 stayed at its rail and nothing counted until the watchdog's cycle.
+     - minor
+     - The documents give about 10 us at slow_cold from a 1 us supply ramp.
+     - None in CI; the hold stands in signoff/pending (power-on).

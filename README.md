@@ -27,7 +27,7 @@ doc/design_review.rst.
 | PIX | inout | analog | pixel node; the detector draws its current out of PIX, and its 0.5 pF returns to VDD |
 | RANGE | in | VDD | low for the fine range (1.32 fC), high for the coarse range (5.28 fC); applied at the next reset |
 | CLK | in | VDD | sequencer clock, 10 MHz |
-| RST_N | in | VDD | reset, active low; RST_N must stay low until A1 has settled after the supply (see signoff/pending, power-on) |
+| RST_N | in | VDD | reset, active low; must stay low until A1 has settled after the supply has come up, about 10 us at slow_cold from a 1 us supply ramp |
 | PULSE | out | VDD | high for one clock cycle per quantum |
 | VDD, VSS | supply | | 1.8 V core supply and ground |
 

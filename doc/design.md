@@ -57,8 +57,10 @@ adds the sequencer.
    a gate delay after that, so the parked charge flows onto Cf1 and is counted in the next quantum.
 
 While RST_N is low, RESET and RESETBAR are both high: ISO, RST1 and RST2 are closed and the pixel is held at A1's
-operating point. RST_N must stay low for at least 5 us after the supply is up (design notes 37). When it rises, the sequencer runs
-one cycle without a PULSE. A watchdog runs the same cycle after 2^16 clock cycles without a trip.
+operating point. RST_N must stay low until A1 has settled after the supply has come up, about 10 us at slow_cold
+from a 1 us supply ramp; with 5 us the channel fails there and counts nothing until the watchdog's cycle. When it
+rises, the sequencer runs one cycle without a PULSE. A watchdog runs the same cycle after 2^16 clock cycles without
+a trip.
 
 ## Sequencer
 
