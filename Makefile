@@ -39,17 +39,19 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' configurations run first, one after another, because their faults copy the project. Then
-# signoff/jestr.toml runs on all eight cores beside signoff/jestr_kit_cells.toml and signoff/jestr_fast_cold.toml
-# on two each, whose single benches would otherwise wait for the channel's rows. Each run's output is printed when
-# all have ended.
-PAIRED := signoff/jestr.toml signoff/jestr_kit_cells.toml signoff/jestr_fast_cold.toml
+# signoff/jestr.toml runs on all eight cores beside one stream on two more, signoff/jestr_kit_cells.toml and then
+# signoff/jestr_fast_cold.toml, whose single benches would otherwise wait for the channel's rows. Each run's output
+# is printed when all have ended.
+BESIDE := signoff/jestr_kit_cells.toml signoff/jestr_fast_cold.toml
 signoff: all
 	@mkdir -p $(BUILD)/logs; \
-	for c in $(filter-out $(PAIRED),$(CONFIGS)); do n=$$(basename $$c .toml); \
+	for c in $(filter-out signoff/jestr.toml $(BESIDE),$(CONFIGS)); do n=$$(basename $$c .toml); \
 	    signoff run -j 2 $$c > $(BUILD)/logs/signoff-$$n.txt 2>&1; echo $$? > $(BUILD)/logs/signoff-$$n.rc; \
 	done; \
-	for c in $(PAIRED); do n=$$(basename $$c .toml); j=2; [ $$n = jestr ] && j=8; \
-	    { signoff run -j $$j $$c > $(BUILD)/logs/signoff-$$n.txt 2>&1; echo $$? > $(BUILD)/logs/signoff-$$n.rc; } & \
+	{ signoff run -j 8 signoff/jestr.toml > $(BUILD)/logs/signoff-jestr.txt 2>&1; \
+	  echo $$? > $(BUILD)/logs/signoff-jestr.rc; } & \
+	for c in $(BESIDE); do n=$$(basename $$c .toml); \
+	    signoff run -j 2 $$c > $(BUILD)/logs/signoff-$$n.txt 2>&1; echo $$? > $(BUILD)/logs/signoff-$$n.rc; \
 	done; wait; status=0; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat $(BUILD)/logs/signoff-$$n.txt; \
 	    [ "$$(cat $(BUILD)/logs/signoff-$$n.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$c exited non-zero"; status=1; }; \

@@ -27,8 +27,8 @@ xseq clk rst_n trip range reset resetbar pulse range_q vdd_seq 0 jestr_seq_route
 cpulse pulse 0 10f
 xload pulse 0 0 vddb vddb pulse_load sky130_fd_sc_hd__inv_1
 
-* the power-on cycle ends by 2 us; the window is 64 clock cycles, eight of the watchdog's low bits' periods
-.tran 1n 9.6u 0 5n
+* the power-on cycle ends by 2 us; the window is 32 clock cycles, four periods of the watchdog's low bits
+.tran 1n 6.4u 0 5n
 .control
 set num_threads=1
 save i(vdd) i(vseq) i(vclk) i(vrst) i(vrng) v(pulse) v(reset) v(vdd)
@@ -36,14 +36,14 @@ run
 let clk_in = (i(vclk) + abs(i(vclk))) / 2
 let rst_in = (i(vrst) + abs(i(vrst))) / 2
 let rng_in = (i(vrng) + abs(i(vrng))) / 2
-meas tran ivdd avg i(vdd) from=3.2u to=9.6u
-meas tran iseq avg i(vseq) from=3.2u to=9.6u
-meas tran iclk avg clk_in from=3.2u to=9.6u
-meas tran irst avg rst_in from=3.2u to=9.6u
-meas tran irng avg rng_in from=3.2u to=9.6u
-meas tran vdd_v avg v(vdd) from=3.2u to=9.6u
-meas tran pulse_max max v(pulse) from=3.2u to=9.6u
-meas tran reset_max max v(reset) from=3.2u to=9.6u
+meas tran ivdd avg i(vdd) from=3.2u to=6.4u
+meas tran iseq avg i(vseq) from=3.2u to=6.4u
+meas tran iclk avg clk_in from=3.2u to=6.4u
+meas tran irst avg rst_in from=3.2u to=6.4u
+meas tran irng avg rng_in from=3.2u to=6.4u
+meas tran vdd_v avg v(vdd) from=3.2u to=6.4u
+meas tran pulse_max max v(pulse) from=3.2u to=6.4u
+meas tran reset_max max v(reset) from=3.2u to=6.4u
 let supply_uw = -ivdd * vdd_v * 1e6
 let pins_uw = (iclk + irst + irng) * vdd_v * 1e6
 let idle_uw = supply_uw + pins_uw

@@ -382,7 +382,9 @@ def vdd_step(data: dict[str, list[float]], vdd: float, t_step: float, t_edge: fl
 
 def range_change(data: dict[str, list[float]], vdd: float) -> list[str]:
     """Count error of each stretch in which one range is applied, bounded by RANGE_Q's edges, RST_N's fall and
-    the end of the cycle that follows RST_N; each range's quantum comes from its longest stretch."""
+    the end of the power-on cycle that follows RST_N's rise; each range's quantum comes from its longest stretch.
+    RST_N clears a PULSE still in flight when it falls, so the stretch that ends there counts the charge up to a
+    latency before RST_N's fall against the pulses up to the fall."""
     t = data["time"]
     i = column(data, "i(vsense)", "vsense#branch")
     pulses = _edges(data, "pulse", vdd)
@@ -400,7 +402,10 @@ def range_change(data: dict[str, list[float]], vdd: float) -> list[str]:
     rst_fall = [x for x in falling_edges(t, rst_n, 0.3 * vdd, 0.7 * vdd) if seg.t0 < x < seg.t1]
     if len(rst_fall) != 1:
         raise MeasureError(f"{len(rst_fall)} falls of RST_N inside the segment, expected 1")
-    restart = [x for x in rising_edges(t, resetbar, 0.3 * vdd, 0.7 * vdd) if x > rst_fall[0]]
+    rst_rise = [x for x in rising_edges(t, rst_n, 0.3 * vdd, 0.7 * vdd) if x > rst_fall[0]]
+    if not rst_rise:
+        raise MeasureError("RST_N never rose after its fall")
+    restart = [x for x in rising_edges(t, resetbar, 0.3 * vdd, 0.7 * vdd) if x > rst_rise[0]]
     if not restart:
         raise MeasureError("RESETBAR never rose after RST_N: the channel locked up")
     range_edges = [x for x in rising_edges(t, range_q, 0.3 * vdd, 0.7 * vdd)
@@ -409,6 +414,8 @@ def range_change(data: dict[str, list[float]], vdd: float) -> list[str]:
         raise MeasureError(f"RANGE_Q changed {len(range_edges)} times inside the segment, expected at least 2")
     bounds = sorted([seg.t0, seg.t1, rst_fall[0], restart[0]] + range_edges)
     stretches = [(a, b) for a, b in zip(bounds, bounds[1:]) if (a, b) != (rst_fall[0], restart[0])]
+    if len(stretches) != len(bounds) - 2:
+        raise MeasureError("RANGE_Q changed between RST_N's fall and the end of the power-on cycle")
 
     def coarse_at(x):
         return mean_over(t, range_q, x, x + 0.2e-6) > 0.5 * vdd
@@ -420,7 +427,8 @@ def range_change(data: dict[str, list[float]], vdd: float) -> list[str]:
         raise MeasureError("the run holds only one range")
     out = [f"fine_fc = {quanta[False] * 1e15:.4f}", f"coarse_fc = {quanta[True] * 1e15:.4f}"]
     for a, b in stretches:
-        n, _, err = count_error(pulses, Segment(a, b, amps), quanta[coarse_at(a)], shift)
+        charged = Segment(a, b - shift if b == rst_fall[0] else b, amps)
+        n, _, err = count_error(pulses, charged, quanta[coarse_at(a)], shift)
         out.append(f"count = {n}")
         out.append(f"count_error = {err:.3f}")
     return out

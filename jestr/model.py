@@ -414,13 +414,23 @@ def parameters(workdir: str, header: str, netlist: str, vdd: float) -> dict[str,
     for rng, amps in (("fine", FINE_AMPS), ("coarse", COARSE_AMPS)):
         p[f"v_start_{rng}"], p[f"tail_{rng}"], p[f"tau_tail_{rng}"] = p[f"v_rest_{rng}"], 0.0, 1e-6
         period = 1.3 * quantum_of(p, rng) / amps + 0.55e-6
-        for attempt in range(5):
+        too_short = 0.0
+        for attempt in range(10):
             params = {"coarse": 1 if rng == "coarse" else 0, "amps": amps, "period": period}
             data = simulate(f"reset_{rng}", deck(os.path.join(DECKS, "reset.sp"), params, header, netlist),
                             workdir, "reset.txt")
-            crossing_at = trip_phase(data, vdd, p["v_trip"])
+            # At the settled period GOUT reaches the threshold a comparator delay before the next cycle, a margin
+            # that GOUT's few mV from cycle to cycle can take: a cycle that misses the threshold marks its period
+            # as too short and is lengthened by 10 ns, and a period that settles below one that missed has
+            # bracketed the settled one.
+            try:
+                crossing_at = trip_phase(data, vdd, p["v_trip"])
+            except MeasureError:
+                too_short = max(too_short, period)
+                period += 10e-9
+                continue
             settled = crossing_at + p["delay_2"] + 0.55e-6
-            if abs(settled - period) < 10e-9:
+            if abs(settled - period) < 10e-9 or settled <= too_short:
                 break
             period = settled
         else:

@@ -335,13 +335,15 @@ def test_ramp_step_with_two_resets_keeps_its_count_error():
 
 
 def synth_range_change(amps=1.5e-9, qf=1.32e-15, qc=5.28e-15, dt=10e-9, lat=250e-9, lock_up=False,
-                       swap_range=False):
-    """One 1.5 nA segment from 2 to 40 us: fine, coarse from the first trip after 12 us, fine again from the first
-    trip after 22 us, RST_N low from 30 to 30.5 us and a power-on cycle whose RESETBAR rises at 31 us."""
+                       swap_range=False, acc0=0.0):
+    """One 1.5 nA segment from 2 to 40 us, with `acc0` on the feedback capacitor at its start: fine, coarse from the
+    first trip after 12 us, fine again from the first trip after 22 us, RST_N low from 30 to 30.5 us and a power-on
+    cycle whose RESETBAR rises at 31 us. RST_N's fall clears a PULSE in flight and ends a reset in progress 20 ns
+    later."""
     t0, t1 = 2e-6, 40e-6
     rst_fall, rst_rise, restart = 30e-6, 30.5e-6, 31e-6
     trips, range_edges = [], []
-    coarse, acc, t, q = False, 0.0, t0, qf
+    coarse, acc, t, q = False, acc0, t0, qf
     while True:
         t_next = t + (q - acc) / amps
         if t < rst_fall <= t_next:
@@ -362,12 +364,13 @@ def synth_range_change(amps=1.5e-9, qf=1.32e-15, qc=5.28e-15, dt=10e-9, lat=250e
             "v(resetbar)": []}
     for tk in time:
         cols["i(vsense)"].append(amps if t0 <= tk < t1 else 0.0)
-        cols["v(pulse)"].append(VDD if any(tr + lat <= tk < tr + lat + 100e-9 for tr in trips) else 0.0)
+        cols["v(pulse)"].append(VDD if any(tr + lat <= tk < tr + lat + 100e-9 and not tr < rst_fall < tr + lat
+                                           for tr in trips) else 0.0)
         cols["v(trip)"].append(VDD if any(tr <= tk < tr + 40e-9 for tr in trips) else 0.0)
         applied = sum(1 for e in range_edges if e <= tk) % 2 == 1
         cols["v(range_q)"].append(VDD if applied != swap_range else 0.0)
         cols["v(rst_n)"].append(0.0 if rst_fall <= tk < rst_rise else VDD)
-        low = any(tr + 20e-9 <= tk < tr + 400e-9 for tr in trips)
+        low = any(tr + 20e-9 <= tk < tr + 400e-9 and not tr < rst_fall + 20e-9 <= tk for tr in trips)
         low = low or (not lock_up and restart - 400e-9 <= tk < restart) or (lock_up and tk >= restart - 400e-9)
         cols["v(resetbar)"].append(0.0 if low else VDD)
     return cols
@@ -379,6 +382,29 @@ def test_range_change_known_quanta_and_counts():
     assert out["coarse_fc"][0] == pytest.approx(5.28, rel=0.02)
     assert len(out["count"]) == 4
     assert max(out["count_error"]) < 1.0
+
+
+def in_flight_acc0(amps=1.5e-9, qf=1.32e-15, lat=250e-9):
+    """An initial charge that puts a trip 100 ns before RST_N's fall, so that its PULSE is cleared."""
+    for k in range(100):
+        cols = synth_range_change(acc0=k * qf / 100)
+        t = cols["time"]
+        trips = m.rising_edges(t, cols["v(trip)"], 0.3 * VDD, 0.7 * VDD)
+        if any(29.85e-6 < x < 29.95e-6 for x in trips):
+            return k * qf / 100
+    raise AssertionError("no initial charge puts a trip 100 ns before RST_N's fall")
+
+
+def test_range_change_pulse_in_flight_at_rst_n():
+    # the trip's PULSE is cleared and RESETBAR rises at RST_N's fall, 0.5 us before RST_N rises: the stretch
+    # before RST_N ends a latency early, and the one after starts at the power-on cycle's end, 31 us
+    out = dict_lines(m.range_change(synth_range_change(acc0=in_flight_acc0()), VDD))
+    assert len(out["count"]) == 4
+    assert max(out["count_error"]) < 1.0
+    # the stretch from 31 to 40 us holds 9 us x 1.5 nA / 1.32 fC = 10.2 quanta; from RESETBAR's rise at 30 us it
+    # would hold 11.4
+    assert out["count"][3] == 10
+    assert out["count_error"][3] == pytest.approx(0.227, abs=0.01)
 
 
 def test_range_change_swapped_range_reads_swapped_quanta():
@@ -430,3 +456,10 @@ def test_seq_transistor_counts_a_reset_after_the_current_stops():
     cols["v(pulse_cells)"] = [VDD if (5.7e-6 <= tk < 5.8e-6) else v for tk, v in zip(cols["time"], cols["v(pulse)"])]
     out = dict_lines(m.seq_transistor(cols, VDD))
     assert out["count_difference"] == [0]
+
+
+def test_range_change_rst_n_held_low_fails():
+    cols = synth_range_change()
+    cols["v(rst_n)"] = [0.0 if x >= 30e-6 else VDD for x in cols["time"]]
+    with pytest.raises(m.MeasureError, match="RST_N never rose"):
+        m.range_change(cols, VDD)

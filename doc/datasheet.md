@@ -120,7 +120,7 @@ figure at a corner is the worst of its steps there.
 | false counts around that step | | 1 | 1 | 1 | counts | CI vdd_step, extracted core |
 | sequencer setup slack | routed, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | 0.974 | | | ns | CI seq_flow (stock OpenROAD flow) |
 | sequencer hold slack | the same | 0.174 | | | ns | CI seq_flow |
-| sequencer supply current | 10 MHz, no input | | 4.13 | | uA | sim power, tt, routed sequencer on extracted kit cells |
+| sequencer supply current | 10 MHz, no input | | 4.12 | | uA | sim power, tt, routed sequencer on extracted kit cells |
 
 ## Curves
 

@@ -550,3 +550,30 @@ transistor quanta from the same command's fine ramp with the preamp, the compara
     crossings`) every coarse step is within 0.955 counts. Every fine step is within 0.935 except the 1 nA step at
     ff, 1.7 V, -40 C with the passives low, which misses by 1.046 (interval error +3.47%); the design with RZB at
     1.9 Mohm gave the same there, and it is listed in signoff/pending.
+
+## CI after the coarse phase advance
+68. **The model's fine reset deck lost its threshold crossing at slow_cold after 67** (model_agreement gave no value:
+    no fall of GOUT through 0.6965 V in the deck's last cycle; CI on 5568c40). Cause: at the period that the search
+    settles on, GOUT reaches the threshold one comparator delay (18 ns at slow_cold) before the next cycle, 1.2 mV
+    of GOUT's slope, while GOUT's lowest level moves by 2 mV from cycle to cycle of the deck (0.6944 to 0.6966 V).
+    The search went 2.84, 2.79, 2.76 us and the last cycle at 2.76 us stayed 0.1 mV above the threshold. Fix: a
+    cycle that misses the threshold marks its period as too short and adds 10 ns, and a period that settles at or
+    below one that missed has bracketed the settled one. model_agreement is then 1 count at slow_cold (`signoff sim
+    signoff/jestr.toml model --corner slow_cold`, preamp, comparator and switches extracted).
+69. **range_change missed by 1.48 counts at tt after 67** (CI on 5568c40; 0.77 before). Cause: the measurement. A
+    trip 0.18 us before RST_N's fall had its PULSE cleared by RST_N, and RST_N's fall ended the reset in progress,
+    so RESETBAR rose 2 ns after RST_N fell. The measurement took that rise as the end of the cycle that follows
+    RST_N, and counted the last stretch from there, 1.0 us before the power-on cycle ended at 48.33 us; with the
+    earlier RZ the trips fell at another phase. Fix: the stretch after RST_N starts at the first RESETBAR rise
+    after RST_N's rise, and the stretch that ends at RST_N's fall counts the charge up to a trip-to-PULSE latency
+    before the fall, since RST_N clears a PULSE still in flight. A unit case with a trip 100 ns before RST_N's fall
+    fails the earlier measurement and passes this one. On the waveforms of that CI run range_change is 0.754 (tt),
+    0.701 (slow_cold) and 0.737 (fast_hot), and 0.496 at tt on the waveform from before 67.
+70. **seq_transistor ran out of its 30 minutes at slow_cold in the same CI run**, and signoff/jestr.toml took 38 of
+    its 44 minutes. Cause: signoff/jestr_fast_cold.toml ran on two more cores beside signoff/jestr.toml on eight
+    and signoff/jestr_kit_cells.toml on two, twelve ngspice runs on eight cores; and the power bench, which starts
+    about 20 minutes in, ran 17 minutes over 64 clock cycles. Fix: `make signoff` runs signoff/jestr_fast_cold.toml
+    after signoff/jestr_kit_cells.toml in one stream beside signoff/jestr.toml, and the power bench averages over
+    32 cycles, four periods of the watchdog's low bits, from 3.2 to 6.4 us. It then gives 38.26 uW and 4.12 uA at
+    tt against 38.27 uW and 4.13 uA over 64 cycles, in 12.5 minutes (`signoff sim signoff/jestr.toml power
+    --corner tt`).

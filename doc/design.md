@@ -82,7 +82,7 @@ rtl/seq_netlist.py turns its final netlist into build/seq/jestr_seq_routed.spice
 from the SPEF as a capacitor to ground. The power bench simulates that netlist, and signoff simulates each of its
 kit cells from the kit's layout, since signoff/jestr.toml lists them with their parasitics. With no input the
 channel draws 38.3 uW at tt (36.7 uW from VDD and 1.6 uW that the input pins draw from their drivers), of which
-the sequencer draws 4.13 uA (`signoff sim signoff/jestr.toml power --corner tt`).
+the sequencer draws 4.12 uA (`signoff sim signoff/jestr.toml power --corner tt`).
 
 ## Model
 
