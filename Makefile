@@ -76,7 +76,7 @@ sim-%: all
 demo: all
 	signoff sim signoff/jestr.toml three_ways --corner tt --samples 0
 	$(PYTHON) -m jestr.plot $(BUILD)/signoff/jestr.sim.three_ways/spec/three_ways/tt/wave.txt doc/three_ways_tt.png \
-	    --title "40 fC three ways, coarse, tt, preamp and comparator extracted (make demo)"
+	    --title "40 fC three ways, coarse, tt, preamp, comparator and switches extracted (make demo)"
 
 crossings: all
 	$(PYTHON) -m jestr.crossings

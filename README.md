@@ -44,7 +44,7 @@ doc/design_review.rst.
 
 ## Results
 
-Figures from `signoff run` in CI (`.ci/run` on a fresh clone of commit 7eb6402, 2026-12-23, 27.5 minutes on
+Figures from `signoff run` in CI (`.ci/run` on a fresh clone of commit 10440a0, 2026-12-24, 37.2 minutes on
 8 cores; the whole record is in doc/datasheet.md). Every channel row simulates jestr_preamp, jestr_schmitt and jestr_switches from their extracted
 layouts (capacitance only) and jestr_gain and jestr_bias from their schematics, which is why signoff reports them
 "on the schematic": a row is labelled by the least-drawn cell of its bench. The sequencer runs in d_cosim in the
@@ -52,23 +52,23 @@ channel benches. The power bench simulates it as the stock OpenROAD flow routes 
 routed net's capacitance and every kit cell extracted from the kit's layout; seq_transistor simulates its Yosys
 netlist on the kit's plain cell netlists. The model rows compare the real-number model, with
 its parameters from block simulations at the same corner, against the transistors. The verdict of
-signoff/jestr.toml is SIGNOFF OPEN: what is missed is listed with its reason in signoff/pending; the other four
+signoff/jestr.toml is SIGNOFF OPEN: what is missed is listed with its reason in signoff/pending; the other five
 configurations gave SIGNOFF PASS.
 
 | row | limit | worst (corner) | status |
 |---|---|---|---|
-| fine ramp, 0.25 to 1 nA, count error | at most 1 | 0.601 (slow_cold) | met |
-| coarse ramp, 1 to 4 nA, count error | at most 1 | 0.843 (fast_hot) | met |
-| fine quantum | 1.122 to 1.518 fC | 1.188 to 1.378 | met |
-| coarse quantum | 4.488 to 6.072 fC | 5.066 to 5.749 | met |
+| fine ramp, 0.25 to 1 nA, count error | at most 1 | 0.600 (slow_cold) | met |
+| coarse ramp, 1 to 4 nA, count error | at most 1 | 0.816 (fast_hot) | met |
+| fine quantum | 1.122 to 1.518 fC | 1.190 to 1.378 | met |
+| coarse quantum | 4.488 to 6.072 fC | 5.032 to 5.678 | met |
 | fine quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.039 (tt) | met |
 | coarse quantum mismatch, sigma/mean of 30 | at most 0.05 | 0.027 (tt) | met |
 | dark count rate | at most 4 kHz | 1.13 (fast_hot) | met |
-| ENC, fine range, .noise estimate | at most 800 e rms | 691 (tt) | met |
+| ENC, fine range, .noise estimate | at most 800 e rms | 690 (tt) | met |
 | A1 phase margin, both ranges | at least 55 deg | 89.4 (fast_hot, coarse) | met |
 | supply power, no input | at most 40 uW | 38.3 (tt) | met |
 | 40 fC three ways, count spread | at most 1 | 0 (tt) | met |
-| A2 phase margin | at least 55 deg | 58.9 (tt) | met |
+| A2 phase margin | at least 55 deg | 59.0 (tt) | met |
 | reference start-up | at most 20 us | 2.67 (slow_cold, 100 us ramp) | met |
 | model against transistors, fine ramp, count difference | at most 1 | 1 (tt, slow_cold) | met |
 | sequencer bench around the model, failures | 0 | 0 | met |
@@ -76,13 +76,14 @@ configurations gave SIGNOFF PASS.
 | sequencer after the stock OpenROAD flow, hold slack | at least 0 ns | 0.174 | met |
 | sequencer after the stock OpenROAD flow, routing violations | 0 | 0 | met |
 | dark count rate at 27 C (stretch) | at most 1 kHz | 0.10 (tt) | met |
-| coarse 6 nA step (stretch) | at most 1 | 1.94 (fast_hot) | missed |
+| coarse 6 nA step (stretch) | at most 1 | 1.36 (tt) | missed |
 
 The project's own rows in the same run: met are AIN's leakage direction (0.13 pA at tt), VCM's movement at a trip
 (0.14 mV), A1's headroom (292 mV), the comparator delay (15.9 ns at slow_cold), the switches' on-resistances (ISO
-31.5, RST1 27.6, RST2 18.8 kohm at slow_cold), range_change (0.84 at fast_hot), seq_transistor (equal counts at
-slow_cold and fast_hot, signoff/jestr_kit_cells.toml), the dark rate at every corner, A2's coarse margin (59.5 deg)
-and TRIP's peak (0.936 VDD at slow_cold, 0.953 VDD over the mismatch samples). Missed are RST2's pedestal (-3.0% at
+31.5, RST1 27.6, RST2 18.8 kohm at slow_cold), range_change (0.75 at tt), seq_transistor (equal counts at
+slow_cold and fast_hot, signoff/jestr_kit_cells.toml), the coarse ramp after a 10 us power-on hold at ff, 1.9 V,
+-40 C with the passives low (0.684, signoff/jestr_fast_cold.toml), the dark rate at every corner, A2's coarse margin (59.3 deg)
+and TRIP's peak (0.941 VDD at slow_cold, 0.958 VDD over the mismatch samples). Missed are RST2's pedestal (-3.35% at
 fast_hot) and the supply step (0.67 quanta and one false count). Two planted faults in signoff/jestr.toml (CF0 drawn
 at the coarse size in schematic and layout alike, which moves the model's cf1_fine and the fine quantum; RESETBAR's
 hold dropped in the sequencer) each fail their row. The block configurations signoff/jestr_preamp.toml,

@@ -55,9 +55,8 @@ gate-source voltage, so a detector returned to VSS turns each millivolt on VDD i
 
 ![One reset cycle on transistors](reset_cycle_tt.png)
 
-The figure is one cycle of the quantum bench at tt (`signoff sim signoff/jestr.toml quantum --corner tt`; fine
-range, 0.5 nA; extracted core), drawn by `python3 -m jestr.plot --cycle 4` from that run's waveform. Times are from
-TRIP's rise.
+The figure is one cycle of the quantum bench at tt in the CI run on 10440a0 (fine range, 0.5 nA; extracted core),
+drawn by `python3 -m jestr.plot --cycle 4` from that run's waveform. Times are from TRIP's rise.
 
 | step | timing |
 |---|---|
@@ -69,12 +68,14 @@ TRIP's rise.
 | RESETBAR low (dead time) | 500 to 600 ns, by the clock's phase |
 | RST2 opens and ISO closes | within 1 ns of RESETBAR's rise (switch drivers, model bench's switches deck) |
 
-RANGE is synchronised and applied to Cf1 only while RESET is high, so a change takes effect at the next reset,
-which may be a watchdog cycle up to 6.55 ms later; the PULSE that ends the quantum in progress stands for the old
-range. While RST_N is low, RESET and RESETBAR are both high and the pixel is held at A1's operating point; RST_N must
-stay low until A1 has settled after the supply has come up (about 10 us at slow_cold from a 1 us supply ramp). After
-RST_N rises the sequencer runs one cycle with no PULSE. A watchdog runs the same uncounted cycle after 2^16 clock
-cycles without a trip, so a pixel whose leakage runs against the signal never drifts to a rail.
+RANGE is synchronised and applied to Cf1 only while RESET is high, so a change takes effect at the next reset, which
+may be a watchdog cycle up to 6.55 ms later; the PULSE that ends the quantum in progress stands for the old range.
+RST_N's fall clears a PULSE not yet given: a quantum whose trip comes less than the trip-to-PULSE latency (about
+0.26 us at tt) before RST_N falls is discarded with no PULSE. While RST_N is low, RESET and RESETBAR are both high
+and the pixel is held at A1's operating point; RST_N must stay low until A1 has settled after the supply has come up
+(about 10 us at slow_cold from a 1 us supply ramp). After RST_N rises the sequencer runs one cycle with no PULSE. A
+watchdog runs the same uncounted cycle after 2^16 clock cycles without a trip, so a pixel whose leakage runs against
+the signal never drifts to a rail.
 
 The charge that arrives while RESETBAR is low waits on the pixel and lands on Cf1 at once when ISO closes. Above
 one quantum per dead time it trips the comparator at once and the next reset discards the excess, so the count
@@ -83,7 +84,7 @@ falls behind the charge above a knee near 2 nA on the fine range and 6 nA on the
 ## Electrical characteristics
 
 Each figure names the run that made it and whether it comes from the model, a schematic or an extracted layout.
-"CI" is `signoff run signoff/jestr.toml` as `.ci/run` runs it (on a fresh clone of commit 7eb6402). "Extracted core"
+"CI" is `signoff run signoff/jestr.toml` as `.ci/run` runs it (on a fresh clone of commit 10440a0). "Extracted core"
 means jestr_preamp, jestr_schmitt and jestr_switches simulated from their extracted layouts (capacitance only) with
 jestr_gain and jestr_bias from their schematics. Min, typ and max are the least, the typical corner's and the
 greatest figure of the three corners (tt; ss, 1.7 V, -40 C, passives high; ff, 1.9 V, 60 C, passives low) unless
@@ -93,34 +94,35 @@ figure at a corner is the worst of its steps there.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| fine quantum | 0.5 nA, charge per reset | 1.188 | 1.205 | 1.377 | fC | CI quantum, extracted core |
-| fine quantum, mismatch | tt, 30 seeds | 1.105 | 1.206 (mean) | 1.296 | fC | CI quantum, extracted core; sigma/mean 0.039 |
+| fine quantum | 0.5 nA, charge per reset | 1.190 | 1.205 | 1.378 | fC | CI quantum, extracted core |
+| fine quantum, mismatch | tt, 30 seeds | 1.106 | 1.207 (mean) | 1.296 | fC | CI quantum, extracted core; sigma/mean 0.039 |
 | fine quantum, crossings | 16 crossings | 0.920 | | 1.775 | fC | make crossings, extracted core |
-| coarse quantum | 2 nA, charge per reset | 5.066 | 5.271 | 5.749 | fC | CI quantum, extracted core |
-| coarse quantum, mismatch | tt, 30 seeds | 4.846 | 5.242 (mean) | 5.426 | fC | CI quantum, extracted core; sigma/mean 0.027 |
+| coarse quantum | 2 nA, charge per reset | 5.032 | 5.207 | 5.678 | fC | CI quantum, extracted core |
+| coarse quantum, mismatch | tt, 30 seeds | 4.802 | 5.188 (mean) | 5.380 | fC | CI quantum, extracted core; sigma/mean 0.027 |
 | coarse quantum, crossings | 16 crossings | 4.135 | | 6.974 | fC | make crossings, extracted core |
-| fine ramp count error | 0.25, 0.5, 0.75, 1 nA, 16 us each | 0.362 | 0.362 | 0.601 | counts | CI fine_ramp, extracted core |
-| coarse ramp count error | 1, 2, 3, 4 nA, 16 us each | 0.155 | 0.155 | 0.843 | counts | CI coarse_ramp, extracted core |
-| coarse count error at 6 nA | 16 us | 0.727 | 1.232 | 1.944 | counts | CI coarse_ramp, extracted core |
+| fine ramp count error | 0.25, 0.5, 0.75, 1 nA, 16 us each | 0.363 | 0.363 | 0.600 | counts | CI fine_ramp, extracted core |
+| coarse ramp count error | 1, 2, 3, 4 nA, 16 us each | 0.635 | 0.761 | 0.816 | counts | CI coarse_ramp, extracted core |
+| coarse ramp count error, cold fast crossing | ff, 1.9 V, -40 C, passives low; RST_N low for 10 us, a 2 nA reference, then 1 to 4 nA | | | 0.684 | counts | CI coarse_ramp_hold (signoff/jestr_fast_cold.toml), extracted core |
+| coarse count error at 6 nA | 16 us | 0.906 | 1.358 | 1.358 | counts | CI coarse_ramp, extracted core |
 | count spread, 40 fC three ways | coarse; 1 nA x 40 us, 2 nA x 20 us, 4 nA x 10 us | | 0 | | counts | CI three_ways, tt, extracted core |
-| count error after a RANGE change | 1.5 nA, RANGE toggled and RST_N pulsed | 0.771 | 0.771 | 0.840 | counts | CI range_change, extracted core |
+| count error after a RANGE change | 1.5 nA, RANGE toggled and RST_N pulsed | 0.701 | 0.754 | 0.754 | counts | CI range_change, extracted core |
 | highest current counted within 1 count, fine | 16 us window, the current's own quantum against 0.5 nA's | 1.5 | 2 | 2 | nA | model, make linearity (doc/linearity.md) |
 | highest current counted within 1 count, coarse | 16 us window, against 2 nA's quantum | 4 | 6 | 6 | nA | model, make linearity |
 | model against transistors | fine ramp, count difference of each step | 0 | 1 | 1 | counts | CI model (model against extracted core) |
 | dark count rate | no input, 20 us | 0.058 | 0.099 | 1.135 | kHz | CI dark, extracted core |
 | net AIN leakage, counting direction | no input | | 0.131 | 1.498 | pA | CI dark at tt and fast_hot, extracted core |
-| ENC, fine range | tt, .noise estimate integrated to the comparator input's bandwidth | | 691 | | e rms | CI noise, extracted core |
+| ENC, fine range | tt, .noise estimate integrated to the comparator input's bandwidth | | 690 | | e rms | CI noise, extracted core |
 | A1 phase margin | fine and coarse | 89.4 | 95.0 | 102.1 | deg | CI preamp_loop, extracted preamp |
-| A2 phase margin | fine | 58.9 | 58.9 | 59.2 | deg | CI gain_loop, A2 schematic |
-| A2 phase margin | coarse | 59.5 | 61.2 | 62.5 | deg | CI gain_loop, A2 schematic |
+| A2 phase margin | fine | 59.0 | 59.0 | 59.3 | deg | CI gain_loop, A2 schematic |
+| A2 phase margin | coarse | 59.3 | 60.6 | 61.7 | deg | CI gain_loop, A2 schematic |
 | comparator delay | threshold crossing to TRIP at the 1 nA fine slope | 2.7 | 7.4 | 15.9 | ns | CI schmitt_levels, extracted comparator |
 | reference start-up | from 90% of VDD, 1 us and 100 us supply ramps | 0 | 0.91 | 2.67 | us | CI startup, bias schematic |
-| supply power | no input, 10 MHz clock; VDD and the charge that CLK, RST_N and RANGE draw | | 38.3 | | uW | sim power, tt, extracted core, routed sequencer on extracted kit cells |
+| supply power | no input, 10 MHz clock; VDD and the charge that CLK, RST_N and RANGE draw | | 38.3 | | uW | CI power, tt, extracted core, routed sequencer on extracted kit cells |
 | signal moved by a 10 mV VDD step | 1 us edges, during integration | 0.481 | 0.580 | 0.669 | quanta | CI vdd_step, extracted core |
 | false counts around that step | | 1 | 1 | 1 | counts | CI vdd_step, extracted core |
 | sequencer setup slack | routed, ss 1.60 V -40 C and ff 1.95 V -40 C, 5% derate | 0.974 | | | ns | CI seq_flow (stock OpenROAD flow) |
 | sequencer hold slack | the same | 0.174 | | | ns | CI seq_flow |
-| sequencer supply current | 10 MHz, no input | | 4.12 | | uA | sim power, tt, routed sequencer on extracted kit cells |
+| sequencer supply current | 10 MHz, no input | | 4.12 | | uA | CI power, tt, routed sequencer on extracted kit cells |
 
 ## Curves
 
@@ -147,13 +149,13 @@ These figures miss a limit or a goal. Each stands in signoff/pending with its ca
 - **Supply step.** A 10 mV step on VDD moves the signal by 0.48 to 0.67 of a quantum and gives one false count at
   every corner (limit 0.1 quantum and none). AOUT follows VDD one to one while VCM is half of it. Keep VDD's noise
   and steps well under a millivolt within a quantum's time.
-- **RST2's pedestal** is -3.0% of VCM - VTH at fast_hot (own limit 2%); it is within the limit at tt and slow_cold.
+- **RST2's pedestal** is -3.35% of VCM - VTH at fast_hot (own limit 2%); it is within the limit at tt and slow_cold.
 - **Crossings.** The quantum follows Cf1's absolute value and VDD by design, so it leaves the 15% window at most
   crossings where the passives' corner and the supply move it the same way (0.92 to 1.78 fC fine). Trim is the
   product's answer and is not built. The fine ramp misses by 1.05 counts at ff, 1.7 V, -40 C with the passives
   low (its 1 nA step); every other step of both ramps is within 0.96 at the twelve crossings where the passives
   follow the transistors.
-- **Coarse range at 6 nA** counts 1.94 off at fast_hot (a stretch goal of 1).
+- **Coarse range at 6 nA** counts 1.36 off at tt and 1.10 at fast_hot (a stretch goal of 1).
 - **Bursts.** RESETBAR is low for 500 to 600 ns a cycle, and the charge that waits through it lands at once, so the
   fine range counts within one count only up to about 2 nA (1.5 nA at fast_hot) and the coarse range up to 4 to
   6 nA. A track parallel to the anode can deliver a few quanta at several nA on the fine range, which then count
