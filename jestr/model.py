@@ -114,6 +114,29 @@ def trip_phase(data: dict[str, list[float]], vdd: float, level: float) -> float:
     return crossing(t, measure.column(data, "gout", "v(xfront.gout)"), level, rises[-1], rising=False) - rises[-1]
 
 
+def settle_period(run, period: float, after: float, name: str, attempts: int = 10):
+    """The period at which the reset deck's cycle ends `after` its threshold crossing, within 10 ns.
+
+    run(period) gives (data, crossing), the crossing's time after the last restore, or raises MeasureError when
+    the last cycle misses the threshold. At the settled period GOUT reaches the threshold a comparator delay
+    before the next cycle, a margin that GOUT's few mV from cycle to cycle can take: a period whose cycle misses
+    is too short and is lengthened by 10 ns, and a period that settles at or below one that missed has bracketed
+    the settled one. Returns (period, data, crossing)."""
+    too_short = 0.0
+    for _ in range(attempts):
+        try:
+            data, crossing_at = run(period)
+        except MeasureError:
+            too_short = max(too_short, period)
+            period += 10e-9
+            continue
+        settled = crossing_at + after
+        if abs(settled - period) < 10e-9 or settled <= too_short:
+            return period, data, crossing_at
+        period = settled
+    raise ModelError(f"the {name} reset deck's period does not settle ({period * 1e6:.3f} us last)")
+
+
 def tail_fit(phases: list[float], residual: list[float]) -> tuple[float, float, float, float]:
     """residual ~ c0 + c1 exp(-phase / tau), least squares, tau from 20 ns to 1 us: (c0, c1, tau, rms)."""
     if len(phases) != len(residual) or len(phases) < 4:
@@ -413,28 +436,15 @@ def parameters(workdir: str, header: str, netlist: str, vdd: float) -> dict[str,
     vvp = compile_model(workdir, RESET_SOURCES, "reset_model")
     for rng, amps in (("fine", FINE_AMPS), ("coarse", COARSE_AMPS)):
         p[f"v_start_{rng}"], p[f"tail_{rng}"], p[f"tau_tail_{rng}"] = p[f"v_rest_{rng}"], 0.0, 1e-6
-        period = 1.3 * quantum_of(p, rng) / amps + 0.55e-6
-        too_short = 0.0
-        for attempt in range(10):
+
+        def reset_run(period):
             params = {"coarse": 1 if rng == "coarse" else 0, "amps": amps, "period": period}
             data = simulate(f"reset_{rng}", deck(os.path.join(DECKS, "reset.sp"), params, header, netlist),
                             workdir, "reset.txt")
-            # At the settled period GOUT reaches the threshold a comparator delay before the next cycle, a margin
-            # that GOUT's few mV from cycle to cycle can take: a cycle that misses the threshold marks its period
-            # as too short and is lengthened by 10 ns, and a period that settles below one that missed has
-            # bracketed the settled one.
-            try:
-                crossing_at = trip_phase(data, vdd, p["v_trip"])
-            except MeasureError:
-                too_short = max(too_short, period)
-                period += 10e-9
-                continue
-            settled = crossing_at + p["delay_2"] + 0.55e-6
-            if abs(settled - period) < 10e-9 or settled <= too_short:
-                break
-            period = settled
-        else:
-            raise ModelError(f"the {rng} reset deck's period does not settle ({period * 1e6:.3f} us last)")
+            return data, trip_phase(data, vdd, p["v_trip"])
+
+        period, data, crossing_at = settle_period(reset_run, 1.3 * quantum_of(p, rng) / amps + 0.55e-6,
+                                                  p["delay_2"] + 0.55e-6, rng)
         phase = RESET_STEP * math.floor(crossing_at / RESET_STEP)
         if phase < 4 * RESET_STEP:
             raise ModelError(f"the {rng} reset deck's GOUT reaches the threshold {crossing_at * 1e6:.2f} us after "

@@ -384,7 +384,7 @@ def test_range_change_known_quanta_and_counts():
     assert max(out["count_error"]) < 1.0
 
 
-def in_flight_acc0(amps=1.5e-9, qf=1.32e-15, lat=250e-9):
+def in_flight_acc0(qf=1.32e-15):
     """An initial charge that puts a trip 100 ns before RST_N's fall, so that its PULSE is cleared."""
     for k in range(100):
         cols = synth_range_change(acc0=k * qf / 100)
@@ -401,10 +401,27 @@ def test_range_change_pulse_in_flight_at_rst_n():
     out = dict_lines(m.range_change(synth_range_change(acc0=in_flight_acc0()), VDD))
     assert len(out["count"]) == 4
     assert max(out["count_error"]) < 1.0
+    # the fine stretch up to 30 us: 7 PULSEs against its charge up to 29.75 us, 7.6 quanta (8.17 up to 30.25 us)
+    assert out["count"][2] == 7
+    assert out["count_error"][2] == pytest.approx(0.600, abs=0.01)
     # the stretch from 31 to 40 us holds 9 us x 1.5 nA / 1.32 fC = 10.2 quanta; from RESETBAR's rise at 30 us it
     # would hold 11.4
     assert out["count"][3] == 10
     assert out["count_error"][3] == pytest.approx(0.227, abs=0.01)
+
+
+def test_range_change_rst_n_held_low_fails():
+    cols = synth_range_change()
+    cols["v(rst_n)"] = [0.0 if x >= 30e-6 else VDD for x in cols["time"]]
+    with pytest.raises(m.MeasureError, match="RST_N never rose"):
+        m.range_change(cols, VDD)
+
+
+def test_range_change_range_edge_inside_the_power_on_cycle_fails():
+    cols = synth_range_change()
+    cols["v(range_q)"] = [VDD if 30.5e-6 <= x < 30.8e-6 else v for x, v in zip(cols["time"], cols["v(range_q)"])]
+    with pytest.raises(m.MeasureError, match="between RST_N's fall"):
+        m.range_change(cols, VDD)
 
 
 def test_range_change_swapped_range_reads_swapped_quanta():
@@ -456,10 +473,3 @@ def test_seq_transistor_counts_a_reset_after_the_current_stops():
     cols["v(pulse_cells)"] = [VDD if (5.7e-6 <= tk < 5.8e-6) else v for tk, v in zip(cols["time"], cols["v(pulse)"])]
     out = dict_lines(m.seq_transistor(cols, VDD))
     assert out["count_difference"] == [0]
-
-
-def test_range_change_rst_n_held_low_fails():
-    cols = synth_range_change()
-    cols["v(rst_n)"] = [0.0 if x >= 30e-6 else VDD for x in cols["time"]]
-    with pytest.raises(m.MeasureError, match="RST_N never rose"):
-        m.range_change(cols, VDD)

@@ -104,6 +104,46 @@ def test_restored_profile_takes_the_last_restore():
         M.restored_profile({"time": t, "gout": gout, "resetbar": [1.8] * len(t)}, 1.8, 0.5e-6, 1e-6)
 
 
+def linear_reset_run(p_fix=2.737e-6, after=0.568e-6, slope=0.47, miss_above=None):
+    """A reset deck whose crossing moves by `slope` of the period, so that crossing + after = period at p_fix;
+    below p_fix + miss_above its last cycle misses the threshold."""
+    calls = []
+
+    def run(period):
+        calls.append(period)
+        if miss_above is not None and period < p_fix + miss_above:
+            raise MeasureError("no fall through the threshold")
+        return {"period": period}, p_fix - after + slope * (period - p_fix)
+    return run, calls
+
+
+def test_settle_period_known_fixed_point():
+    run, calls = linear_reset_run()
+    period, data, crossing = M.settle_period(run, 3.3e-6, 0.568e-6, "fine")
+    # within 10 ns a step, so within 10 ns / (1 - slope) = 19 ns of the fixed point
+    assert period == pytest.approx(2.737e-6, abs=19e-9)
+    assert data["period"] == period
+    assert crossing + 0.568e-6 == pytest.approx(period, abs=10e-9)
+    assert len(calls) > 2
+
+
+def test_settle_period_brackets_a_period_that_missed():
+    # the cycle misses up to 25 ns above the settled period: the search lengthens it and stops above
+    run, calls = linear_reset_run(miss_above=25e-9)
+    period, _, crossing = M.settle_period(run, 3.3e-6, 0.568e-6, "fine")
+    assert 2.737e-6 + 25e-9 <= period <= 2.737e-6 + 35e-9
+    assert any(c < 2.737e-6 + 25e-9 for c in calls)
+
+
+def test_settle_period_that_never_settles_fails():
+    run, _ = linear_reset_run(slope=1.5)
+    with pytest.raises(M.ModelError, match="does not settle"):
+        M.settle_period(run, 3.3e-6, 0.568e-6, "fine")
+    run, _ = linear_reset_run(miss_above=1.0)
+    with pytest.raises(M.ModelError, match="does not settle"):
+        M.settle_period(run, 3.3e-6, 0.568e-6, "coarse")
+
+
 def test_tail_fit_known_answer():
     x = [k * 50e-9 for k in range(1, 37)]
     c0, c1, tau, rms = M.tail_fit(x, [0.004 - 0.02 * math.exp(-v / 300e-9) for v in x])
